@@ -1,0 +1,86 @@
+switch_ron
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.param vdd=1.2
+.temp 27
+.include $ROOT/spice/sampling.spice
+
+* Supply
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+vss vss 0 0
+
+* Input switch at its own input level
+* Each switch sees 10 mV across, centred on the level under test, and its current is read from a 0 V source.
+vin input 0 0.6
+vinhigh inhigh input 5m
+vinlow inlow input -5m
+vinsense inhigh inline 0
+Xinput inline inlow vdd vss vdd vss sampling_switch_input
+
+* Top-plate switch at 0.55 V
+vtophigh tophigh 0 0.555
+vtoplow toplow 0 0.545
+vtopsense tophigh topline 0
+Xtop topline toplow vdd vss vdd vss sampling_switch_top
+
+* Hold switch at 0.70 V, then over the hold range
+* The shorted Cs plates settle near 0.63 V, below the 0.70 V point, so the sweep covers 0.55 to 0.85 V.
+vhold hold 0 0.7
+vholdhigh holdhigh hold 5m
+vholdlow holdlow hold -5m
+vholdsense holdhigh holdline 0
+Xhold holdline holdlow vdd vss vdd vss sampling_switch_hold
+
+* Reset switch at 0.70 V
+vresethigh resethigh 0 0.705
+vresetlow resetlow 0 0.695
+vresetsense resethigh resetline 0
+Xreset resetline resetlow vdd vss vdd vss sampling_switch_reset
+
+.control
+set num_threads=1
+
+* Sweep the input level
+echo "switch_ron: sweeping the input level"
+dc vin 0.525 0.675 0.025
+let ron_input = 0.01 / i(vinsense) / 1000
+let ron_top = 0.01 / i(vtopsense) / 1000
+let ron_series = ron_input + ron_top
+let ron_hold = 0.01 / i(vholdsense) / 1000
+let ron_reset = 0.01 / i(vresetsense) / 1000
+if length(ron_series) <> 7
+  echo "switch_ron: input sweep incomplete"
+  quit 1
+end
+
+* Sweep the hold level
+echo "switch_ron: sweeping the hold level"
+dc vhold 0.55 0.85 0.01
+let ron_hold_range = 0.01 / i(vholdsense) / 1000
+if length(ron_hold_range) <> 31
+  echo "switch_ron: hold sweep incomplete"
+  quit 1
+end
+let ron_hold_max = vecmax(ron_hold_range)
+
+* Report the figures
+let ron_series_0p525 = dc1.ron_series[0]
+let ron_series_0p6 = dc1.ron_series[3]
+let ron_series_0p675 = dc1.ron_series[6]
+let ron_series_max = vecmax(dc1.ron_series)
+let ron_top_0p55 = dc1.ron_top[0]
+let ron_hold_0p7 = dc1.ron_hold[0]
+let ron_reset_0p7 = dc1.ron_reset[0]
+echo "switch_ron: input switch plus top-plate switch, top plate at 0.55 V"
+echo ron_series_0p525_kohm = $&ron_series_0p525
+echo ron_series_0p6_kohm = $&ron_series_0p6
+echo ron_series_0p675_kohm = $&ron_series_0p675
+echo ron_series_max_kohm = $&ron_series_max
+echo ron_top_kohm = $&ron_top_0p55
+echo ron_hold_kohm = $&ron_hold_0p7
+echo ron_hold_max_kohm = $&ron_hold_max
+echo ron_reset_kohm = $&ron_reset_0p7
+.endc
+
+.end

@@ -1,0 +1,46 @@
+"""Stage transfer figures from the staircase run"""
+import os
+
+import numpy as np
+
+from measure import waves
+
+WARM_UP = 100e-9
+VOCM = 0.70
+VDD_COLUMN = "v(xdut.p2)"
+
+
+def figures(folder):
+    table = waves.read_table(os.path.join(folder, "stage_transfer.txt"),
+                             ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)", VDD_COLUMN, "i(vsupply)"])
+    time = table["time"]
+    high = float(np.max(table[VDD_COLUMN]))
+    instants = waves.hold_times(time, table[VDD_COLUMN], high, after=WARM_UP)
+    if instants.size < 8:
+        raise waves.MeasureError(f"only {instants.size} hold samples")
+
+    # Take the input as it stood at the end of sampling, just before the hold phase
+    starts = instants - waves.HOLD_DELAY
+    sampled = waves.at(time, table["v(inp)"] - table["v(inn)"], starts - 3e-9)
+    output = waves.at(time, table["v(outp)"] - table["v(outn)"], instants)
+    common = waves.at(time, (table["v(outp)"] + table["v(outn)"]) / 2, instants)
+
+    error = output - 2 * sampled
+    slope, _ = waves.gain_slope(sampled, output)
+
+    # Average the supply current over whole clock periods
+    first, last = starts[0], starts[-1]
+    window = (time >= first) & (time <= last)
+    current = -np.trapezoid(table["i(vsupply)"][window], time[window]) / (last - first)
+
+    return {
+        "hold_error_pct": 100 * float(np.max(np.abs(error))) / waves.OUTPUT_FULL_SCALE,
+        "gain_error_pct": 100 * abs(slope / 2 - 1),
+        "vocm_error_mv": 1000 * float(np.max(np.abs(common - VOCM))),
+        "idd_ma": 1000 * current,
+        "hold_samples": instants.size,
+    }
+
+
+if __name__ == "__main__":
+    waves.main(figures)

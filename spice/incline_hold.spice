@@ -1,0 +1,17 @@
+* incline-hold gain-of-two stage
+
+.subckt incline_hold vdd vss inp inn outp outn clk iref vocm
+Xclock vdd vss clk p1 p1b p1e p1eb p2 p2b clockgen
+Xbias vdd vss iref vbn vbnc vbp vbpc vcmi icm bias
+Xsample vdd vss inp inn xp xn outp outn vcmi p1 p1b p1e p1eb p2 p2b sampling
+Xcore vdd vss xp xn outp outn vocm vbp vbpc vbnc vbn icm ota_core
+
+* clock wire loads
+* Estimated at 0.1 fF/um of Metal2 over 100 um from the clock generator to the switches.
+Cwp1 p1 vss 10f
+Cwp1b p1b vss 10f
+Cwp1e p1e vss 10f
+Cwp1eb p1eb vss 10f
+Cwp2 p2 vss 10f
+Cwp2b p2b vss 10f
+.ends incline_hold

@@ -1,0 +1,35 @@
+* Folded-cascode OTA
+
+.subckt ota vdd vss xp xn outp outn tail vbp vbpc vbnc vbn
+
+* input pair
+* xp drives the outp side, so outp falls as xp rises
+XM1 foldp xp tail vss sg13_lv_nmos w=20u l=0.3u ng=4 as=5.1e-12 ad=3.4e-12 ps=3.204e-05 pd=2.136e-05 $ gm/Id near 20 at 30 uA, small gate for feedback factor
+XM2 foldn xn tail vss sg13_lv_nmos w=20u l=0.3u ng=4 as=5.1e-12 ad=3.4e-12 ps=3.204e-05 pd=2.136e-05 $ matches XM1
+
+* folding sources
+XM3 foldp vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=16 as=1.836e-11 ad=1.632e-11 ps=0.0001141 pd=0.0001014 $ 60 uA, long for output resistance, wide for headroom
+XM4 foldn vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=16 as=1.836e-11 ad=1.632e-11 ps=0.0001141 pd=0.0001014 $ matches XM3
+
+* PMOS cascodes
+XM5 outp vbpc foldp vdd sg13_lv_pmos w=48u l=0.5u ng=12 as=9.52e-12 ad=8.16e-12 ps=6.076e-05 pd=5.208e-05 $ 30 uA, weak inversion for low Vdsat
+XM6 outn vbpc foldn vdd sg13_lv_pmos w=48u l=0.5u ng=12 as=9.52e-12 ad=8.16e-12 ps=6.076e-05 pd=5.208e-05 $ matches XM5
+
+* regulated NMOS cascodes
+* Each cascode gate is driven by a one-transistor booster that holds its source, because the kit's short devices give a gain per stage near 20 only.
+XM7 outp boostp sinkp vss sg13_lv_nmos w=9u l=0.5u ng=3 as=2.04e-12 ad=2.04e-12 ps=1.336e-05 pd=1.336e-05 $ 30 uA
+XM8 outn boostn sinkn vss sg13_lv_nmos w=9u l=0.5u ng=3 as=2.04e-12 ad=2.04e-12 ps=1.336e-05 pd=1.336e-05 $ matches XM7
+XM11 boostp sinkp vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ booster, sets the sink drain near 0.27 V
+XM12 boostn sinkn vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ matches XM11
+XM13 boostp vbp vdd vdd sg13_lv_pmos w=4.8u l=1u ng=1 as=1.632e-12 ad=1.632e-12 ps=1.028e-05 pd=1.028e-05 $ 3 uA booster load, a slice of XM3
+XM14 boostn vbp vdd vdd sg13_lv_pmos w=4.8u l=1u ng=1 as=1.632e-12 ad=1.632e-12 ps=1.028e-05 pd=1.028e-05 $ matches XM13
+
+* output sinks
+XM9 sinkp vbn vss vss sg13_lv_nmos w=9u l=1u ng=3 as=2.04e-12 ad=2.04e-12 ps=1.336e-05 pd=1.336e-05 $ 30 uA, long for output resistance and low noise
+XM10 sinkn vbn vss vss sg13_lv_nmos w=9u l=1u ng=3 as=2.04e-12 ad=2.04e-12 ps=1.336e-05 pd=1.336e-05 $ matches XM9
+
+* wire loads
+* Estimated at 0.1 fF/um of Metal2 over 20 um between input pair and folding node.
+Cwfoldp foldp vss 2f
+Cwfoldn foldn vss 2f
+.ends ota
