@@ -17,7 +17,11 @@ XMP3 nref_top vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44e-12 ad=2.72e-12 p
 * copy of XMP2
 XMP4 nref_high vbpc nref_top vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.08e-12 ad=2.72e-12 ps=2.604e-05 pd=1.736e-05
 * OTA NMOS cascode density at 10 uA
-XMN2 nref_high vbnc nref_mid vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06
+XMN2 nref_high nboost nref_mid vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06
+* Hold the reference sink drain with a copy of the OTA's cascode booster, so that
+* the reference and the OTA sinks see the same drain voltage.
+XMNB nboost nref_mid vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ copy of the OTA booster XM11
+XMPB nboost vbp vdd vdd sg13_lv_pmos w=4.8u l=1u ng=1 as=1.632e-12 ad=1.632e-12 ps=1.028e-05 pd=1.028e-05 $ 3 uA, copy of the booster load XM13
 * output-sink density at 10 uA
 XMN1 nref_mid vbn vss vss sg13_lv_nmos w=3u l=1u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06
 * Drive vbn from a follower so that XMN2 drains near 0.7 V like the OTA cascode.
@@ -53,7 +57,7 @@ XMP9 vcmi vbp vdd vdd sg13_lv_pmos w=30u l=1u ng=6 as=6.8e-12 ad=5.1e-12 ps=4.27
 XMN9 vcmi vcmi cmi_tail vss sg13_lv_nmos w=14u l=0.3u ng=3 as=3.173e-12 ad=3.173e-12 ps=2.003e-05 pd=2.003e-05
 * Keep the tail replica gate on vcmi. Its triode drop of about 0.15 V then
 * rises with vcmi and degenerates the diode less than a fixed gate would.
-XMN10 cmi_tail vcmi vss vss sg13_lv_nmos w=3.25u l=2u ng=1 as=1.105e-12 ad=1.105e-12 ps=7.18e-06 pd=7.18e-06
+XMN10 cmi_tail vcmi vss vss sg13_lv_nmos w=3.25u l=5u ng=1 as=1.105e-12 ad=1.105e-12 ps=7.18e-06 pd=7.18e-06
 
 * Wire loads
 * 0.1 fF per um of Metal2, 200 um guessed from the bias block to the core
