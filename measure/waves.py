@@ -122,6 +122,15 @@ def run_folder():
     return folder
 
 
+def corner_temperature():
+    """The corner's temperature in C, as signoff sets it for a post script."""
+    text = os.environ.get("SIGNOFF_TEMP")
+    try:
+        return float(text)
+    except (TypeError, ValueError):
+        raise MeasureError(f"SIGNOFF_TEMP is not a temperature: {text!r}") from None
+
+
 def main(measure):
     """Run one post script and turn every measurement failure into a non-zero exit."""
     try:

@@ -1,0 +1,59 @@
+incline-hold triode sense devices across the output swing
+.include ../spice/ota_core.spice
+.param vdd=1.2
+
+* supply and references
+Vsupply supply 0 {vdd}
+Rsupply supply vdd 1
+Iref iref 0 10u
+Rref iref 0 1meg
+Xbias vdd 0 iref vbn vbnc vbp vbpc vcmi icm bias
+Vvocm vocmsrc 0 0.70
+Rvocm vocmsrc vocm 1k
+
+* core closed at DC, output offset by the swing source
+* The feedback runs through 1 GOhm into 10 pF, so the loop is closed only at DC.
+Vswing swing 0 0
+Efeedp feedp xp swing 0 0.5
+Efeedn feedn xn swing 0 -0.5
+Rfeedp outp feedp 1G
+Rfeedn outn feedn 1G
+Cholds xp 0 10p
+Choldn xn 0 10p
+Clp outp 0 410f
+Cln outn 0 410f
+
+* common-mode test current into both outputs
+Itestp 0 outp 0
+Itestn 0 outn 0
+
+Xcore vdd 0 xp xn outp outn vocm vbp vbpc vbnc vbn icm ota_core
+
+.control
+set num_threads=1
+save v(outp) v(outn) @n.xcore.xcmfb.xm2.nsg13_lv_nmos[vds] @n.xcore.xcmfb.xm2.nsg13_lv_nmos[vdss] @n.xcore.xcmfb.xm3.nsg13_lv_nmos[vds] @n.xcore.xcmfb.xm3.nsg13_lv_nmos[vdss]
+
+* sweep the full differential swing
+dc vswing -0.3 0.3 0.025
+let margin_plus = 1000*(@n.xcore.xcmfb.xm2.nsg13_lv_nmos[vdss]-@n.xcore.xcmfb.xm2.nsg13_lv_nmos[vds])
+let margin_minus = 1000*(@n.xcore.xcmfb.xm3.nsg13_lv_nmos[vdss]-@n.xcore.xcmfb.xm3.nsg13_lv_nmos[vds])
+let plus_worst = vecmin(margin_plus)
+let minus_worst = vecmin(margin_minus)
+let margin_mv = (plus_worst+minus_worst-abs(plus_worst-minus_worst))/2
+let common = (v(outp)+v(outn))/2
+let swing_cm_shift_mv = 1000*(vecmax(common)-vecmin(common))
+let output_span_v = vecmax(v(outp)-v(outn))-vecmin(v(outp)-v(outn))
+print margin_mv swing_cm_shift_mv output_span_v
+
+* measure the feedback transconductance with 1 uA into each output, in uS
+op
+let common_zero = (v(outp)+v(outn))/2
+alter itestp dc=1u
+alter itestn dc=1u
+op
+let common_test = (v(outp)+v(outn))/2
+let cmfb_gm_us = 2/(common_test-op1.common_zero)
+let output_cm_v = op1.common_zero
+print cmfb_gm_us output_cm_v
+.endc
+.end

@@ -1,0 +1,48 @@
+incline-hold supply ripple rejection
+.include ../spice/ota_core.spice
+.include ../spice/incline_hold.spice
+.param vdd=1.2
+
+* supply with 20 mV peak at 1 MHz, and references
+Vsupply supply 0 sin({vdd} 20m 1meg)
+Rsupply supply vdd 1
+Iref iref 0 10u
+Rref iref 0 1meg
+Vvocm vocmsrc 0 0.70
+Rvocm vocmsrc vocm 1k
+
+* clock, p1 while high
+Vclk clksrc 0 pulse(0 {vdd} 10n 1n 1n 30.25n 62.5n)
+Rclk clksrc clk 50
+
+* input held at mid-scale
+Vinp inpsrc 0 0.6
+Vinn innsrc 0 0.6
+Rinp inpsrc inp 50
+Rinn innsrc inn 50
+
+* stage
+Xdut vdd 0 inp inn outp outn clk iref vocm incline_hold
+
+* next-stage load on the opposite phase, on a clean supply of its own
+Vsupplyload supplyload 0 {vdd}
+Rsupplyload supplyload vddload 1
+Vclkload clkloadsrc 0 pulse({vdd} 0 10n 1n 1n 30.25n 62.5n)
+Rclkload clkloadsrc clkload 50
+Xloadclock vddload 0 clkload l1 l1b l1e l1eb l2 l2b clockgen
+Vloadcm loadcm 0 0.6
+Vloadout loadout 0 0.70
+Rloadoutp loadout loadoutp 1k
+Rloadoutn loadout loadoutn 1k
+Xload vddload 0 outp outn loadxp loadxn loadoutp loadoutn loadcm l1 l1b l1e l1eb l2 l2b sampling
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(outp) v(outn) v(xdut.p2)
+tran 0.1n 3.26u 0 0.25n
+set wr_singlescale
+set wr_vecnames
+wrdata stage_ripple.txt v(outp) v(outn) v(xdut.p2)
+.endc
+.end
