@@ -31,7 +31,8 @@ def figures(folder):
     # Average the supply current over whole clock periods
     first, last = starts[0], starts[-1]
     window = (time >= first) & (time <= last)
-    current = -np.trapezoid(table["i(vsupply)"][window], time[window]) / (last - first)
+    span = time[window]
+    current = -np.trapezoid(table["i(vsupply)"][window], span) / (span[-1] - span[0])
 
     return {
         "hold_error_pct": 100 * float(np.max(np.abs(error))) / waves.OUTPUT_FULL_SCALE,

@@ -1,0 +1,268 @@
+"""Tests of the hold-sample measurements on signals with known answers"""
+import math
+import os
+
+import numpy as np
+import pytest
+
+from measure import loop_gain, stage_noise, stage_ripple, stage_startup, stage_step, stage_transfer, waves
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+PERIOD = 62.5e-9
+STEP = 0.1e-9
+TRANSFER_COLUMNS = ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(xdut.p2)", "i(vsupply)"]
+
+
+def write_table(path, columns, data):
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        for row in zip(*data):
+            handle.write(" ".join(f"{value:.9g}" for value in row) + "\n")
+
+
+def hold_phase(time, first_rise=42e-9, length=30e-9, high=1.2):
+    """A hold phase that rises every period at first_rise and stays high for length."""
+    offset = np.mod(time - first_rise, PERIOD)
+    return np.where((time >= first_rise) & (offset < length), high, 0.0)
+
+
+def held_output(time, phase, level_of, gain):
+    """Each hold shows gain times the input sampled just before it, and zero between holds."""
+    rises = waves.crossings(time, phase, 0.6, rising=True)
+    output = np.zeros_like(time)
+    for rise in rises:
+        inside = (time >= rise) & (phase > 0.6)
+        output[inside] = gain * level_of(rise - 3e-9)
+    return output
+
+
+def staircase(time):
+    levels = np.linspace(-0.15, 0.15, 8)
+    index = np.clip(((time - 57e-9) // (2 * PERIOD)).astype(int), 0, 7)
+    return levels[index]
+
+
+def transfer_case(folder, gain=2.0, common=0.70, current=2.5e-4, sign=1.0):
+    time = np.arange(0, 1075e-9, STEP)
+    phase = hold_phase(time)
+    difference = staircase(time)
+    output = sign * held_output(time, phase, lambda t: np.interp(t, time, difference), gain)
+    data = [time, 0.6 + difference / 2, 0.6 - difference / 2, common + output / 2, common - output / 2,
+            phase, np.full_like(time, -current)]
+    write_table(os.path.join(folder, "stage_transfer.txt"), TRANSFER_COLUMNS, data)
+
+
+# Stage transfer
+
+def test_transfer_exact_gain(tmp_path):
+    print("transfer: exact gain of two")
+    transfer_case(tmp_path)
+    result = stage_transfer.figures(str(tmp_path))
+    assert result["hold_error_pct"] == pytest.approx(0, abs=1e-6)
+    assert result["gain_error_pct"] == pytest.approx(0, abs=1e-6)
+    assert result["vocm_error_mv"] == pytest.approx(0, abs=1e-6)
+    assert result["idd_ma"] == pytest.approx(0.25, rel=1e-6)
+    assert result["hold_samples"] == 16
+
+
+def test_transfer_known_gain_error(tmp_path):
+    print("transfer: gain 0.5% low")
+    transfer_case(tmp_path, gain=2 * 0.995)
+    result = stage_transfer.figures(str(tmp_path))
+    assert result["gain_error_pct"] == pytest.approx(0.5, rel=1e-6)
+    assert result["hold_error_pct"] == pytest.approx(100 * 0.01 * 0.15 / 0.6, rel=1e-6)
+
+
+def test_transfer_catches_factor_two_and_sign(tmp_path):
+    print("transfer: gain of one and inverted output")
+    transfer_case(tmp_path, gain=1.0)
+    assert stage_transfer.figures(str(tmp_path))["gain_error_pct"] == pytest.approx(50, rel=1e-6)
+    transfer_case(tmp_path, sign=-1.0)
+    result = stage_transfer.figures(str(tmp_path))
+    assert result["gain_error_pct"] == pytest.approx(200, rel=1e-6)
+    assert result["hold_error_pct"] == pytest.approx(100, rel=1e-6)
+
+
+def test_transfer_common_mode_and_current(tmp_path):
+    print("transfer: common mode 30 mV high, 0.4 mA")
+    transfer_case(tmp_path, common=0.73, current=4e-4)
+    result = stage_transfer.figures(str(tmp_path))
+    assert result["vocm_error_mv"] == pytest.approx(30, rel=1e-6)
+    assert result["idd_ma"] == pytest.approx(0.4, rel=1e-6)
+
+
+def test_hold_times_follow_the_rising_edge():
+    print("hold times: 28 ns after the rising edge, not the falling one")
+    time = np.arange(0, 300e-9, STEP)
+    phase = hold_phase(time)
+    instants = waves.hold_times(time, phase, 1.2)
+    assert instants[0] == pytest.approx(42e-9 + 28e-9 - STEP / 2, abs=STEP)
+    falling = waves.crossings(time, phase, 0.6, rising=False)
+    assert not np.allclose(instants[: falling.size], falling[: instants.size] + 28e-9, atol=1e-9)
+
+
+# Missing and garbled inputs
+
+def test_missing_file_fails(tmp_path):
+    print("read: missing file")
+    with pytest.raises(waves.MeasureError):
+        stage_transfer.figures(str(tmp_path))
+
+
+def test_garbled_file_fails():
+    print("read: a row with a value missing")
+    with pytest.raises(waves.MeasureError):
+        waves.read_table(os.path.join(CASES, "garbled_wave.txt"), TRANSFER_COLUMNS)
+
+
+def test_missing_column_fails(tmp_path):
+    print("read: no supply current column")
+    path = tmp_path / "stage_transfer.txt"
+    time = np.arange(0, 20) * STEP
+    write_table(path, TRANSFER_COLUMNS[:-1], [time] * 6)
+    with pytest.raises(waves.MeasureError):
+        waves.read_table(str(path), TRANSFER_COLUMNS)
+
+
+def test_noise_without_total_fails():
+    print("noise: file with no integrated output noise")
+    with pytest.raises(waves.MeasureError):
+        stage_noise.read_noise(os.path.join(CASES, "noise_without_total.txt"))
+
+
+# Worst picks
+
+def test_worst_in_both_orders():
+    print("worst: picks the largest magnitude whatever the order")
+    assert waves.worst([0.1, -0.3, 0.2]) == -0.3
+    assert waves.worst([0.2, -0.3, 0.1][::-1]) == -0.3
+    assert waves.worst([0.3, -0.1]) == 0.3
+    assert waves.worst([-0.1, 0.3]) == 0.3
+
+
+# Settling
+
+def step_case(folder, tau):
+    time = np.arange(0, 670e-9, 0.05e-9)
+    phase = hold_phase(time, length=30e-9)
+    last = 167.5e-9
+    phase = np.where(time >= last, 1.2, np.where(time < 135e-9, phase, 0.0))
+    output = np.zeros_like(time)
+    output[(time >= 104.75e-9) & (time < 135e-9)] = -0.3
+    after = time >= last
+    output[after] = 0.3 * (1 - np.exp(-(time[after] - last) / tau))
+    write_table(os.path.join(folder, "stage_step.txt"), ["time", "v(outp)", "v(outn)", "v(xdut.p2)"],
+                [time, 0.7 + output / 2, 0.7 - output / 2, phase])
+
+
+def test_step_known_settling(tmp_path):
+    print("step: single time constant of 4 ns")
+    tau = 4e-9
+    step_case(tmp_path, tau)
+    result = stage_step.figures(str(tmp_path))
+    expected = 100 * math.exp(-28e-9 / tau) / (1 - math.exp(-(670e-9 - 5e-9 - 167.5e-9) / tau))
+    assert result["settle_error_pct"] == pytest.approx(expected, rel=2e-2)
+    step_case(tmp_path, 2 * tau)
+    assert stage_step.figures(str(tmp_path))["settle_error_pct"] > 10 * expected
+
+
+# Supply ripple
+
+def ripple_case(folder, amplitude):
+    time = np.arange(0, 3.26e-6, 0.25e-9)
+    phase = hold_phase(time)
+    output = held_output(time, phase, lambda t: amplitude * np.sin(2 * math.pi * 1e6 * t), 1.0)
+    write_table(os.path.join(folder, "stage_ripple.txt"), ["time", "v(outp)", "v(outn)", "v(xdut.p2)"],
+                [time, 0.7 + output / 2, 0.7 - output / 2, phase])
+
+
+def test_ripple_known_amplitude(tmp_path):
+    print("ripple: 200 uV peak at the output is 100 uV at the input, 46 dB")
+    ripple_case(tmp_path, 200e-6)
+    result = stage_ripple.figures(str(tmp_path))
+    assert result["ripple_input_uv"] == pytest.approx(100, rel=1e-3)
+    assert result["psrr_db"] == pytest.approx(20 * math.log10(0.02 / 100e-6), abs=0.01)
+    ripple_case(tmp_path, 400e-6)
+    assert stage_ripple.figures(str(tmp_path))["psrr_db"] == pytest.approx(20 * math.log10(0.02 / 200e-6), abs=0.01)
+
+
+# Loop gain
+
+def loop_table(path, gain, poles):
+    frequency = np.logspace(4, 10, 400)
+    loop = gain * np.ones_like(frequency, dtype=complex)
+    for pole in poles:
+        loop /= 1 + 1j * frequency / pole
+    write_table(path, ["frequency", "loop_re", "loop_im"], [frequency, loop.real, loop.imag])
+
+
+def analytic_margin(gain, poles):
+    from scipy.optimize import brentq
+    magnitude = lambda f: gain / np.prod([math.hypot(1, f / pole) for pole in poles]) - 1
+    crossing = brentq(magnitude, 1e4, 1e10)
+    return 180 - sum(math.degrees(math.atan(crossing / pole)) for pole in poles), crossing
+
+
+def test_phase_margin_two_poles(tmp_path):
+    print("loop: two poles with a known margin")
+    path = tmp_path / "loop.txt"
+    loop_table(path, 1000, [1e5, 200e6])
+    phase, crossing = loop_gain.margin(str(path))
+    expected_phase, expected_crossing = analytic_margin(1000, [1e5, 200e6])
+    assert phase == pytest.approx(expected_phase, abs=0.3)
+    assert crossing == pytest.approx(expected_crossing, rel=0.01)
+
+
+def test_phase_margin_lowest_in_both_orders(tmp_path):
+    print("loop: the lower of two margins, in either order")
+    loop_table(tmp_path / "stiff.txt", 1000, [1e5, 1e9])
+    loop_table(tmp_path / "soft.txt", 1000, [1e5, 80e6])
+    low, _ = analytic_margin(1000, [1e5, 80e6])
+    assert loop_gain.figures(str(tmp_path), ["stiff.txt", "soft.txt"])["phase_margin_deg"] == pytest.approx(low, abs=0.3)
+    assert loop_gain.figures(str(tmp_path), ["soft.txt", "stiff.txt"])["phase_margin_deg"] == pytest.approx(low, abs=0.3)
+
+
+def test_phase_margin_rejects_positive_feedback(tmp_path):
+    print("loop: inverted loop gain is refused")
+    path = tmp_path / "loop.txt"
+    loop_table(path, -1000, [1e5, 200e6])
+    with pytest.raises(waves.MeasureError):
+        loop_gain.margin(str(path))
+
+
+# Noise
+
+def test_noise_known_total():
+    print("noise: 0.4 mV at the output and kT/C at 27 C")
+    result = stage_noise.figures(CASES, 27.0)
+    sampled = math.sqrt(2 * 1.380649e-23 * 300.15 / 300e-15)
+    assert result["hold_noise_mv"] == pytest.approx(0.2, rel=1e-9)
+    assert result["input_noise_mv"] == pytest.approx(1000 * math.hypot(0.2e-3, sampled), rel=1e-9)
+    assert result["noise_share_xdut_xcore_xota_xm3_pct"] == pytest.approx(75, rel=1e-9)
+
+
+# Start-up
+
+def startup_case(folder, settled_at):
+    time = np.arange(0, 3.5e-6, 0.25e-9)
+    phase = hold_phase(time)
+    difference = np.full_like(time, 0.1)
+    output = held_output(time, phase, lambda t: 0.2 if t >= settled_at else 0.1, 1.0)
+    write_table(os.path.join(folder, "stage_startup.txt"), ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(xdut.p2)"],
+                [time, 0.6 + difference / 2, 0.6 - difference / 2, 0.7 + output / 2, 0.7 - output / 2, phase])
+
+
+def test_startup_first_settled_sample(tmp_path):
+    print("start-up: settled from the hold after 1.5 us")
+    startup_case(tmp_path, 1.5e-6)
+    result = stage_startup.figures(str(tmp_path))
+    rises = 42e-9 + PERIOD * np.arange(60)
+    first = rises[rises - 3e-9 >= 1.5e-6][0]
+    assert result["startup_us"] == pytest.approx(1e6 * (first + 28e-9), abs=1e-3)
+
+
+def test_startup_never_settled_fails(tmp_path):
+    print("start-up: never settles within the run")
+    startup_case(tmp_path, 10e-6)
+    with pytest.raises(waves.MeasureError):
+        stage_startup.figures(str(tmp_path))
