@@ -8,8 +8,8 @@ XP plate onb line vdd sg13_lv_pmos w=6u l=0.3u ng=2 as=2.04e-12 ad=1.02e-12 ps=1
 
 * Top-plate switch
 .subckt sampling_switch_top line plate on onb vdd vss
-XN plate on line vss sg13_lv_nmos w=4u l=0.3u ng=2 as=1.36e-12 ad=6.8e-13 ps=9.36e-06 pd=4.68e-06 $ does the work at 0.55 V, 1.9 kOhm with the PMOS at ss_cold
-XP plate onb line vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ near threshold at 0.55 V, kept small for injection
+XN plate on line vss sg13_lv_nmos w=6u l=0.3u ng=2 as=2.04e-12 ad=1.02e-12 ps=1.336e-05 pd=6.68e-06 $ top plate sits at vcmi near 0.69 V, where Vgs is only about 0.5 V
+XP plate onb line vdd sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72e-12 ad=1.36e-12 ps=1.736e-05 pd=8.68e-06 $ does most of the work at vcmi, sized for a 6 kOhm series path at ss_cold
 .ends sampling_switch_top
 
 * Hold switch
