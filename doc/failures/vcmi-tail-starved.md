@@ -1,0 +1,7 @@
+# Input common mode of 0.46 V starved the tail
+
+The first input common-mode replica set vcmi to 0.46 V. The tail node then fell to 0.13 V, the tail current source entered triode, and the OTA lost gain and speed at ss_cold.
+
+Cause: the replica diode XMN9 had a short, strong tail device, so the replica carried a smaller drop than the real input pair and its tail.
+
+Fix: the replica tail XMN10 was made 3.25/5 um with its gate on vcmi, which raises vcmi to about 0.665 V at tt (0.69 V at ss_cold). The tail node now sits at 0.375 V at tt in the loop_dm operating point.
