@@ -12,7 +12,8 @@ Vvocm vocmsrc 0 0.70
 Rvocm vocmsrc vocm 1k
 
 * clock, three periods, then the last hold stretched to 500 ns
-Vclk clksrc 0 pwl(0 0 10n 0 11n {vdd} 41.25n {vdd} 42.25n 0 72.5n 0 73.5n {vdd} 103.75n {vdd} 104.75n 0
+* It starts in p1, where every plate is driven, so the operating point has no floating node.
+Vclk clksrc 0 pwl(0 {vdd} 41.25n {vdd} 42.25n 0 72.5n 0 73.5n {vdd} 103.75n {vdd} 104.75n 0
 + 135n 0 136n {vdd} 166.25n {vdd} 167.25n 0)
 Rclk clksrc clk 50
 Vclkload clkloadsrc 0 pwl(0 {vdd} 10n {vdd} 11n 0 41.25n 0 42.25n {vdd} 72.5n {vdd} 73.5n 0 103.75n 0 104.75n {vdd}

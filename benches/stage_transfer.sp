@@ -12,7 +12,8 @@ Vvocm vocmsrc 0 0.70
 Rvocm vocmsrc vocm 1k
 
 * clock, p1 while high
-Vclk clksrc 0 pulse(0 {vdd} 10n 1n 1n 30.25n 62.5n)
+* It starts in p1, where every plate is driven, so the operating point has no floating node.
+Vclk clksrc 0 pulse({vdd} 0 41.25n 1n 1n 30.25n 62.5n)
 Rclk clksrc clk 50
 
 * input staircase, 8 levels from -0.15 to 0.15 V, changed in mid-hold
