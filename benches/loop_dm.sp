@@ -12,12 +12,33 @@ tran 0.1n 75n
 meas tran xp_hold find v(xp) at=70n
 meas tran xn_hold find v(xn) at=70n
 meas tran bottom_hold find v(xsample.bsp) at=70n
-alter vfeedxp dc=$&xp_hold
-alter vfeedxn dc=$&xn_hold
-alter vfeedbottom dc=$&bottom_hold
+
+* feed the hold levels, corrected for leakage
+* Switch leakage through 1 GOhm pulls the fed nodes off their hold levels, by tens of mV
+* at 85 C. Each pass moves each feed by the error that the last operating point left.
+set hxp = "$&xp_hold"
+set hxn = "$&xn_hold"
+set hbottom = "$&bottom_hold"
+set fxp = "$&xp_hold"
+set fxn = "$&xn_hold"
+set fbottom = "$&bottom_hold"
+repeat 12
+  alter vfeedxp dc=$fxp
+  alter vfeedxn dc=$fxn
+  alter vfeedbottom dc=$fbottom
+  op
+  let fxp = $fxp + $hxp - v(xp)
+  let fxn = $fxn + $hxn - v(xn)
+  let fbottom = $fbottom + $hbottom - v(xsample.bsp)
+  set fxp = "$&fxp"
+  set fxn = "$&fxn"
+  set fbottom = "$&fbottom"
+end
+let xp_error_mv = 1000*(v(xp) - $hxp)
+let bottom_error_mv = 1000*(v(xsample.bsp) - $hbottom)
+print xp_error_mv bottom_error_mv
 
 * print operating point
-op
 let tail_v = v(tail)
 let xp_v = v(xp)
 let bottom_v = v(xsample.bsp)
@@ -28,16 +49,18 @@ alter @vbreakp[acmag]=1
 alter @vbreakn[acmag]=1
 alter @vbreakn[acphase]=180
 ac dec 40 10k 10G
+set voltage_plot = $curplot
 alter @vbreakp[acmag]=0
 alter @vbreakn[acmag]=0
 alter @ibreakp[acmag]=1
 alter @ibreakn[acmag]=1
 alter @ibreakn[acphase]=180
 ac dec 40 10k 10G
+set current_plot = $curplot
 
 * combine by Tian and Middlebrook
-let voltage_gain = -(ac1.v(drivep)-ac1.v(driven))/(ac1.v(outp)-ac1.v(outn))
-let driver_current = ac2.i(vbreakn)-ac2.i(vbreakp)
+let voltage_gain = -({$voltage_plot}.v(drivep)-{$voltage_plot}.v(driven))/({$voltage_plot}.v(outp)-{$voltage_plot}.v(outn))
+let driver_current = {$current_plot}.i(vbreakn)-{$current_plot}.i(vbreakp)
 let current_gain = -driver_current/(2+driver_current)
 let loop = (voltage_gain*current_gain-1)/(voltage_gain+current_gain+2)
 let loop_re = real(loop)

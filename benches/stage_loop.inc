@@ -42,8 +42,9 @@ Ibreakn 0 outn dc 0 ac 0
 
 * hold levels fed through 1 GOhm
 * The nodes touch only capacitors and open switches in hold, so .op alone cannot find them.
-* A 1 TOhm feed lost to device leakage (xp sat 0.16 V below its hold level), while 1 GOhm
-* holds it within 1 mV and puts its pole near 0.5 kHz, far below the analysis band.
+* A 1 TOhm feed lost to device leakage (xp sat 0.16 V below its hold level). 1 GOhm puts
+* its pole near 0.5 kHz, far below the analysis band, and the .control block corrects the
+* feed levels for the leakage that is left.
 Vfeedxp feedxp 0 0.6
 Rfeedxp feedxp xp 1G
 Vfeedxn feedxn 0 0.6

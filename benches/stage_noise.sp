@@ -28,12 +28,13 @@ Xdut vdd 0 inp inn outp outn clk iref vocm incline_hold
 
 * hold levels fed through 1 GOhm
 * 1 TOhm loses to device leakage; 1 GOhm puts its pole near 0.5 kHz, below the band.
+* The feeds stand in for charge that the circuit holds, so they are noiseless.
 Vfeedxp feedxp 0 0.6
-Rfeedxp feedxp xdut.xp 1G
+Rfeedxp feedxp xdut.xp 1G noisy=0
 Vfeedxn feedxn 0 0.6
-Rfeedxn feedxn xdut.xn 1G
+Rfeedxn feedxn xdut.xn 1G noisy=0
 Vfeedbottom feedbottom 0 0.6
-Rfeedbottom feedbottom xdut.xsample.bsp 1G
+Rfeedbottom feedbottom xdut.xsample.bsp 1G noisy=0
 
 * next-stage load on the opposite phase
 Vsupplyload supplyload 0 {vdd}
@@ -54,19 +55,40 @@ tran 0.1n 75n
 meas tran xp_hold find v(xdut.xp) at=70n
 meas tran xn_hold find v(xdut.xn) at=70n
 meas tran bottom_hold find v(xdut.xsample.bsp) at=70n
-alter vfeedxp dc=$&xp_hold
-alter vfeedxn dc=$&xn_hold
-alter vfeedbottom dc=$&bottom_hold
+
+* feed the hold levels, corrected for leakage
+* Switch leakage through 1 GOhm pulls the fed nodes off their hold levels, by tens of mV
+* at 85 C. Each pass moves each feed by the error that the last operating point left.
+set hxp = "$&xp_hold"
+set hxn = "$&xn_hold"
+set hbottom = "$&bottom_hold"
+set fxp = "$&xp_hold"
+set fxn = "$&xn_hold"
+set fbottom = "$&bottom_hold"
+repeat 12
+  alter vfeedxp dc=$fxp
+  alter vfeedxn dc=$fxn
+  alter vfeedbottom dc=$fbottom
+  op
+  let fxp = $fxp + $hxp - v(xdut.xp)
+  let fxn = $fxn + $hxn - v(xdut.xn)
+  let fbottom = $fbottom + $hbottom - v(xdut.xsample.bsp)
+  set fxp = "$&fxp"
+  set fxn = "$&fxn"
+  set fbottom = "$&fbottom"
+end
+let xp_error_mv = 1000*(v(xdut.xp) - $hxp)
+let bottom_error_mv = 1000*(v(xdut.xsample.bsp) - $hbottom)
+print xp_error_mv bottom_error_mv
 
 * print operating point
-op
 let tail_v = v(xdut.xcore.tail)
 let xp_v = v(xdut.xp)
 print tail_v xp_v
 
 * integrate output noise
 noise v(outp,outn) vinp dec 20 1k 10G 1
-setplot noise2
+* the integrated noise is now the current plot
 let output_noise_uv = 1e6*onoise_total
 print output_noise_uv
 print all > noise_contributions.txt
