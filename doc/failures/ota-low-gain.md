@@ -4,4 +4,4 @@ The first cut of the folded-cascode OTA had plain cascodes and a differential ga
 
 Cause: the sg13_lv devices at 0.3 to 1 um have an intrinsic gain near 20 per stage in the bias range that the 1.2 V headroom allows, so a plain cascode reaches only about 400 on each side.
 
-Fix: the NMOS cascodes are regulated by one-transistor boosters (XM11 to XM14 in `spice/ota.spice`), the PMOS folding sources are wide and long in weak inversion, and the PMOS cascode gate diode (XMP6 in `spice/bias.spice`) was lengthened to 3 um to set the source headroom. The OTA block testbench (`scripts/run_block.sh ota_core tt`) now gives 60.0 dB at rest and 57.7 dB at 0.3 V of differential swing.
+Fix: the NMOS cascodes are regulated by one-transistor boosters (XM11 to XM14 in `spice/ota.spice`), the PMOS folding sources are wide and long in weak inversion, and the PMOS cascode gate diode (XMP6 in `spice/bias.spice`) was lengthened to 3 um to set the source headroom. With the present bias the OTA block testbench (`scripts/run_block.sh ota_core tt`) gives 58.6 dB at rest and 52.1 dB at 0.3 V of differential swing.

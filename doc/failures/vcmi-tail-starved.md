@@ -4,4 +4,4 @@ The first input common-mode replica set vcmi to 0.46 V. The tail node then fell 
 
 Cause: the replica diode XMN9 had a short, strong tail device, so the replica carried a smaller drop than the real input pair and its tail.
 
-Fix: the replica tail XMN10 was made 3.25/5 um with its gate on vcmi, which raises vcmi to about 0.665 V at tt (0.69 V at ss_cold). The tail node now sits at 0.375 V at tt in the loop_dm operating point.
+Fix: the replica tail XMN10 was made 3.25/5 um with its gate on vcmi, which raises vcmi to about 0.665 V at tt (0.69 V at ss_cold). The tail node now sits at 0.381 V at tt in the loop_dm operating point (`signoff run signoff/incline_hold.toml`).
