@@ -7,15 +7,15 @@ from measure import waves
 
 WARM_UP = 100e-9
 VOCM = 0.70
-VDD_COLUMN = "v(xdut.p2)"
+PHASE_COLUMN = "v(xdut.p2)"
+COLUMNS = ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)", PHASE_COLUMN, "i(vsupply)"]
 
 
 def figures(folder):
-    table = waves.read_table(os.path.join(folder, "stage_transfer.txt"),
-                             ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)", VDD_COLUMN, "i(vsupply)"])
+    table = waves.read_table(os.path.join(folder, "stage_transfer.txt"), COLUMNS)
     time = table["time"]
-    high = float(np.max(table[VDD_COLUMN]))
-    instants = waves.hold_times(time, table[VDD_COLUMN], high, after=WARM_UP)
+    high = float(np.max(table[PHASE_COLUMN]))
+    instants = waves.hold_times(time, table[PHASE_COLUMN], high, after=WARM_UP)
     if instants.size < 8:
         raise waves.MeasureError(f"only {instants.size} hold samples")
 

@@ -7,9 +7,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from measure import waves  # noqa: E402
-
-COLUMNS = ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(xdut.p2)", "i(vsupply)"]
+from measure import stage_transfer, waves  # noqa: E402
 
 
 def main(argv):
@@ -18,13 +16,13 @@ def main(argv):
     source, target = argv[1], argv[2]
     print(f"plot_transfer: reading {source}")
     try:
-        table = waves.read_table(source, COLUMNS)
+        table = waves.read_table(source, stage_transfer.COLUMNS)
     except waves.MeasureError as error:
         sys.exit(f"plot_transfer: {error}")
 
     time = table["time"] * 1e9
-    high = float(table["v(xdut.p2)"].max())
-    instants = waves.hold_times(table["time"], table["v(xdut.p2)"], high, after=100e-9)
+    phase = table[stage_transfer.PHASE_COLUMN]
+    instants = waves.hold_times(table["time"], phase, float(phase.max()), after=stage_transfer.WARM_UP)
     differential_in = table["v(inp)"] - table["v(inn)"]
     differential_out = table["v(outp)"] - table["v(outn)"]
     held = waves.at(table["time"], differential_out, instants)
