@@ -7,7 +7,6 @@ from measure import waves
 
 BOLTZMANN = 1.380649e-23
 SAMPLING_CAPACITANCE = 300e-15
-CLOSED_LOOP_GAIN = 2.0
 LISTED = 6
 PART = re.compile(r"_(idid|flicker|thermal|1overf|igig|igs|igd|igcs|igcd|shot|rg|rs|rd)$")
 
@@ -42,7 +41,7 @@ def sampled_noise(temperature):
 
 def figures(folder, temperature):
     total, devices = read_noise(os.path.join(folder, "noise_contributions.txt"))
-    amplifier = total / CLOSED_LOOP_GAIN
+    amplifier = total / waves.CLOSED_LOOP_GAIN
     sampled = sampled_noise(temperature)
     result = {
         "input_noise_mv": 1000 * math.hypot(amplifier, sampled),

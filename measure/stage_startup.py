@@ -10,14 +10,14 @@ PHASE_HIGH = 1.0
 
 
 def figures(folder):
-    table = waves.read_table(os.path.join(folder, "stage_startup.txt"), ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(xdut.p2)"])
+    table = waves.read_table(os.path.join(folder, "stage_startup.txt"), ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)", waves.PHASE_COLUMN])
     time = table["time"]
 
     # Take only holds whose phase reached a full level, since the clock generator wakes with the supply
-    instants = waves.hold_times(time, table["v(xdut.p2)"], PHASE_HIGH)
+    instants = waves.hold_times(time, table[waves.PHASE_COLUMN], PHASE_HIGH)
     if instants.size < 4:
         raise waves.MeasureError(f"only {instants.size} hold samples in the start-up run")
-    expected = 2 * waves.at(time, table["v(inp)"] - table["v(inn)"], instants)
+    expected = waves.CLOSED_LOOP_GAIN * waves.at(time, table["v(inp)"] - table["v(inn)"], instants)
     error = 100 * np.abs(waves.at(time, table["v(outp)"] - table["v(outn)"], instants) - expected) / waves.OUTPUT_FULL_SCALE
     bad = np.nonzero(error > LIMIT_PCT)[0]
     if bad.size and bad[-1] == instants.size - 1:

@@ -9,8 +9,8 @@ FINAL_MARGIN = 5e-9
 
 
 def figures(folder):
-    table = waves.read_table(os.path.join(folder, "stage_step.txt"), ["time", "v(outp)", "v(outn)", "v(xdut.p2)"])
-    time, phase = table["time"], table["v(xdut.p2)"]
+    table = waves.read_table(os.path.join(folder, "stage_step.txt"), ["time", "v(outp)", "v(outn)", waves.PHASE_COLUMN])
+    time, phase = table["time"], table[waves.PHASE_COLUMN]
     starts = waves.crossings(time, phase, float(np.max(phase)) / 2, rising=True)
     if starts.size < 3:
         raise waves.MeasureError(f"only {starts.size} hold phases in the step run")

@@ -7,15 +7,14 @@ from measure import waves
 
 WARM_UP = 100e-9
 VOCM = 0.70
-PHASE_COLUMN = "v(xdut.p2)"
-COLUMNS = ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)", PHASE_COLUMN, "i(vsupply)"]
+COLUMNS = ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)", waves.PHASE_COLUMN, "i(vsupply)"]
 
 
 def figures(folder):
     table = waves.read_table(os.path.join(folder, "stage_transfer.txt"), COLUMNS)
     time = table["time"]
-    high = float(np.max(table[PHASE_COLUMN]))
-    instants = waves.hold_times(time, table[PHASE_COLUMN], high, after=WARM_UP)
+    high = float(np.max(table[waves.PHASE_COLUMN]))
+    instants = waves.hold_times(time, table[waves.PHASE_COLUMN], high, after=WARM_UP)
     if instants.size < 8:
         raise waves.MeasureError(f"only {instants.size} hold samples")
 
@@ -25,7 +24,7 @@ def figures(folder):
     output = waves.at(time, table["v(outp)"] - table["v(outn)"], instants)
     common = waves.at(time, (table["v(outp)"] + table["v(outn)"]) / 2, instants)
 
-    error = output - 2 * sampled
+    error = output - waves.CLOSED_LOOP_GAIN * sampled
     slope, _ = waves.gain_slope(sampled, output)
 
     # Average the supply current over whole clock periods
@@ -36,7 +35,7 @@ def figures(folder):
 
     return {
         "hold_error_pct": 100 * float(np.max(np.abs(error))) / waves.OUTPUT_FULL_SCALE,
-        "gain_error_pct": 100 * abs(slope / 2 - 1),
+        "gain_error_pct": 100 * abs(slope / waves.CLOSED_LOOP_GAIN - 1),
         "vocm_error_mv": 1000 * float(np.max(np.abs(common - VOCM))),
         "idd_ma": 1000 * current,
         "hold_samples": instants.size,

@@ -7,6 +7,8 @@ import numpy as np
 
 HOLD_DELAY = 28e-9
 OUTPUT_FULL_SCALE = 0.6
+CLOSED_LOOP_GAIN = 2.0
+PHASE_COLUMN = "v(xdut.p2)"
 
 
 class MeasureError(Exception):

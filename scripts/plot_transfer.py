@@ -21,7 +21,7 @@ def main(argv):
         sys.exit(f"plot_transfer: {error}")
 
     time = table["time"] * 1e9
-    phase = table[stage_transfer.PHASE_COLUMN]
+    phase = table[waves.PHASE_COLUMN]
     instants = waves.hold_times(table["time"], phase, float(phase.max()), after=stage_transfer.WARM_UP)
     differential_in = table["v(inp)"] - table["v(inn)"]
     differential_out = table["v(outp)"] - table["v(outn)"]
