@@ -1,7 +1,16 @@
 incline-hold differential loop gain in hold
 .param vdd=1.2
 .param sample_phase=0
+.include ../spice/ota_core.spice
 .include stage_loop.inc
+
+* core, broken at its outputs
+* Every load of the outputs, the common-mode sense ports too, sits past the break.
+Xcore vdd 0 xp xn drivep driven outp outn vocm vbp vbpc vfold vbn icm ota_core
+Vbreakp outp drivep dc 0 ac 0
+Vbreakn outn driven dc 0 ac 0
+Ibreakp 0 outp dc 0 ac 0
+Ibreakn 0 outn dc 0 ac 0
 
 .options method=gear reltol=1e-4
 .control
@@ -39,7 +48,7 @@ let bottom_error_mv = 1000*(v(xsample.bsp) - $hbottom)
 print xp_error_mv bottom_error_mv
 
 * print operating point
-let tail_v = v(tail)
+let tail_v = v(xcore.tail)
 let xp_v = v(xp)
 let bottom_v = v(xsample.bsp)
 print tail_v xp_v bottom_v

@@ -1,4 +1,4 @@
-* incline-hold built from its blocks, OTA outputs broken for loop gain
+* incline-hold built from its blocks, core and loop break left to the deck
 
 * supply and references
 Vsupply supply 0 {vdd}
@@ -22,23 +22,14 @@ Rinn innsrc inn 50
 
 * stage blocks
 Xclock vdd 0 clk p1 p1b p1e p1eb p2 p2b clockgen
-Xbias vdd 0 iref vbn vbnc vbp vbpc vcmi icm bias
+Xbias vdd 0 iref vbn vbp vbpc vfold vcmi icm bias
 Xsample vdd 0 inp inn xp xn outp outn vcmi p1 p1b p1e p1eb p2 p2b sampling
-Xota vdd 0 xp xn drivep driven tail vbp vbpc vbnc vbn ota
-Xcmfb vdd 0 outp outn vocm tail icm cmfb
 Cwp1 p1 0 10f
 Cwp1b p1b 0 10f
 Cwp1e p1e 0 10f
 Cwp1eb p1eb 0 10f
 Cwp2 p2 0 10f
 Cwp2b p2b 0 10f
-
-* loop break at the OTA outputs
-* Every load of the outputs, the common-mode sense gates too, sits past the break.
-Vbreakp outp drivep dc 0 ac 0
-Vbreakn outn driven dc 0 ac 0
-Ibreakp 0 outp dc 0 ac 0
-Ibreakn 0 outn dc 0 ac 0
 
 * hold levels fed through 1 GOhm
 * The nodes touch only capacitors and open switches in hold, so .op alone cannot find them.

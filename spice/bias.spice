@@ -1,12 +1,12 @@
 * Bias generator
 
-.subckt bias vdd vss iref vbn vbnc vbp vbpc vcmi icm
+.subckt bias vdd vss iref vbn vbp vbpc vfold vcmi icm
 
 * PMOS reference
 * folding-source density at 10 uA
-XMP1 ref_mid vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44e-12 ad=2.72e-12 ps=3.336e-05 pd=1.668e-05
+XMP1 vfold vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44e-12 ad=2.72e-12 ps=3.336e-05 pd=1.668e-05
 * OTA PMOS cascode density at 10 uA, so XMP1 sees the folding-source Vds
-XMP2 vbp vbpc ref_mid vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.08e-12 ad=2.72e-12 ps=2.604e-05 pd=1.736e-05
+XMP2 vbp vbpc vfold vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.08e-12 ad=2.72e-12 ps=2.604e-05 pd=1.736e-05
 * Link the reference pin to vbp. The port list keeps them apart, and the
 * device carries the pin current below vbp, so vbp sees no drop.
 XML vbp vdd iref vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
@@ -42,7 +42,7 @@ XMN5 vbnc vbnc vss vss sg13_lv_nmos w=0.4u l=7u ng=1 as=1.36e-13 ad=1.36e-13 ps=
 * copy of XMN5
 XMN6 vbpc vbnc vss vss sg13_lv_nmos w=0.4u l=7u ng=1 as=1.36e-13 ad=1.36e-13 ps=1.48e-06 pd=1.48e-06
 * weak diode, source Vds 30 to 55 mV over Vdsat
-XMP6 vbpc vbpc vdd vdd sg13_lv_pmos w=0.5u l=3u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+XMP6 vbpc vbpc vdd vdd sg13_lv_pmos w=1u l=3u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
 
 * CMFB reference current
 * copy of one folding source, 60 uA
@@ -64,7 +64,7 @@ XMN10 cmi_tail vcmi vss vss sg13_lv_nmos w=3.25u l=5u ng=1 as=1.105e-12 ad=1.105
 C_vbp vbp vss 20f
 C_vbpc vbpc vss 20f
 C_vbn vbn vss 20f
-C_vbnc vbnc vss 20f
+C_vfold vfold vss 20f
 C_vcmi vcmi vss 20f
 C_icm icm vss 20f
 

@@ -2,9 +2,9 @@
 
 .subckt incline_hold vdd vss inp inn outp outn clk iref vocm
 Xclock vdd vss clk p1 p1b p1e p1eb p2 p2b clockgen
-Xbias vdd vss iref vbn vbnc vbp vbpc vcmi icm bias
+Xbias vdd vss iref vbn vbp vbpc vfold vcmi icm bias
 Xsample vdd vss inp inn xp xn outp outn vcmi p1 p1b p1e p1eb p2 p2b sampling
-Xcore vdd vss xp xn outp outn vocm vbp vbpc vbnc vbn icm ota_core
+Xcore vdd vss xp xn outp outn outp outn vocm vbp vbpc vfold vbn icm ota_core
 
 * clock wire loads
 * Estimated at 0.1 fF/um of Metal2 over 100 um from the clock generator to the switches.

@@ -1,6 +1,21 @@
 * Folded-cascode OTA
 
-.subckt ota vdd vss xp xn outp outn tail vbp vbpc vbnc vbn
+* PMOS cascode booster
+* The booster input sits near the folding node, 0.1 to 0.2 V under vdd, so an NMOS pair
+* takes it and folds into PMOS sources, leaving the output low enough for the cascode gate.
+.subckt ota_booster vdd vss fold ref gate vbp vbpc vbn
+XB1 sidea fold btail vss sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04e-12 ad=2.04e-12 ps=1.268e-05 pd=1.268e-05 $ 7.5 uA, weak inversion for gm
+XB2 sideb ref btail vss sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04e-12 ad=2.04e-12 ps=1.268e-05 pd=1.268e-05 $ matches XB1
+XB3 btail vbn vss vss sg13_lv_nmos w=4.5u l=1u ng=1 as=1.53e-12 ad=1.53e-12 ps=9.68e-06 pd=9.68e-06 $ 15 uA, output-sink density
+XB4 sidea vbp vdd vdd sg13_lv_pmos w=24u l=1u ng=3 as=5.44e-12 ad=5.44e-12 ps=3.336e-05 pd=3.336e-05 $ 15 uA, folding-source density
+XB5 sideb vbp vdd vdd sg13_lv_pmos w=24u l=1u ng=3 as=5.44e-12 ad=5.44e-12 ps=3.336e-05 pd=3.336e-05 $ matches XB4
+XB6 gate vbpc sidea vdd sg13_lv_pmos w=12u l=0.5u ng=3 as=2.72e-12 ad=2.72e-12 ps=1.736e-05 pd=1.736e-05 $ 7.5 uA, bias-cascode density
+XB7 mirror vbpc sideb vdd sg13_lv_pmos w=12u l=0.5u ng=3 as=2.72e-12 ad=2.72e-12 ps=1.736e-05 pd=1.736e-05 $ matches XB6
+XB8 mirror mirror vss vss sg13_lv_nmos w=3u l=1u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06 $ 7.5 uA, long for output resistance
+XB9 gate mirror vss vss sg13_lv_nmos w=3u l=1u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06 $ matches XB8
+.ends ota_booster
+
+.subckt ota vdd vss xp xn outp outn tail vbp vbpc vfold vbn
 
 * input pair
 * xp drives the outp side, so outp falls as xp rises
@@ -11,9 +26,13 @@ XM2 foldn xn tail vss sg13_lv_nmos w=20u l=0.3u ng=4 as=5.1e-12 ad=3.4e-12 ps=3.
 XM3 foldp vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=16 as=1.836e-11 ad=1.632e-11 ps=0.0001141 pd=0.0001014 $ 60 uA, long for output resistance, wide for headroom
 XM4 foldn vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=16 as=1.836e-11 ad=1.632e-11 ps=0.0001141 pd=0.0001014 $ matches XM3
 
-* PMOS cascodes
-XM5 outp vbpc foldp vdd sg13_lv_pmos w=48u l=0.5u ng=12 as=9.52e-12 ad=8.16e-12 ps=6.076e-05 pd=5.208e-05 $ 30 uA, weak inversion for low Vdsat
-XM6 outn vbpc foldn vdd sg13_lv_pmos w=48u l=0.5u ng=12 as=9.52e-12 ad=8.16e-12 ps=6.076e-05 pd=5.208e-05 $ matches XM5
+* regulated PMOS cascodes
+* Each booster holds its folding node on vfold, the bias block's replica of a folding source,
+* so the sources copy the replica current at its own drain voltage even with little headroom.
+XM5 outp gatep foldp vdd sg13_lv_pmos w=48u l=0.3u ng=12 as=9.52e-12 ad=8.16e-12 ps=6.076e-05 pd=5.208e-05 $ 30 uA, weak inversion for low Vdsat
+XM6 outn gaten foldn vdd sg13_lv_pmos w=48u l=0.3u ng=12 as=9.52e-12 ad=8.16e-12 ps=6.076e-05 pd=5.208e-05 $ matches XM5
+Xboostp vdd vss foldp vfold gatep vbp vbpc vbn ota_booster
+Xboostn vdd vss foldn vfold gaten vbp vbpc vbn ota_booster
 
 * regulated NMOS cascodes
 * Each cascode gate is driven by a one-transistor booster that holds its source, because the kit's short devices give a gain per stage near 20 only.
@@ -27,9 +46,4 @@ XM14 boostn vbp vdd vdd sg13_lv_pmos w=4.8u l=1u ng=1 as=1.632e-12 ad=1.632e-12 
 * output sinks
 XM9 sinkp vbn vss vss sg13_lv_nmos w=9u l=1u ng=3 as=2.04e-12 ad=2.04e-12 ps=1.336e-05 pd=1.336e-05 $ 30 uA, long for output resistance and low noise
 XM10 sinkn vbn vss vss sg13_lv_nmos w=9u l=1u ng=3 as=2.04e-12 ad=2.04e-12 ps=1.336e-05 pd=1.336e-05 $ matches XM9
-
-* wire loads
-* Estimated at 0.1 fF/um of Metal2 over 20 um between input pair and folding node.
-Cwfoldp foldp vss 2f
-Cwfoldn foldn vss 2f
 .ends ota

@@ -23,7 +23,7 @@ Xinput inline inlow vdd vss vdd vss sampling_switch_input
 * A buffer copies vcmi so that the test current does not load the bias.
 iref iref 0 10u
 rref iref 0 1meg
-Xbias vdd vss iref vbn vbnc vbp vbpc vcmi icm bias
+Xbias vdd vss iref vbn vbp vbpc vfold vcmi icm bias
 ebuffer vcmicopy 0 vcmi 0 1
 vtophigh tophigh vcmicopy 5m
 vtoplow toplow vcmicopy -5m
