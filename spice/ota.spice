@@ -6,13 +6,14 @@
 .subckt ota_booster vdd vss fold ref gate vbp vbpc vbn
 XB1 sidea fold btail vss sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04e-12 ad=2.04e-12 ps=1.268e-05 pd=1.268e-05 $ 7.5 uA, weak inversion for gm
 XB2 sideb ref btail vss sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04e-12 ad=2.04e-12 ps=1.268e-05 pd=1.268e-05 $ matches XB1
-XB3 btail vbn vss vss sg13_lv_nmos w=4.5u l=1u ng=1 as=1.53e-12 ad=1.53e-12 ps=9.68e-06 pd=9.68e-06 $ 15 uA, output-sink density
+XB3 btail vbn vss vss sg13_lv_nmos w=9u l=2u ng=3 as=2.04e-12 ad=2.04e-12 ps=1.336e-05 pd=1.336e-05 $ 15 uA, output-sink density
 XB4 sidea vbp vdd vdd sg13_lv_pmos w=24u l=1u ng=3 as=5.44e-12 ad=5.44e-12 ps=3.336e-05 pd=3.336e-05 $ 15 uA, folding-source density
 XB5 sideb vbp vdd vdd sg13_lv_pmos w=24u l=1u ng=3 as=5.44e-12 ad=5.44e-12 ps=3.336e-05 pd=3.336e-05 $ matches XB4
 XB6 gate vbpc sidea vdd sg13_lv_pmos w=12u l=0.5u ng=3 as=2.72e-12 ad=2.72e-12 ps=1.736e-05 pd=1.736e-05 $ 7.5 uA, bias-cascode density
 XB7 mirror vbpc sideb vdd sg13_lv_pmos w=12u l=0.5u ng=3 as=2.72e-12 ad=2.72e-12 ps=1.736e-05 pd=1.736e-05 $ matches XB6
-XB8 mirror mirror vss vss sg13_lv_nmos w=3u l=1u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06 $ 7.5 uA, long for output resistance
+XB8 mirror mirror vss vss sg13_lv_nmos w=3u l=1u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06 $ 7.5 uA, short to keep the mirror pole above the booster loop crossover
 XB9 gate mirror vss vss sg13_lv_nmos w=3u l=1u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06 $ matches XB8
+XC1 gate vss cap_cmim w=11.5u l=11.5u $ 200 fF, sets the booster loop crossover below the folding-node pole
 .ends ota_booster
 
 .subckt ota vdd vss xp xn outp outn tail vbp vbpc vfold vbn
@@ -23,8 +24,8 @@ XM1 foldp xp tail vss sg13_lv_nmos w=20u l=0.3u ng=4 as=5.1e-12 ad=3.4e-12 ps=3.
 XM2 foldn xn tail vss sg13_lv_nmos w=20u l=0.3u ng=4 as=5.1e-12 ad=3.4e-12 ps=3.204e-05 pd=2.136e-05 $ matches XM1
 
 * folding sources
-XM3 foldp vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=16 as=1.836e-11 ad=1.632e-11 ps=0.0001141 pd=0.0001014 $ 60 uA, long for output resistance, wide for headroom
-XM4 foldn vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=16 as=1.836e-11 ad=1.632e-11 ps=0.0001141 pd=0.0001014 $ matches XM3
+XM3 foldp vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=12 as=1.904e-11 ad=1.632e-11 ps=0.0001168 pd=0.0001001 $ 60 uA, long for output resistance, wide for headroom
+XM4 foldn vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=12 as=1.904e-11 ad=1.632e-11 ps=0.0001168 pd=0.0001001 $ matches XM3
 
 * regulated PMOS cascodes
 * Each booster holds its folding node on vfold, the bias block's replica of a folding source,
@@ -42,8 +43,14 @@ XM11 boostp sinkp vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps
 XM12 boostn sinkn vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ matches XM11
 XM13 boostp vbp vdd vdd sg13_lv_pmos w=4.8u l=1u ng=1 as=1.632e-12 ad=1.632e-12 ps=1.028e-05 pd=1.028e-05 $ 3 uA booster load, a slice of XM3
 XM14 boostn vbp vdd vdd sg13_lv_pmos w=4.8u l=1u ng=1 as=1.632e-12 ad=1.632e-12 ps=1.028e-05 pd=1.028e-05 $ matches XM13
+XC4 boostp vss cap_cmim w=5u l=5u $ 40 fF, keeps the booster loop crossover under the sink-node pole
+XC5 boostn vss cap_cmim w=5u l=5u $ matches XC4
 
 * output sinks
-XM9 sinkp vbn vss vss sg13_lv_nmos w=9u l=1u ng=3 as=2.04e-12 ad=2.04e-12 ps=1.336e-05 pd=1.336e-05 $ 30 uA, long for output resistance and low noise
-XM10 sinkn vbn vss vss sg13_lv_nmos w=9u l=1u ng=3 as=2.04e-12 ad=2.04e-12 ps=1.336e-05 pd=1.336e-05 $ matches XM9
+XM9 sinkp vbn vss vss sg13_lv_nmos w=18u l=2u ng=6 as=4.08e-12 ad=3.06e-12 ps=2.672e-05 pd=2.004e-05 $ 30 uA, long for output resistance and low noise
+XM10 sinkn vbn vss vss sg13_lv_nmos w=18u l=2u ng=6 as=4.08e-12 ad=3.06e-12 ps=2.672e-05 pd=2.004e-05 $ matches XM9
+
+* output compensation
+XC2 outp vss cap_cmim w=8.2u l=8.2u $ 100 fF, slows the common-mode loop in sampling, where the outputs carry no other load
+XC3 outn vss cap_cmim w=8.2u l=8.2u $ matches XC2
 .ends ota
