@@ -57,9 +57,9 @@ XMP8 icm vbpc icm_mid vdd sg13_lv_pmos w=96u l=0.5u ng=24 as=1.768e-11 ad=1.632e
 XMP9 vcmi vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.16e-12 ad=5.44e-12 ps=5.004e-05 pd=3.336e-05
 * input-pair finger width and density at 21 uA
 XMN9 vcmi vcmi cmi_tail vss sg13_lv_nmos w=14u l=0.3u ng=3 as=3.173e-12 ad=3.173e-12 ps=2.003e-05 pd=2.003e-05
-* Keep the tail replica gate on vcmi. Its triode drop of about 0.15 V then
-* rises with vcmi and degenerates the diode less than a fixed gate would.
-XMN10 cmi_tail vcmi vss vss sg13_lv_nmos w=3.25u l=5u ng=1 as=1.105e-12 ad=1.105e-12 ps=7.18e-06 pd=7.18e-06
+* Copy the CMFB tail device as a diode at its own density. The OTA tail then sits at the
+* drain level of the CMFB reference device at every corner, so the two carry equal currents.
+XMN10 cmi_tail cmi_tail vss vss sg13_lv_nmos w=30u l=2u ng=5 as=6.12e-12 ad=6.12e-12 ps=3.804e-05 pd=3.804e-05
 
 * Wire loads
 * 0.1 fF per um of Metal2, 200 um guessed from the bias block to the core
