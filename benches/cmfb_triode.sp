@@ -7,7 +7,7 @@ Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
 Iref iref 0 10u
 Rref iref 0 1meg
-Xbias vdd 0 iref vbn vbnc vbp vbpc vcmi icm bias
+Xbias vdd 0 iref vbn vbp vbpc vfold vcmi icm bias
 Vvocm vocmsrc 0 0.70
 Rvocm vocmsrc vocm 1k
 
@@ -27,16 +27,27 @@ Cln outn 0 410f
 Itestp 0 outp 0
 Itestn 0 outn 0
 
-Xcore vdd 0 xp xn outp outn vocm vbp vbpc vbnc vbn icm ota_core
+Xcore vdd 0 xp xn outp outn outp outn vocm vbp vbpc vfold vbn icm ota_core
+
+* replicas of the sense devices
+* A flat extraction renumbers the core's devices, so only nets are probed: the sense
+* gates on outp and outn and the shared drain xcore.xcmfb.sense, with the source on
+* ground. Each replica is driven to the voltages of one sense device and gives its
+* saturation voltage. The drivers only sense the core's nets.
+Ereplicagatep replica_gatep 0 outp 0 1
+Ereplicagaten replica_gaten 0 outn 0 1
+Ereplicadrain replica_drain 0 xcore.xcmfb.sense 0 1
+XMreplicap replica_drain replica_gatep 0 0 sg13_lv_nmos w=3u l=1u ng=2 as=1.02e-12 ad=5.1e-13 ps=7.36e-06 pd=3.68e-06
+XMreplican replica_drain replica_gaten 0 0 sg13_lv_nmos w=3u l=1u ng=2 as=1.02e-12 ad=5.1e-13 ps=7.36e-06 pd=3.68e-06
 
 .control
 set num_threads=1
-save v(outp) v(outn) @n.xcore.xcmfb.xm2.nsg13_lv_nmos[vds] @n.xcore.xcmfb.xm2.nsg13_lv_nmos[vdss] @n.xcore.xcmfb.xm3.nsg13_lv_nmos[vds] @n.xcore.xcmfb.xm3.nsg13_lv_nmos[vdss]
+save v(outp) v(outn) v(xcore.xcmfb.sense) @n.xmreplicap.nsg13_lv_nmos[vdss] @n.xmreplican.nsg13_lv_nmos[vdss]
 
 * sweep the full differential swing
 dc vswing -0.3 0.3 0.025
-let margin_plus = 1000*(@n.xcore.xcmfb.xm2.nsg13_lv_nmos[vdss]-@n.xcore.xcmfb.xm2.nsg13_lv_nmos[vds])
-let margin_minus = 1000*(@n.xcore.xcmfb.xm3.nsg13_lv_nmos[vdss]-@n.xcore.xcmfb.xm3.nsg13_lv_nmos[vds])
+let margin_plus = 1000*(@n.xmreplicap.nsg13_lv_nmos[vdss]-v(xcore.xcmfb.sense))
+let margin_minus = 1000*(@n.xmreplican.nsg13_lv_nmos[vdss]-v(xcore.xcmfb.sense))
 let plus_worst = vecmin(margin_plus)
 let minus_worst = vecmin(margin_minus)
 let margin_mv = (plus_worst+minus_worst-abs(plus_worst-minus_worst))/2

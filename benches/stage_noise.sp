@@ -46,6 +46,25 @@ Rloadoutp loadout loadoutp 1k
 Rloadoutn loadout loadoutn 1k
 Xload vddload 0 outp outn loadxp loadxn loadoutp loadoutn loadcm l1 l1b l1e l1eb l2 l2b sampling
 
+* sampling network frozen as its top switches open
+* A copy of the stage's blocks on its own supply, in p1 with p1e already low, gives the
+* capacitance on the top plate and the share of it that holds the signal (Cs and Cf) at the
+* corner, for the sampled kT/C. It does not reach the stage's outputs.
+Vprobesupply probe_vdd 0 {vdd}
+Vprobeon probe_on 0 {vdd}
+Vprobeoff probe_off 0 0
+Iprobeiref probe_iref 0 10u
+Rprobeiref probe_iref 0 1meg
+Xprobebias probe_vdd 0 probe_iref probe_vbn probe_vbp probe_vbpc probe_vfold probe_vcmi probe_icm bias
+Xprobesample probe_vdd 0 probe_inp probe_inn probe_xp probe_xn probe_outp probe_outn probe_vcmi
++ probe_on probe_off probe_off probe_on probe_off probe_on sampling
+Xprobecore probe_vdd 0 probe_xp probe_xn probe_outp probe_outn probe_outp probe_outn vocm
++ probe_vbp probe_vbpc probe_vfold probe_vbn probe_icm ota_core
+Vprobeinp probe_inp 0 0.6
+Vprobeinn probe_inn 0 0.6
+Vprobexp probe_xp 0 dc 0.7 ac 0
+Rprobexn probe_vcmi probe_xn 1G noisy=0
+
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
@@ -85,6 +104,19 @@ print xp_error_mv bottom_error_mv
 let tail_v = v(xdut.xcore.tail)
 let xp_v = v(xdut.xp)
 print tail_v xp_v
+
+* measure the sampling capacitance at 1 MHz
+* The top plate is held at the level that the top switch leaves, and Cs and Cf return
+* their current through the input switches to the input source.
+let probe_level = v(probe_vcmi)
+alter vprobexp dc=$&probe_level
+alter @vprobexp[acmag]=1
+ac lin 1 1meg 1meg
+let top_plate_ff = -1e15*imag(i(vprobexp))/(2*pi*real(frequency))
+let signal_ff = 1e15*imag(i(vprobeinp))/(2*pi*real(frequency))
+print top_plate_ff signal_ff
+print top_plate_ff signal_ff > sampling_capacitance.txt
+alter @vprobexp[acmag]=0
 
 * integrate output noise
 noise v(outp,outn) vinp dec 20 1k 10G 1

@@ -2,6 +2,7 @@ incline-hold supply ripple rejection
 .include ../spice/ota_core.spice
 .include ../spice/incline_hold.spice
 .param vdd=1.2
+.param level=0
 
 * supply with 20 mV peak at 1 MHz, and references
 Vsupply supply 0 sin({vdd} 20m 1meg)
@@ -16,34 +17,46 @@ Rvocm vocmsrc vocm 1k
 Vclk clksrc 0 pulse({vdd} 0 41.25n 1n 1n 30.25n 62.5n)
 Rclk clksrc clk 50
 
-* input held at mid-scale
-Vinp inpsrc 0 0.6
-Vinn innsrc 0 0.6
+* input held at one level, differential
+Vinp inpsrc 0 {0.6+level/2}
+Vinn innsrc 0 {0.6-level/2}
 Rinp inpsrc inp 50
 Rinn innsrc inn 50
 
 * stage
 Xdut vdd 0 inp inn outp outn clk iref vocm incline_hold
 
-* next-stage load on the opposite phase, on a clean supply of its own
-Vsupplyload supplyload 0 {vdd}
-Rsupplyload supplyload vddload 1
+* next-stage load on the opposite phase, on the rippled stage supply
 Vclkload clkloadsrc 0 pulse({vdd} 0 10n 1n 1n 30.25n 62.5n)
 Rclkload clkloadsrc clkload 50
-Xloadclock vddload 0 clkload l1 l1b l1e l1eb l2 l2b clockgen
+Xloadclock vdd 0 clkload l1 l1b l1e l1eb l2 l2b clockgen
 Vloadcm loadcm 0 0.6
 Vloadout loadout 0 0.70
 Rloadoutp loadout loadoutp 1k
 Rloadoutn loadout loadoutn 1k
-Xload vddload 0 outp outn loadxp loadxn loadoutp loadoutn loadcm l1 l1b l1e l1eb l2 l2b sampling
+Xload vdd 0 outp outn loadxp loadxn loadoutp loadoutn loadcm l1 l1b l1e l1eb l2 l2b sampling
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(outp) v(outn) v(xdut.p2)
-tran 0.1n 3.26u 0 0.25n
 set wr_singlescale
 set wr_vecnames
-wrdata stage_ripple.txt v(outp) v(outn) v(xdut.p2)
+
+* hold mid-scale
+tran 0.1n 3.26u 0 0.25n
+wrdata stage_ripple_mid.txt v(outp) v(outn) v(xdut.p2)
+
+* hold the top of the full scale
+alterparam level=0.15
+reset
+tran 0.1n 3.26u 0 0.25n
+wrdata stage_ripple_top.txt v(outp) v(outn) v(xdut.p2)
+
+* hold the bottom of the full scale
+alterparam level=-0.15
+reset
+tran 0.1n 3.26u 0 0.25n
+wrdata stage_ripple_bottom.txt v(outp) v(outn) v(xdut.p2)
 .endc
 .end

@@ -6,7 +6,6 @@ import re
 from measure import waves
 
 BOLTZMANN = 1.380649e-23
-SAMPLING_CAPACITANCE = 300e-15
 LISTED = 6
 PART = re.compile(r"_(idid|flicker|thermal|1overf|igig|igs|igd|igcs|igcd|shot|rg|rs|rd)$")
 
@@ -34,19 +33,46 @@ def read_noise(path):
     return total, devices
 
 
-def sampled_noise(temperature):
-    """Differential kT/C of both sides, referred to the input."""
-    return math.sqrt(2 * BOLTZMANN * (temperature + 273.15) / SAMPLING_CAPACITANCE)
+def read_capacitance(path):
+    """Top-plate and signal capacitance of one side in F, as the deck printed them in fF."""
+    if not os.path.isfile(path):
+        raise waves.MeasureError(f"{path}: no such file")
+    values = {}
+    for line in open(path):
+        match = re.match(r"\s*(top_plate_ff|signal_ff)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2)) * 1e-15
+            except ValueError:
+                raise waves.MeasureError(f"{path}: unreadable value in '{line.strip()}'") from None
+    for name in ("top_plate_ff", "signal_ff"):
+        if name not in values or not math.isfinite(values[name]) or values[name] <= 0:
+            raise waves.MeasureError(f"{path}: no positive {name}")
+    if values["signal_ff"] > values["top_plate_ff"]:
+        raise waves.MeasureError(f"{path}: signal capacitance exceeds the top-plate capacitance")
+    return values["top_plate_ff"], values["signal_ff"]
+
+
+def sampled_noise(temperature, top_plate, signal):
+    """Differential kT/C of both sides, referred to the input.
+
+    The charge sampled onto the whole top plate returns through Cs and Cf, so the
+    parasitics raise the input-referred noise above kT over the signal capacitance.
+    """
+    return math.sqrt(2 * BOLTZMANN * (temperature + 273.15) * top_plate) / signal
 
 
 def figures(folder, temperature):
     total, devices = read_noise(os.path.join(folder, "noise_contributions.txt"))
     amplifier = total / waves.CLOSED_LOOP_GAIN
-    sampled = sampled_noise(temperature)
+    top_plate, signal = read_capacitance(os.path.join(folder, "sampling_capacitance.txt"))
+    sampled = sampled_noise(temperature, top_plate, signal)
     result = {
         "input_noise_mv": 1000 * math.hypot(amplifier, sampled),
         "hold_noise_mv": 1000 * amplifier,
         "ktc_noise_mv": 1000 * sampled,
+        "top_plate_ff": 1e15 * top_plate,
+        "signal_ff": 1e15 * signal,
     }
 
     # Rank the transistors by their share of the transistor total

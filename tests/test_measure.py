@@ -168,22 +168,56 @@ def test_step_known_settling(tmp_path):
 
 # Supply ripple
 
-def ripple_case(folder, amplitude):
+def ripple_case(folder, amplitudes):
+    """One wave file a level, each with its own output ripple amplitude."""
     time = np.arange(0, 3.26e-6, 0.25e-9)
     phase = hold_phase(time)
-    output = held_output(time, phase, lambda t: amplitude * np.sin(2 * math.pi * 1e6 * t), 1.0)
-    write_table(os.path.join(folder, "stage_ripple.txt"), ["time", "v(outp)", "v(outn)", "v(xdut.p2)"],
-                [time, 0.7 + output / 2, 0.7 - output / 2, phase])
+    for name, amplitude in amplitudes.items():
+        output = held_output(time, phase, lambda t: amplitude * np.sin(2 * math.pi * 1e6 * t), 1.0)
+        write_table(os.path.join(folder, f"stage_ripple_{name}.txt"), ["time", "v(outp)", "v(outn)", "v(xdut.p2)"],
+                    [time, 0.7 + output / 2, 0.7 - output / 2, phase])
 
 
 def test_ripple_known_amplitude(tmp_path):
     print("ripple: 200 uV peak at the output is 100 uV at the input, 46 dB")
-    ripple_case(tmp_path, 200e-6)
+    ripple_case(tmp_path, {"mid": 200e-6, "top": 200e-6, "bottom": 200e-6})
     result = stage_ripple.figures(str(tmp_path))
-    assert result["ripple_input_uv"] == pytest.approx(100, rel=1e-3)
+    assert result["ripple_mid_input_uv"] == pytest.approx(100, rel=1e-3)
     assert result["psrr_db"] == pytest.approx(20 * math.log10(0.02 / 100e-6), abs=0.01)
-    ripple_case(tmp_path, 400e-6)
+    ripple_case(tmp_path, {"mid": 400e-6, "top": 400e-6, "bottom": 400e-6})
     assert stage_ripple.figures(str(tmp_path))["psrr_db"] == pytest.approx(20 * math.log10(0.02 / 200e-6), abs=0.01)
+
+
+def test_ripple_worst_level_in_both_orders(tmp_path):
+    print("ripple: the worst of three levels, at either end")
+    ripple_case(tmp_path, {"mid": 20e-6, "top": 800e-6, "bottom": 200e-6})
+    result = stage_ripple.figures(str(tmp_path))
+    assert result["psrr_db"] == pytest.approx(20 * math.log10(0.02 / 400e-6), abs=0.01)
+    assert result["psrr_worst_level_mv"] == pytest.approx(150)
+    assert result["psrr_bottom_db"] == pytest.approx(20 * math.log10(0.02 / 100e-6), abs=0.01)
+    assert result["psrr_mid_db"] == pytest.approx(20 * math.log10(0.02 / 10e-6), abs=0.01)
+    ripple_case(tmp_path, {"mid": 20e-6, "top": 200e-6, "bottom": 800e-6})
+    result = stage_ripple.figures(str(tmp_path))
+    assert result["psrr_db"] == pytest.approx(20 * math.log10(0.02 / 400e-6), abs=0.01)
+    assert result["psrr_worst_level_mv"] == pytest.approx(-150)
+
+
+def test_ripple_missing_level_fails(tmp_path):
+    print("ripple: the bottom level was not written")
+    ripple_case(tmp_path, {"mid": 200e-6, "top": 200e-6})
+    with pytest.raises(waves.MeasureError):
+        stage_ripple.figures(str(tmp_path))
+
+
+def test_ripple_garbled_level_fails(tmp_path):
+    print("ripple: the top level is cut off mid-row")
+    ripple_case(tmp_path, {"mid": 200e-6, "top": 200e-6, "bottom": 200e-6})
+    path = tmp_path / "stage_ripple_top.txt"
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].rsplit(" ", 1)[0]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(waves.MeasureError):
+        stage_ripple.figures(str(tmp_path))
 
 
 # Loop gain
@@ -233,12 +267,32 @@ def test_phase_margin_rejects_positive_feedback(tmp_path):
 # Noise
 
 def test_noise_known_total():
-    print("noise: 0.4 mV at the output and kT/C at 27 C")
+    print("noise: 0.4 mV at the output and kT/C of 300 fF at 27 C")
     result = stage_noise.figures(CASES, 27.0)
     sampled = math.sqrt(2 * 1.380649e-23 * 300.15 / 300e-15)
     assert result["hold_noise_mv"] == pytest.approx(0.2, rel=1e-9)
     assert result["input_noise_mv"] == pytest.approx(1000 * math.hypot(0.2e-3, sampled), rel=1e-9)
     assert result["noise_share_xdut_xcore_xota_xm3_pct"] == pytest.approx(75, rel=1e-9)
+
+
+def test_noise_parasitic_raises_sampled_noise(tmp_path):
+    print("noise: 450 fF on the top plate, 300 fF of it signal, at 85 C")
+    (tmp_path / "noise_contributions.txt").write_text(open(os.path.join(CASES, "noise_contributions.txt")).read())
+    (tmp_path / "sampling_capacitance.txt").write_text("top_plate_ff = 450\nsignal_ff = 300\n")
+    result = stage_noise.figures(str(tmp_path), 85.0)
+    expected = math.sqrt(2 * 1.380649e-23 * 358.15 * 450e-15) / 300e-15
+    assert result["ktc_noise_mv"] == pytest.approx(1000 * expected, rel=1e-9)
+    assert result["ktc_noise_mv"] > 1000 * math.sqrt(2 * 1.380649e-23 * 358.15 / 300e-15)
+
+
+def test_noise_without_capacitance_fails(tmp_path):
+    print("noise: no capacitance file, then one with a value missing")
+    (tmp_path / "noise_contributions.txt").write_text(open(os.path.join(CASES, "noise_contributions.txt")).read())
+    with pytest.raises(waves.MeasureError):
+        stage_noise.figures(str(tmp_path), 27.0)
+    (tmp_path / "sampling_capacitance.txt").write_text("top_plate_ff = 450\n")
+    with pytest.raises(waves.MeasureError):
+        stage_noise.figures(str(tmp_path), 27.0)
 
 
 # Start-up
