@@ -1,0 +1,548 @@
+# OTA core layout
+
+# Grid and spacing
+set tap_width 0.5
+set track_pitch 0.6
+set track_width 0.3
+set spine_pitch 0.8
+set row_gap 1.2
+set segment_gap 0.4
+set device_margin 1.0
+
+# Spine columns, nearest to the rows first
+# Each side of the differential pair takes its own column, so the two sides
+# see mirrored wiring. The supplies and shared biases have a spine on both
+# sides, and the tail runs up the centre line between its symmetric stubs.
+# The folding nodes run over the rows, just outside their outermost stub.
+set near_left {foldp gatep boostp sinkp outp sidea_p sideb_p btail_p mirror_p xp}
+set near_right {foldn gaten boostn sinkn outn sidea_n sideb_n btail_n mirror_n xn}
+set inner {foldp foldn}
+set far_left {sensep sense refsense vocm icm vfold vbn vbpc vbp vdd vss}
+set far_right {sensen vfold vbn vbpc vbp vdd vss}
+set centre {tail}
+set ports {vdd vss xp xn outp outn sensep sensen vocm vbp vbpc vfold vbn icm}
+set probes {tail foldp foldn sinkp sinkn gatep gaten sense}
+
+# Paint one rectangle
+proc rect {layer x0 y0 x1 y1} {
+    box values [format %.3f $x0] [format %.3f $y0] [format %.3f $x1] [format %.3f $y1]
+    paint $layer
+}
+
+# Draw a via with its metal pads
+proc via {level x y} {
+    set lower [lindex {m1 m2 m3 m4} [expr {$level - 1}]]
+    set upper [lindex {m2 m3 m4 m5} [expr {$level - 1}]]
+    rect $lower [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect $upper [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Place one generator device with its gate contacts on top
+# The generator puts the cell's lower left corner at the box, and a PMOS cell
+# starts at its n-well, 0.31 um out from the diffusion, so offset by that.
+# Finger width w is per finger. Diffusion contact j sits at x + 0.15 + j (l + 0.38).
+proc segment {name kind x diff_bottom w l fingers} {
+    set well [expr {$kind eq "pmos" ? 0.31 : 0.0}]
+    set x0 [expr {$x - $well}]
+    set y0 [expr {$diff_bottom - max(0.18, $well)}]
+    box values [format %.3f $x0] [format %.3f $y0] [format %.3f $x0] [format %.3f $y0]
+    magic::gencell sg13g2::sg13_lv_$kind $name w $w l $l nf $fingers \
+        guard 0 gate_ring 0 conn_gates 0 topc 1 botc 0 \
+        viasrc 0 viadrn 0 viagate 0 full_metal 1 doports 0
+    return [expr {$x + $fingers * ($l + 0.38) + 0.3}]
+}
+
+# Name the same net on the other side of the pair
+proc partner {net} {
+    set pairs {xp xn outp outn sensep sensen foldp foldn gatep gaten sinkp sinkn boostp boostn}
+    set index [lsearch $pairs $net]
+    if {$index >= 0} {return [lindex $pairs [expr {$index ^ 1}]]}
+    if {[regexp {^(.*)_([pn])$} $net -> stem side]} {
+        return ${stem}_[expr {$side eq "p" ? "n" : "p"}]
+    }
+    return $net
+}
+
+# Width of a row with its tap ring
+proc row_width {segments} {
+    global tap_width device_margin segment_gap
+    set width [expr {2 * ($tap_width + $device_margin) - $segment_gap}]
+    foreach segment $segments {
+        lassign $segment w l gates
+        set width [expr {$width + [llength $gates] * ($l + 0.38) + 0.3 + $segment_gap}]
+    }
+    return $width
+}
+
+# Leftmost and rightmost stub of every net in a row, from the row centre
+proc stub_reach {segments reach_name} {
+    global tap_width device_margin segment_gap
+    upvar $reach_name reach
+    set x [expr {-[row_width $segments] / 2.0 + $tap_width + $device_margin}]
+    foreach segment $segments {
+        lassign $segment w l gates diffs
+        set pitch [expr {$l + 0.38}]
+        set j 0
+        foreach net $diffs {
+            set xc [expr {$x + 0.15 + $j * $pitch}]
+            lappend reach($net) $xc
+            incr j
+        }
+        set j 0
+        foreach net $gates {
+            lappend reach($net) [expr {$x + 0.15 + ($l / 2.0 + 0.19) + $j * $pitch}]
+            incr j
+        }
+        set x [expr {$x + [llength $gates] * $pitch + 0.3 + $segment_gap}]
+    }
+}
+
+# Draw a tap ring
+proc tap_ring {kind x0 y0 x1 y1} {
+    global tap_width
+    if {$kind eq "nmos"} {
+        set diffusion psd
+        set contact psc
+    } else {
+        set diffusion nsd
+        set contact nsc
+    }
+    set inset [expr {($tap_width - 0.26) / 2.0}]
+    set sides [list \
+        $x0 $y0 $x1 [expr {$y0 + $tap_width}] \
+        $x0 [expr {$y1 - $tap_width}] $x1 $y1 \
+        $x0 $y0 [expr {$x0 + $tap_width}] $y1 \
+        [expr {$x1 - $tap_width}] $y0 $x1 $y1]
+    foreach {a0 b0 a1 b1} $sides {
+        rect $diffusion $a0 $b0 $a1 $b1
+        rect m1 $a0 $b0 $a1 $b1
+    }
+    foreach {a0 b0 a1 b1} $sides {
+        rect $contact [expr {$a0 + $inset}] [expr {$b0 + $inset}] \
+            [expr {$a1 - $inset}] [expr {$b1 - $inset}]
+    }
+}
+
+# Run a Metal2 track over all stubs of a net, out to its spines
+# A net without a spine stays local to its row.
+proc track {net y x_first x_last} {
+    global spine_x spine_ends track_width
+    if {[info exists spine_x($net)]} {
+        foreach x $spine_x($net) {
+            set x_first [expr {min($x_first, $x)}]
+            set x_last [expr {max($x_last, $x)}]
+            via 2 $x $y
+            lappend spine_ends($net,$x) $y
+        }
+    }
+    rect m2 [expr {$x_first - 0.15}] [expr {$y - $track_width / 2.0}] \
+        [expr {$x_last + 0.15}] [expr {$y + $track_width / 2.0}]
+}
+
+# Place a row of segments inside its own tap ring, centred on x = 0
+# A segment is {w l gates diffusions}, with w per finger, one gate net for every
+# finger and one diffusion net for every contact column, left to right.
+# Diffusion nets get Metal2 tracks below the devices, gate nets above.
+proc row {name kind y0 segments} {
+    global tap_width track_pitch segment_gap device_margin row_gap gate_order diff_order
+    set supply [expr {$kind eq "nmos" ? "vss" : "vdd"}]
+    set row_x [expr {-[row_width $segments] / 2.0}]
+    puts "placing row $name"
+
+    # Collect track nets, each with its partner on the other side
+    set gates_all {}
+    set diffs_all {}
+    foreach segment $segments {
+        lappend gates_all {*}[lindex $segment 2]
+        lappend diffs_all {*}[lindex $segment 3]
+    }
+    set gate_nets {}
+    set diff_nets {}
+    if {[info exists gate_order($name)]} {set gate_nets $gate_order($name)}
+    if {[info exists diff_order($name)]} {set diff_nets $diff_order($name)}
+    set w_max 0
+    foreach segment $segments {
+        lassign $segment w l gates diffs
+        if {[llength $diffs] != [llength $gates] + 1} {
+            error "$name: [llength $gates] gates need [expr {[llength $gates] + 1}] diffusions"
+        }
+        foreach net $gates {
+            foreach each [list $net [partner $net]] {
+                if {$each ni $gates_all || $each in $gate_nets} continue
+                lappend gate_nets $each
+            }
+        }
+        foreach net $diffs {
+            foreach each [list $net [partner $net]] {
+                if {$each ni $diffs_all || $each in $diff_nets} continue
+                lappend diff_nets $each
+            }
+        }
+        if {$w > $w_max} {set w_max $w}
+    }
+
+    # Set track and device heights
+    set first_track [expr {$y0 + $tap_width + 0.6}]
+    foreach net $diff_nets {
+        set diff_y($net) [expr {$first_track + [lsearch $diff_nets $net] * $track_pitch}]
+    }
+    set diff_bottom [expr {$first_track + ([llength $diff_nets] - 1) * $track_pitch + 0.8}]
+    set poly_top [expr {$diff_bottom + $w_max + 0.37}]
+    foreach net $gate_nets {
+        set gate_y($net) [expr {$poly_top + 0.5 + [lsearch $gate_nets $net] * $track_pitch}]
+    }
+    set y1 [expr {$poly_top + 0.5 + ([llength $gate_nets] - 1) * $track_pitch + 0.6 + $tap_width}]
+
+    # Place segments and draw stubs
+    set x [expr {$row_x + $tap_width + $device_margin}]
+    set index 0
+    foreach segment $segments {
+        lassign $segment w l gates diffs
+        set pitch [expr {$l + 0.38}]
+        set x_next [segment ${name}_$index $kind $x $diff_bottom $w $l [llength $gates]]
+        set j 0
+        foreach net $diffs {
+            set xc [expr {$x + 0.15 + $j * $pitch}]
+            set yt $diff_y($net)
+            rect m1 [expr {$xc - 0.13}] [expr {$yt - 0.15}] [expr {$xc + 0.13}] [expr {$diff_bottom + 0.3}]
+            via 1 $xc $yt
+            lappend diff_x($net) $xc
+            incr j
+        }
+        set j 0
+        foreach net $gates {
+            set xc [expr {$x + 0.15 + ($l / 2.0 + 0.19) + $j * $pitch}]
+            set yt $gate_y($net)
+            rect m1 [expr {$xc - 0.13}] [expr {$diff_bottom + $w + 0.14}] [expr {$xc + 0.13}] [expr {$yt + 0.15}]
+            via 1 $xc $yt
+            lappend gate_x($net) $xc
+            incr j
+        }
+        set x [expr {$x_next + $segment_gap}]
+        incr index
+    }
+    set x1 [expr {$x - $segment_gap + $device_margin + $tap_width}]
+
+    # Run tracks to the spines
+    foreach net $diff_nets {
+        track $net $diff_y($net) [tcl::mathfunc::min {*}$diff_x($net)] [tcl::mathfunc::max {*}$diff_x($net)]
+    }
+    foreach net $gate_nets {
+        track $net $gate_y($net) [tcl::mathfunc::min {*}$gate_x($net)] [tcl::mathfunc::max {*}$gate_x($net)]
+    }
+
+    # Draw the tap ring and tie it to the supply spine
+    tap_ring $kind $row_x $y0 $x1 $y1
+    set ring_y [expr {$y0 + $tap_width / 2.0}]
+    set ring_left [expr {$row_x + $tap_width / 2.0}]
+    set ring_right [expr {$x1 - $tap_width / 2.0}]
+    via 1 $ring_left $ring_y
+    via 1 $ring_right $ring_y
+    track $supply $ring_y $ring_left $ring_right
+    if {$kind eq "pmos"} {
+        set margin [expr {$row_gap / 2.0}]
+        rect nwell [expr {$row_x - $margin}] [expr {$y0 - $margin}] [expr {$x1 + $margin}] [expr {$y1 + $margin}]
+    }
+    return $y1
+}
+
+# Place a MIM capacitor beside the spine of its top plate net
+# The top plate steps down from TopMetal1 to the spine through a Metal5
+# island, and the bottom plate leaves through a tab to the vss spine on Metal4.
+# Via4 keeps 0.81 um from the MIM (MIM.i), so it sits on the tab, not the plate.
+proc mim {name net side w yc} {
+    global spine_x spine_ends
+    set s [expr {$side eq "left" ? 1.0 : -1.0}]
+    set x [lindex $spine_x($net) 0]
+    set plate [expr {$w + 1.2}]
+    set near [expr {$x + $s * 2.3}]
+    set far [expr {$near + $s * $plate}]
+    set x0 [expr {min($near, $far)}]
+    set y0 [expr {$yc - $plate / 2.0}]
+
+    # Place the capacitor
+    box values [format %.3f $x0] [format %.3f $y0] [format %.3f $x0] [format %.3f $y0]
+    magic::gencell sg13g2::cap_cmim $name w $w l $w doports 0
+
+    # Step the top plate down to its spine
+    rect m3 [expr {$x - 0.15}] [expr {$yc - 0.15}] [expr {$x + 0.15}] [expr {$yc + 0.15}]
+    via 3 $x $yc
+    set x4 [expr {$x + $s * 0.5}]
+    rect m4 [expr {min($x, $x4) - 0.15}] [expr {$yc - 0.15}] [expr {max($x, $x4) + 0.15}] [expr {$yc + 0.15}]
+    via 4 $x4 $yc
+    set x5 [expr {$x + $s * 1.21}]
+    rect m5 [expr {min($x4, $x5) - 0.31}] [expr {$yc - 0.31}] [expr {max($x4, $x5) + 0.31}] [expr {$yc + 0.31}]
+    set cap_inner [expr {$near + $s * 0.8 + $s * 0.5}]
+    rect m6 [expr {min($x5, $cap_inner) - 0.82}] [expr {$yc - 0.82}] [expr {max($x5, $cap_inner) + 0.82}] [expr {$yc + 0.82}]
+    rect via5 [expr {$x5 - 0.31}] [expr {$yc - 0.31}] [expr {$x5 + 0.31}] [expr {$yc + 0.31}]
+    lappend spine_ends($net,$x) $yc
+
+    # Tie the bottom plate to vss
+    set tab [expr {$near - $s * 1.0}]
+    set yb [expr {$y0 + 0.5}]
+    rect m5 [expr {min($near, $tab)}] $y0 [expr {max($near, $tab)}] [expr {$y0 + 1.0}]
+    set xv [expr {$near - $s * 0.5}]
+    via 4 $xv $yb
+    foreach xs $spine_x(vss) {
+        if {$xs * $s < 0} break
+    }
+    rect m4 [expr {min($xs, $xv) - 0.15}] [expr {$yb - 0.15}] [expr {max($xs, $xv) + 0.15}] [expr {$yb + 0.15}]
+    via 3 $xs $yb
+    lappend spine_ends(vss,$xs) $yb
+}
+
+# Draw every spine and label its net on the first one
+proc spines {} {
+    global ports probes spine_x spine_ends
+    foreach net [lsort [array names spine_x]] {
+        set first 1
+        foreach x $spine_x($net) {
+            if {![info exists spine_ends($net,$x)]} continue
+            set ys [lsort -real $spine_ends($net,$x)]
+            rect m3 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.8}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.15}]
+
+            # Label clear of the vias, since Magic moves a label that lands on a via onto the via layer
+            if {$first && ($net in $ports || $net in $probes)} {
+                set y [expr {[lindex $ys 0] - 0.5}]
+                box values [format %.3f $x] [format %.3f $y] [format %.3f $x] [format %.3f $y]
+                label $net c m3
+                if {$net in $ports} {port make}
+            }
+            set first 0
+        }
+    }
+}
+
+# Track order where both sides share a row
+# The two sense gates sit between vocm and vss, so each sees the same
+# neighbours. Where the folding and output tracks of the two sides overlap,
+# a quiet track keeps them apart, and the next row swaps the sides so that
+# both get the same stub length in all.
+set gate_order(cmfb_sense) {vocm sensep sensen vss}
+set diff_order(input_abba) {foldp tail foldn}
+set diff_order(input_baab) {foldn tail foldp}
+set diff_order(source_a) {foldp vdd foldn}
+set diff_order(source_b) {foldn vdd foldp}
+set diff_order(cascode_a) {foldp outp vdd outn foldn}
+set diff_order(cascode_b) {foldn outn vdd outp foldp}
+set diff_order(sink) {boostp sinkp vss sinkn boostn}
+
+# Rows, bottom to top
+# Each row lists its segments left to right, with the outp side on the left.
+set rows {}
+
+# CMFB sense devices and reference
+# XM2 and XM3 (3 um in 2 fingers each) pair up on the two sense drains and XM5
+# (6 um in 4) takes the outer drains, so all three share one centroid.
+lappend rows cmfb_sense nmos {
+    {1.5 1.0
+        {vss vocm vocm sensep sensen sensen sensep vocm vocm vss}
+        {vss vss refsense vss sense vss sense vss refsense vss vss}}
+}
+
+# CMFB tail XM1 and its copy XM4
+# Both are 96 um in 16 fingers, A BB AA BB A over B AA BB AA B in two-finger
+# units. The diffusion breaks where the sources differ.
+lappend rows cmfb_tail_a nmos {
+    {6.0 2.0 {vss} {vss vss}}
+    {6.0 2.0 {icm icm} {sense tail sense}}
+    {6.0 2.0 {icm icm icm icm} {refsense icm refsense icm refsense}}
+    {6.0 2.0 {icm icm icm icm} {sense tail sense tail sense}}
+    {6.0 2.0 {icm icm icm icm} {refsense icm refsense icm refsense}}
+    {6.0 2.0 {icm icm} {sense tail sense}}
+    {6.0 2.0 {vss} {vss vss}}
+}
+lappend rows cmfb_tail_b nmos {
+    {6.0 2.0 {vss} {vss vss}}
+    {6.0 2.0 {icm icm} {refsense icm refsense}}
+    {6.0 2.0 {icm icm icm icm} {sense tail sense tail sense}}
+    {6.0 2.0 {icm icm icm icm} {refsense icm refsense icm refsense}}
+    {6.0 2.0 {icm icm icm icm} {sense tail sense tail sense}}
+    {6.0 2.0 {icm icm} {refsense icm refsense}}
+    {6.0 2.0 {vss} {vss vss}}
+}
+
+# Booster tails
+# XB3 of each booster is 9 um in 3 fingers, the two sharing ground.
+lappend rows booster_tail nmos {
+    {3.0 2.0 {vss} {vss vss}}
+    {3.0 2.0 {vbn vbn vbn vbn vbn vbn} {btail_p vss btail_p vss btail_n vss btail_n}}
+    {3.0 2.0 {vss} {vss vss}}
+}
+
+# Input pair cross-quad and booster input pairs
+# XM1 and XM2 are 20 um in 4 fingers, ABBA over BAAB. XB1 and XB2 of each
+# booster share their tail at the ends of the upper row, XB1 outside.
+lappend rows input_abba nmos {
+    {6.0 0.5 {vss} {vss vss}}
+    {6.0 0.5 {foldp vfold} {sidea_p btail_p sideb_p}}
+    {5.0 0.3 {vss} {vss vss}}
+    {5.0 0.3 {xp xn xn xp} {foldp tail foldn tail foldp}}
+    {5.0 0.3 {vss} {vss vss}}
+    {6.0 0.5 {vfold foldn} {sideb_n btail_n sidea_n}}
+    {6.0 0.5 {vss} {vss vss}}
+}
+lappend rows input_baab nmos {
+    {5.0 0.3 {vss} {vss vss}}
+    {5.0 0.3 {xn xp xp xn} {foldn tail foldp tail foldn}}
+    {5.0 0.3 {vss} {vss vss}}
+}
+
+# PMOS folding sources and booster loads
+# XM3 and XM4 are 96 um in 12 fingers of 8 um, ABBAAB over BAABBA in
+# two-finger units. XM13 and XM14 are 4.8 um in 1 finger, one at each end.
+lappend rows source_a pmos {
+    {4.8 1.0 {vbp} {boostp vdd}}
+    {4.8 1.0 {vdd} {vdd vdd}}
+    {8.0 1.0
+        {vdd vbp vbp vbp vbp vbp vbp vbp vbp vbp vbp vbp vbp vdd}
+        {vdd vdd foldp vdd foldn vdd foldn vdd foldp vdd foldp vdd foldn vdd vdd}}
+    {4.8 1.0 {vdd} {vdd vdd}}
+    {4.8 1.0 {vbp} {vdd boostn}}
+}
+lappend rows source_b pmos {
+    {8.0 1.0
+        {vdd vbp vbp vbp vbp vbp vbp vbp vbp vbp vbp vbp vbp vdd}
+        {vdd vdd foldn vdd foldp vdd foldp vdd foldn vdd foldn vdd foldp vdd vdd}}
+}
+
+# PMOS cascodes
+# XM5 and XM6 are 48 um in 12 fingers of 4 um, A BB AA B over B AA BB A in
+# two-finger units.
+lappend rows cascode_a pmos {
+    {4.0 0.3 {vdd} {vdd vdd}}
+    {4.0 0.3 {gatep gatep} {foldp outp foldp}}
+    {4.0 0.3 {gaten gaten gaten gaten} {foldn outn foldn outn foldn}}
+    {4.0 0.3 {gatep gatep gatep gatep} {foldp outp foldp outp foldp}}
+    {4.0 0.3 {gaten gaten} {foldn outn foldn}}
+    {4.0 0.3 {vdd} {vdd vdd}}
+}
+lappend rows cascode_b pmos {
+    {4.0 0.3 {vdd} {vdd vdd}}
+    {4.0 0.3 {gaten gaten} {foldn outn foldn}}
+    {4.0 0.3 {gatep gatep gatep gatep} {foldp outp foldp outp foldp}}
+    {4.0 0.3 {gaten gaten gaten gaten} {foldn outn foldn outn foldn}}
+    {4.0 0.3 {gatep gatep} {foldp outp foldp}}
+    {4.0 0.3 {vdd} {vdd vdd}}
+}
+
+# Booster loads and cascodes
+# XB4 and XB5 are 24 um in 3 fingers of 8 um side by side, XB6 and XB7
+# 12 um in 3 fingers of 4 um. The outp booster is the mirror image of the outn one.
+lappend rows booster_pmos pmos {
+    {8.0 1.0 {vdd} {vdd vdd}}
+    {8.0 1.0 {vbp vbp vbp vbp vbp vbp} {sidea_p vdd sidea_p vdd sideb_p vdd sideb_p}}
+    {4.0 0.5 {vbpc vbpc vbpc} {gatep sidea_p gatep sidea_p}}
+    {4.0 0.5 {vbpc vbpc vbpc} {mirror_p sideb_p mirror_p sideb_p}}
+    {4.0 0.5 {vdd} {vdd vdd}}
+    {4.0 0.5 {vdd} {vdd vdd}}
+    {4.0 0.5 {vbpc vbpc vbpc} {sideb_n mirror_n sideb_n mirror_n}}
+    {4.0 0.5 {vbpc vbpc vbpc} {sidea_n gaten sidea_n gaten}}
+    {8.0 1.0 {vbp vbp vbp vbp vbp vbp} {sideb_n vdd sideb_n vdd sidea_n vdd sidea_n}}
+    {8.0 1.0 {vdd} {vdd vdd}}
+}
+
+# NMOS cascodes and booster mirrors
+# XM7 and XM8 are 9 um in 3 fingers, mirrored about the row centre. XB8 and
+# XB9 are 3 um in 1 finger on a shared ground, at the ends.
+lappend rows nmos_cascode nmos {
+    {3.0 1.0 {vss} {vss vss}}
+    {3.0 1.0 {mirror_p mirror_p} {gatep vss mirror_p}}
+    {3.0 0.5 {vss} {vss vss}}
+    {3.0 0.5 {boostp boostp boostp} {sinkp outp sinkp outp}}
+    {3.0 0.5 {boostn boostn boostn} {outn sinkn outn sinkn}}
+    {3.0 0.5 {vss} {vss vss}}
+    {3.0 1.0 {mirror_n mirror_n} {mirror_n vss gaten}}
+    {3.0 1.0 {vss} {vss vss}}
+}
+
+# Output sinks and cascode boosters
+# XM9 and XM10 are 18 um in 6 fingers, ABBAAB in two-finger units on a shared
+# ground. XM11 and XM12 are 4 um in 1 finger, one at each end.
+lappend rows sink nmos {
+    {4.0 1.0 {sinkp} {boostp vss}}
+    {4.0 1.0 {vss} {vss vss}}
+    {3.0 2.0 {vss} {vss vss}}
+    {3.0 2.0
+        {vbn vbn vbn vbn vbn vbn vbn vbn vbn vbn vbn vbn}
+        {vss sinkp vss sinkn vss sinkn vss sinkp vss sinkp vss sinkn vss}}
+    {3.0 2.0 {vss} {vss vss}}
+    {4.0 1.0 {vss} {vss vss}}
+    {4.0 1.0 {sinkn} {vss boostn}}
+}
+
+# Assign spines
+# A near spine sits just outside the widest row that its net enters, and each
+# column keeps its spines in order and apart.
+foreach {name kind segments} $rows {
+    set width [row_width $segments]
+    stub_reach $segments reach
+    foreach segment $segments {
+        foreach net [concat [lindex $segment 2] [lindex $segment 3]] {
+            if {![info exists net_width($net)] || $net_width($net) < $width} {
+                set net_width($net) $width
+            }
+        }
+    }
+    set all_width [expr {max([info exists all_width] ? $all_width : 0, $width)}]
+}
+foreach {column side} [list $near_left -1 $near_right 1] {
+    set x 0.0
+    foreach net $column {
+        if {$net in $inner} {
+            set edge [expr {$side * [tcl::mathfunc::max {*}[lmap each $reach($net) {expr {$side * $each}}]] + 0.5}]
+        } else {
+            set edge [expr {$net_width($net) / 2.0 + 1.0}]
+        }
+        set x [expr {max($x + $spine_pitch, $edge)}]
+        set spine_x($net) [expr {$side * $x}]
+    }
+    set near_edge($side) $x
+}
+set far_start [expr {max($near_edge(-1), $near_edge(1), $all_width / 2.0 + 1.0 - $spine_pitch)}]
+foreach {column side} [list $far_left -1 $far_right 1] {
+    set x $far_start
+    foreach net $column {
+        set x [expr {$x + $spine_pitch}]
+        lappend spine_x($net) [expr {$side * $x}]
+    }
+}
+foreach net $centre {
+    set spine_x($net) 0.0
+}
+
+cellname create ota_core
+load ota_core
+
+# Place the rows
+set y 0.0
+foreach {name kind segments} $rows {
+    set row_bottom($name) $y
+    set y [expr {[row $name $kind $y $segments] + $row_gap}]
+    set row_top($name) [expr {$y - $row_gap}]
+}
+
+# Place the MIM capacitors over the upper rows
+# XC1 of each booster (11.5 um) holds gatep or gaten, XC2 and XC3 (8.2 um) the
+# outputs, XC4 and XC5 (5 um) the NMOS cascode gates. Only Metal1 to Metal4
+# run under them.
+set y [expr {$row_bottom(booster_pmos) + 0.5}]
+foreach {net w} {gate 11.5 out 8.2 boost 5.0} {
+    set yc [expr {$y + ($w + 1.2) / 2.0}]
+    mim mim_${net}p ${net}p left $w $yc
+    mim mim_${net}n ${net}n right $w $yc
+    set y [expr {$y + $w + 1.2 + 3.0}]
+}
+
+# Draw spines and labels
+spines
+
+# Write the GDS
+select top cell
+lassign [box values] x0 y0 x1 y1
+puts [format "ota_core: %.2f x %.2f um, %.0f um2" [expr {$x1 - $x0}] [expr {$y1 - $y0}] \
+    [expr {($x1 - $x0) * ($y1 - $y0)}]]
+gds write ota_core
+puts "wrote ota_core.gds"
+quit -noprompt
