@@ -1,12 +1,12 @@
 #!/usr/bin/env bash
-# Block testbench run at one corner
+# Block or stage testbench run at one corner
 set -euo pipefail
 
 block=$1
 corner=${2:-tt}
 root=$(cd "$(dirname "$0")/.." && pwd)
-deck=$root/benches/blocks/$block.sp
-run=$root/build/blocks/$block/$corner
+runs=${BLOCK_RUNS:-$root/build/blocks}
+run=$(realpath -m "$runs")/$block/$corner
 
 # Pick corner settings
 case $corner in
@@ -17,18 +17,40 @@ case $corner in
   ff_hot_low) mos=mos_ff cap=cap_bcs vdd=1.14 temp=85 ;;
   ss_cold_bcs) mos=mos_ss cap=cap_bcs vdd=1.14 temp=0 ;;
   ff_hot_wcs) mos=mos_ff cap=cap_wcs vdd=1.26 temp=85 ;;
+  sf_cold) mos=mos_sf cap=cap_typ vdd=1.14 temp=0 ;;
+  fs_cold) mos=mos_fs cap=cap_typ vdd=1.14 temp=0 ;;
   *) echo "run_block: unknown corner $corner" >&2; exit 2 ;;
 esac
-[ -f "$deck" ] || { echo "run_block: no deck $deck" >&2; exit 2; }
+
+# Find the deck
+# A stage bench leaves models and leaf cells to signoff, so they are added here.
+if [ -f "$root/benches/blocks/$block.sp" ]; then
+  deck=$root/benches/blocks/$block.sp
+  header=/dev/null
+elif [ -f "$root/benches/$block.sp" ]; then
+  deck=$root/benches/$block.sp
+  header=$(mktemp)
+  trap 'rm -f "$header"' EXIT
+  {
+    echo ".lib cornerMOSlv.lib mos_tt"
+    echo ".lib cornerCAP.lib cap_typ"
+    echo ".temp 27"
+    echo ".options reltol=1e-4"
+    for cell in ota cmfb bias sampling clockgen; do echo ".include $root/spice/$cell.spice"; done
+  } > "$header"
+else
+  echo "run_block: no deck for $block" >&2
+  exit 2
+fi
 
 # Prepare run folder
 mkdir -p "$run"
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$run/.spiceinit"
-sed -e "s|\$ROOT|$root|g" \
+{ head -n 1 "$deck"; cat "$header"; tail -n +2 "$deck"; } |
+sed -e "s|\$ROOT|$root|g" -e "s|\.\./spice/|$root/spice/|g" \
     -e "s/\bmos_tt\b/$mos/g" -e "s/\bcap_typ\b/$cap/g" \
     -e "s/^\.param vdd *= *[0-9.]*/.param vdd=$vdd/" \
-    -e "s/^\.temp .*/.temp $temp/" \
-    "$deck" > "$run/deck.sp"
+    -e "s/^\.temp .*/.temp $temp/" > "$run/deck.sp"
 
 # Run ngspice
 echo "run_block: $block at $corner in $run"
