@@ -41,10 +41,12 @@ XMP5 vbnc vbp vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 as=2.04e-13 ad=2.04e-13 ps
 XMN5 vbnc vbnc vss vss sg13_lv_nmos w=0.4u l=7u ng=1 as=1.36e-13 ad=1.36e-13 ps=1.48e-06 pd=1.48e-06
 
 * PMOS cascode gate
-* copy of XMN5
-XMN6 vbpc vbnc vss vss sg13_lv_nmos w=0.4u l=7u ng=1 as=1.36e-13 ad=1.36e-13 ps=1.48e-06 pd=1.48e-06
-* weak diode, sets the folding-source replica drain 0.12 to 0.16 V under vdd
-XMP6 vbpc vbpc vdd vdd sg13_lv_pmos w=1u l=3u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+* Ten times XMN5 at twice its length, so that vbpc sits on a low impedance and
+* its drain barely moves the current. vbpc then rides on vdd at 1 MHz, and so do
+* vfold and the folding nodes, which keeps supply ripple out of mismatched sources.
+XMN6 vbpc vbnc vss vss sg13_lv_nmos w=4u l=14u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+* diode, sets the folding-source replica drain 0.12 to 0.16 V under vdd
+XMP6 vbpc vbpc vdd vdd sg13_lv_pmos w=5.8u l=3u ng=1 as=1.972e-12 ad=1.972e-12 ps=1.228e-05 pd=1.228e-05
 
 * CMFB reference current
 * copy of one folding source, 60 uA
