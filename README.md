@@ -1,8 +1,8 @@
 # incline-hold
 
-incline-hold is a fully differential switched-capacitor sample-and-amplify stage with a gain of two, on IHP SG13G2 with sg13_lv devices and cap_cmim capacitors. It is the first residue stage of a 7-bit pipeline ADC. It samples a 0.3 V peak-to-peak differential input around 0.6 V at 16 MS/s and holds twice that input, at a 0.70 V output common mode, 28 ns into every hold phase. It runs from 1.14 to 1.26 V and 0 to 85 C, and draws 0.26 mA at typical.
+incline-hold is a fully differential switched-capacitor sample-and-amplify stage with a gain of two, on IHP SG13G2 with sg13_lv devices and cap_cmim capacitors. It is the first residue stage of a 7-bit pipeline ADC. It samples a 0.3 V peak-to-peak differential input around 0.6 V at 16 MS/s and holds twice that input, at a 0.70 V output common mode, 28 ns into every hold phase. It runs from 1.14 to 1.26 V and 0 to 85 C, and draws 0.35 mA at typical.
 
-Its amplifier is an NMOS-input folded-cascode OTA with regulated NMOS cascodes. The output common mode is set by triode common-mode feedback: each output is sensed on an NMOS device in triode, and the two sense devices together match a reference device of their combined width on vocm, so that the tail current equals the reference current (icm, 60 uA) when the output common mode equals vocm.
+Its amplifier is an NMOS-input folded-cascode OTA with regulated cascodes on both sides. The NMOS cascodes have single-device boosters. The PMOS cascodes have folded boosters that hold each folding node on vfold, the drain of a replica of the folding source in the bias block, so the sources can run close to triode and leave the headroom at the top of the swing to the cascodes. The output common mode is set by triode common-mode feedback: each output is sensed on an NMOS device in triode, and the two sense devices together match a reference device of their combined width on vocm, so that the tail current equals the reference current (icm, 60 uA) when the output common mode equals vocm.
 
 ## Block diagram
 
@@ -11,13 +11,14 @@ Its amplifier is an NMOS-input folded-cascode OTA with regulated NMOS cascodes. 
  inp --+--[TG]-- Cs+ bottom --||-- xp --+--[TG]-- vcmi
        +--[TG]-- Cf+ bottom --||--------+
                                         |
-   p2: Cs+ bottom --[TG]-- Cs- bottom   +--> OTA + CMFB (ota_core) --> outp --> next stage
-   p2: Cf+ bottom --[TG]-- outp                                  p1: outp --[TG]-- outn
+   p2: Cs+ bottom --[TG]-- Cs- bottom   +--> ota_core (OTA + CMFB) --> outp --> next stage
+   p2: Cf+ bottom --[TG]-- outp               sensep <-- outp
+                                              p1: outp --[TG]-- outn
 
-   (inn, xn and outn are the mirror of the side shown)
+   (inn, xn, sensen and outn are the mirror of the side shown)
 
  clk  --> clockgen --> p1 p1b p1e p1eb p2 p2b
- iref --> bias     --> vbn vbnc vbp vbpc vcmi icm
+ iref --> bias     --> vbn vbp vbpc vfold vcmi icm
  vocm --> CMFB reference device
 ```
 
@@ -26,38 +27,52 @@ During p1 both capacitors of each side track the input while their top plates si
 | Block | File | Ports |
 |---|---|---|
 | Stage (top) | `spice/incline_hold.spice` | vdd vss inp inn outp outn clk iref vocm |
-| Core (OTA with CMFB) | `spice/ota_core.spice` | vdd vss xp xn outp outn vocm vbp vbpc vbnc vbn icm |
-| OTA | `spice/ota.spice` | vdd vss xp xn outp outn tail vbp vbpc vbnc vbn |
-| CMFB | `spice/cmfb.spice` | vdd vss outp outn vocm tail icm |
-| Bias | `spice/bias.spice` | vdd vss iref vbn vbnc vbp vbpc vcmi icm |
+| Core (OTA with CMFB, drawn) | `spice/ota_core.spice` | vdd vss xp xn outp outn sensep sensen vocm vbp vbpc vfold vbn icm |
+| OTA | `spice/ota.spice` | vdd vss xp xn outp outn tail vbp vbpc vfold vbn |
+| CMFB | `spice/cmfb.spice` | vdd vss sensep sensen vocm tail icm |
+| Bias | `spice/bias.spice` | vdd vss iref vbn vbp vbpc vfold vcmi icm |
 | Sampling network | `spice/sampling.spice` | vdd vss inp inn xp xn outp outn vcmi p1 p1b p1e p1eb p2 p2b |
 | Clock generator | `spice/clockgen.spice` | vdd vss clk p1 p1b p1e p1eb p2 p2b |
 
-The OTA keeps a vbnc port, but its NMOS cascodes are regulated by their own boosters and leave it unconnected inside. You drive vocm with 0.70 V from the ADC's reference generator and sink 10 uA into iref.
+The core's sense ports are joined to its outputs in the top cell. They are separate ports so that a testbench can break the common-mode loop outside the drawn cell. You drive vocm with 0.70 V from the ADC's reference generator and sink 10 uA into iref.
+
+## Layout
+
+The OTA core (the OTA with its CMFB, 43 devices) is drawn by `layout/ota_core.tcl`, a Magic script that places the kit's device generators in rows and wires them with explicit paths. `make layout` writes `build/layout/ota_core.gds`; CI builds it from the script before sign-off. The core measures 74.24 by 183.36 um, 13,615 um2 (ota_core.area_um2 from `signoff run signoff/ota_core.toml`), and is clean in DRC and matches its schematic in LVS in that run.
+
+![OTA core layout](doc/plots/ota_core_layout.png)
+
+The rows run from bottom to top: the CMFB sense devices interdigitated with their reference device between dummies, the CMFB tail device and its copy interdigitated over two rows, the booster tails, the input pair as a cross-quad (ABBA over BAAB, end dummies) with the booster input pairs at the ends of its upper row, the PMOS folding sources in two common-centroid rows, the PMOS cascodes in two rows, the booster loads and cascodes, the NMOS cascodes with the booster mirrors, and the output sinks with the NMOS boosters. Every row sits in its own substrate or well tap ring, tied to its supply spine. The MIM capacitors (booster compensation, output and NMOS booster capacitors) are placed over the upper rows. Each side of the differential path has its own vertical spine, mirrored about the centre line, and the ports are labelled on Metal3 at the spines. `make layout-plot` draws the PNG with KLayout (`scripts/plot_layout.py`).
 
 ## Results
 
-Every figure below is from the schematic (every block as transistors, with junction areas and estimated wire loads; no layout is drawn yet), made by `signoff run signoff/incline_hold.toml`, the run that CI makes. The typical column is tt without mismatch, except where the row is taken over mismatch samples. The last run ended SIGNOFF OPEN, with the unmet rows in `signoff/pending`.
+The stage is judged by `signoff run signoff/incline_hold.toml`, the run that CI makes, with the OTA core extracted from its layout (capacitance only) and the bias, sampling network and clock generator as schematics. The typical column is tt without mismatch, except where the row is taken over mismatch samples. The worst is over the four corners (tt, ss_cold and ss_hot at 1.14 V, ff_hot at 1.26 V) and, where the row says so, over ten mismatch samples. The margin is the distance of the worst figure from the limit. The last run ended SIGNOFF OPEN, with only model_agreement open and listed in `signoff/pending`. signoff's own table labels each row "on the schematic" and names bias, sampling and clockgen as simulated without a layout; the netlists of that run hold the extracted core, and its dm_phase_margin figures equal those of the drawn core's own run to the last digit.
 
-| Row | Limit | Bench | Typical (tt) | Worst, where | Status |
-|---|---|---|---|---|---|
-| function_typical, hold-sample error | at most 0.39 % | stage_transfer | 0.207 % | 0.207 %, tt | met |
-| function, hold-sample error | at most 0.39 % | stage_transfer | 0.207 % | 0.697 %, ss_hot | missed at ss_hot |
-| gain_error, with mismatch | at most 0.5 % | stage_transfer, 10 samples a corner | 0.528 % (worst of 10), 0.389 % without mismatch | 1.718 %, ss_hot sample 6 | missed at tt (1 of 10), ss_cold (9 of 10), ss_hot (10 of 10) |
-| settling, 28 ns into hold | at most 0.39 % | stage_step | 0.0076 % | 0.0857 %, ss_hot | met |
-| supply_rejection, worst sample | at least 46 dB | stage_ripple, 10 samples at tt | 57.8 dB | 57.8 dB, tt sample 9 | met |
-| dm_phase_margin | at least 60 deg | loop_dm | 86.0 deg | 84.1 deg, ff_hot | met |
-| cm_phase_margin, lower of hold and p1 | at least 50 deg | loop_cm | 73.3 deg | 69.9 deg, ss_hot | met |
-| output_cm | at most 40 mV | stage_transfer | 8.4 mV | 16.8 mV, ss_cold | met |
-| input_noise, .noise estimate plus kT/C | at most 0.5 mV | stage_noise | 0.279 mV | 0.324 mV, ss_hot | met |
-| supply_current | at most 0.6 mA | stage_transfer | 0.260 mA | 0.260 mA, tt | met |
-| cmfb_triode, sense-device triode margin | at least 0 mV | cmfb_triode | 203 mV | 161 mV, ss_cold | met |
-| startup, supply ramp to first good hold | at most 3 us | stage_startup | 0.95 us | 1.01 us, ss_hot | met |
-| model_agreement | at most 0.1 % | none yet | | | not built |
-| settling_stretch | at most 0.1 % | stage_step | 0.0076 % | 0.0857 %, ss_hot | met (stretch) |
-| supply_rejection_stretch | at least 60 dB | stage_ripple | 57.8 dB | 57.8 dB, tt sample 9 | missed (stretch, gates nothing) |
+| Row | Limit | Bench | Typical (tt) | Worst, where | Margin | Core |
+|---|---|---|---|---|---|---|
+| function_typical, hold-sample error | at most 0.39 % | stage_transfer | 0.021 % | 0.021 %, tt | 0.369 % | extracted |
+| function, hold-sample error | at most 0.39 % | stage_transfer | 0.021 % | 0.044 %, ss_hot | 0.346 % | extracted |
+| gain_error, with mismatch | at most 0.5 % | stage_transfer, 10 samples a corner | 0.109 % (worst of 10), 0.016 % without mismatch | 0.154 %, ss_hot sample 1 | 0.346 % | extracted |
+| settling, 28 ns into hold | at most 0.39 % | stage_step | 0.0052 % | 0.045 %, ss_hot | 0.345 % | extracted |
+| supply_rejection, worst sample and level | at least 46 dB | stage_ripple, 10 samples at tt | 49.9 to 54.3 dB | 49.9 dB, tt sample 8, -150 mV | 3.9 dB | extracted |
+| dm_phase_margin | at least 60 deg | loop_dm | 81.3 deg | 80.0 deg, ff_hot | 20.0 deg | extracted |
+| cm_phase_margin, lower of hold and p1 | at least 50 deg | loop_cm | 68.0 deg | 63.1 deg, ss_hot (p1) | 13.1 deg | extracted |
+| output_cm | at most 40 mV | stage_transfer | 5.0 mV | 8.8 mV, ff_hot | 31.2 mV | extracted |
+| input_noise, .noise estimate plus kT/C | at most 0.5 mV | stage_noise | 0.260 mV | 0.312 mV, ff_hot | 0.188 mV | extracted |
+| supply_current (tt only) | at most 0.6 mA | stage_transfer | 0.352 mA | 0.352 mA, tt | 0.248 mA | extracted |
+| cmfb_triode, sense-device triode margin | at least 0 mV | cmfb_triode | 201 mV | 156 mV, ss_cold | 156 mV | extracted |
+| startup, supply ramp to first good hold | at most 3 us | stage_startup | 0.82 us | 0.89 us, ss_hot | 2.11 us | extracted |
+| model_agreement | at most 0.1 % | none yet | | | | not built, pending |
+| settling_stretch | at most 0.1 % | stage_step | 0.0052 % | 0.045 %, ss_hot | 0.055 % | extracted, met (stretch) |
+| supply_rejection_stretch | at least 60 dB | stage_ripple, 10 samples at tt | 49.9 to 54.3 dB | 49.9 dB, tt sample 8 | -10.1 dB | extracted, missed (stretch, gates nothing) |
+| local_loop_margin (own) | at least 60 deg | local_loops | 66.8 deg | 64.8 deg, ff_hot | 4.8 deg | schematic copies |
+| output_cm_mismatch (own) | at most 40 mV | stage_transfer, 10 samples a corner | 20.5 mV (worst of 10) | 22.7 mV, ff_hot sample 2 | 17.3 mV | extracted |
 
-The rows function and gain_error are missed because the OTA loses gain at the top of the output swing at the slow corners, where the PMOS cascodes and folding sources share only about 0.29 V (`doc/failures/ota-gain-top-of-swing.md`). The noise figure is an estimate from .noise in hold plus sampled kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient.
+local_loop_margin and output_cm_mismatch are the project's own rows, added by its design review. The noise figure is an estimate from .noise in hold plus sampled kT/C at the corner's capacitance, because ngspice has no periodic noise analysis and its devices are silent in transient. local_loop_margin breaks each loop in device copies of the schematic, because the booster loops lie inside the drawn cell and cannot be broken in its extraction.
+
+The drawn core alone is judged by `signoff run signoff/ota_core.toml` (kind analog): DRC, LVS, extraction and the amplifier loop margin on the extracted core at every corner (81.3 deg at tt, 80.0 deg at worst at ff_hot, against 60 deg), which ended SIGNOFF PASS.
+
+Each configuration plants a fault that its checks must catch. `tests/faults/cmfb_reference_width.patch` draws the CMFB reference device at the width of one sense device, in both the schematic and the layout, so LVS still matches; row output_cm catches it. `tests/faults/input_finger_crossed.patch` wires one finger of the input cross-quad to the other side's drain; LVS catches it.
 
 ![Stage transfer at tt](doc/plots/stage_transfer_tt.png)
 
@@ -65,26 +80,36 @@ The plot shows the differential output over the full-scale staircase at tt with 
 
 ## Commands
 
-Run the main transient at typical and write its plot to `doc/plots/stage_transfer_tt.png` (needs matplotlib):
-
-```
-make plot
-```
-
-Run the measurement tests, as CI does:
+Run the measurement tests, as CI does (installs `requirements.txt` first):
 
 ```
 make test
 ```
 
-`make sim BENCH=loop_dm CORNER=ss_hot` runs one bench at one corner, `make block BLOCK=ota_core CORNER=tt` runs a block testbench, `make switch-ron` runs the switch on-resistance testbench at the four corners, and `make signoff` runs the whole sign-off. `.ci/run` installs numpy, scipy and pytest, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
+Run the main transient at typical and write its plot to `doc/plots/stage_transfer_tt.png`:
+
+```
+make plot
+```
+
+| Command | What it does |
+|---|---|
+| `make layout` | draws the OTA core into `build/layout/ota_core.gds` |
+| `make layout-plot` | draws the core and writes `doc/plots/ota_core_layout.png` |
+| `make sim BENCH=loop_dm CORNER=ss_hot` | runs one bench at one corner, without mismatch, on the extracted core |
+| `make block BLOCK=ota_core CORNER=tt` | runs a block testbench on the schematic |
+| `make switch-ron` | runs the switch on-resistance testbench at the four corners |
+| `make crossings` | runs the crossings of process, supply and temperature (not part of CI) |
+| `make signoff` | runs the whole sign-off of the stage |
+
+`.ci/run` installs `requirements.txt`, runs `make test`, draws the core with `make layout`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
 
 ## Tools
 
-You need ngspice with the kit's OSDI models, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command that judges the stage against the locked limits in `signoff/incline_hold.limits.toml`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which is not a sign-off.
+You need ngspice with the kit's OSDI models, the IHP SG13G2 kit under `PDK_ROOT`, Magic with the kit's setup, KLayout's Python module for the layout plot, Python 3 with the packages of `requirements.txt` (numpy, scipy, pytest, matplotlib), and `signoff`, the sign-off command that judges the stage against the locked limits in `signoff/incline_hold.limits.toml` and the core against `signoff/ota_core.limits.toml`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which is not a sign-off.
 
 ## Documents
 
-- `doc/design_review.rst`: the faults found in the plan, with the fix and the run that covers each.
-- `doc/design_notes.rst`: switch on-resistance and OTA gain at each corner.
-- `doc/failures/`: a short note on each design failure met so far, with its cause and fix.
+- `doc/design_review.rst`: the faults found in the plan and in the first cut, with the fix and the run that covers each.
+- `doc/design_notes.rst`: switch on-resistance, OTA gain, hold operating point and clock timing at each corner, and the crossing runs.
+- `doc/failures/`: a short note on each design failure, with its cause and fix.
