@@ -13,4 +13,4 @@ Fix: the PMOS cascodes are regulated. Each has a folded booster (NMOS pair into 
 | 2 | replica weak diode XMP6 widened from 0.5 to 1 um, vfold 0.12 to 0.16 V under vdd | 66.7 dB |
 | 3 | cascode 48/0.3 um, booster at 15 uA | 69.1 dB |
 
-Widening XMP6 further pushed the sources into triode and lost gain again (1.6 um gave 62.3 dB, 4 um gave 31.5 dB). The final OTA, with the stiffer cascode-bias diode of `doc/failures/supply-rejection-mismatch.md`, gives 81.7 dB at rest at tt and 69.9 dB at the edge at ss_hot. The table of every corner is in `doc/design_notes.rst`.
+Widening XMP6 further at the same XMN6 current pushed the sources into triode and lost gain again (1.6 um gave 62.3 dB, 4 um gave 31.5 dB). What sets vfold is the current density of XMP6, so the later 5.8 um device at about five times the current sits close to attempt 2. The final OTA, with the stiffer cascode-bias diode of `doc/failures/supply-rejection-mismatch.md`, gives 81.7 dB at rest at tt and 69.9 dB at the edge at ss_hot. The table of every corner is in `doc/design_notes.rst`.
