@@ -10,7 +10,8 @@ VOCM = 0.70
 COLUMNS = ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)", waves.PHASE_COLUMN, "i(vsupply)"]
 
 
-def figures(folder):
+def hold_samples(folder):
+    """The waveform table, the hold-phase starts, and the sampled input, output and common mode."""
     table = waves.read_table(os.path.join(folder, "stage_transfer.txt"), COLUMNS)
     time = table["time"]
     high = float(np.max(table[waves.PHASE_COLUMN]))
@@ -23,6 +24,12 @@ def figures(folder):
     sampled = waves.at(time, table["v(inp)"] - table["v(inn)"], starts - 3e-9)
     output = waves.at(time, table["v(outp)"] - table["v(outn)"], instants)
     common = waves.at(time, (table["v(outp)"] + table["v(outn)"]) / 2, instants)
+    return table, starts, sampled, output, common
+
+
+def figures(folder):
+    table, starts, sampled, output, common = hold_samples(folder)
+    time = table["time"]
 
     error = output - waves.CLOSED_LOOP_GAIN * sampled
     slope, _ = waves.gain_slope(sampled, output)
@@ -38,7 +45,7 @@ def figures(folder):
         "gain_error_pct": 100 * abs(slope / waves.CLOSED_LOOP_GAIN - 1),
         "vocm_error_mv": 1000 * float(np.max(np.abs(common - VOCM))),
         "idd_ma": 1000 * current,
-        "hold_samples": instants.size,
+        "hold_samples": starts.size,
     }
 
 

@@ -1,0 +1,132 @@
+"""Model against the transistors on the settled hold output"""
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+from measure import stage_transfer, waves
+from model import parameters, stage
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|singular matrix|no such vector", re.IGNORECASE)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise stage.ModelError(f"{name} is not set; run this through signoff")
+    return value
+
+
+def subcircuits(path):
+    return {match.lower() for match in re.findall(r"^\s*\.subckt\s+(\S+)", open(path).read(), re.MULTILINE | re.IGNORECASE)}
+
+
+def compose(bench, header, netlist, values=None):
+    """A bench deck with the corner's header and cells in place of its own cell files.
+
+    Each of values replaces the default of the deck's parameter of that name.
+    """
+    values = values or {}
+    source = os.path.join(ROOT, "benches", f"{bench}.sp")
+    given = subcircuits(netlist)
+    lines = open(source).read().splitlines()
+    deck = [lines[0], f".include {header}", f".include {netlist}"]
+    for line in lines[1:]:
+        include = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if include:
+            path = os.path.normpath(os.path.join(os.path.dirname(source), include.group(1)))
+            if not os.path.isfile(path):
+                raise stage.ModelError(f"{source}: includes {include.group(1)}, which does not exist")
+            # Drop the cells that the netlist brings
+            if subcircuits(path) & given:
+                continue
+            line = f".include {path}"
+        elif re.match(r"\s*\.param\s+vdd\s*=", line, re.IGNORECASE):
+            continue
+        else:
+            parameter = re.match(r"\s*\.param\s+(\w+)\s*=", line, re.IGNORECASE)
+            if parameter and parameter.group(1) in values:
+                line = f".param {parameter.group(1)}={values[parameter.group(1)]:.9g}"
+        deck.append(line.replace("$ROOT", ROOT))
+    return "\n".join(deck) + "\n"
+
+
+def simulate(bench, folder, header, netlist, kit_root, values=None):
+    """Run one bench deck in its own folder and fail on any ngspice error."""
+    run = os.path.join(folder, bench)
+    os.makedirs(run, exist_ok=True)
+    shutil.copy(os.path.join(kit_root, "ihp-sg13g2/libs.tech/ngspice/.spiceinit"), os.path.join(run, ".spiceinit"))
+    with open(os.path.join(run, "run.sp"), "w") as handle:
+        handle.write(compose(bench, header, netlist, values))
+    print(f"model_agreement: running {bench}", flush=True)
+    with open(os.path.join(run, "run.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT,
+                                env=dict(os.environ, PDK="ihp-sg13g2"))
+    failures = [line.strip() for line in open(os.path.join(run, "run.log")) if FAILURE.search(line)]
+    if result.returncode != 0 or failures:
+        detail = "; ".join(failures[:3]) or f"exit status {result.returncode}"
+        raise stage.ModelError(f"{bench} failed in {run}: {detail}")
+    return run
+
+
+def figures(p, sampled, transistor):
+    """Model against transistors, and the figures of the model that the datasheet quotes."""
+    modelled = stage.hold_output(p, sampled)
+    ideal = waves.CLOSED_LOOP_GAIN * sampled
+    edge = np.array([-waves.OUTPUT_FULL_SCALE / 2, waves.OUTPUT_FULL_SCALE / 2])
+    return {
+        "max_error_pct": 100 * float(np.max(np.abs(modelled - transistor))) / waves.OUTPUT_FULL_SCALE,
+        "ideal_error_pct": 100 * float(np.max(np.abs(ideal - transistor))) / waves.OUTPUT_FULL_SCALE,
+        "model_hold_error_pct": 100 * float(np.max(np.abs(modelled - ideal))) / waves.OUTPUT_FULL_SCALE,
+        "hold_samples": sampled.size,
+        "capacitor_ratio": stage.capacitor_ratio(p),
+        "top_plate_offset_uv": 1e6 * stage.top_plate_offset(p),
+        "feedback_factor": stage.feedback_factor(p),
+        "open_loop_gain_rest_db": 20 * np.log10(float(stage.open_loop_gain(p, [1e-3])[0])),
+        "open_loop_gain_edge_db": 20 * np.log10(float(np.min(stage.open_loop_gain(p, edge)))),
+        "crossover_mhz": p.crossover / 1e6,
+        "phase_margin_deg": p.phase_margin,
+        "nondominant_pole_mhz": stage.nondominant_pole(p) / (2 * np.pi * 1e6),
+        "load_capacitance_ff": 1e15 * stage.load_capacitance(p),
+        "slew_rate_v_per_us": 1e-6 * stage.slew_rate(p),
+        "capacitor_sigma_pct": 100 * p.capacitor_sigma,
+        "ktc_noise_mv": 1000 * stage.ktc_noise(p),
+    }
+
+
+def main():
+    try:
+        folder = environment("SIGNOFF_DIR")
+        header = environment("SIGNOFF_HEADER")
+        netlist = environment("SIGNOFF_NETLIST")
+        kit_root = environment("PDK_ROOT")
+        corner = environment("SIGNOFF_CORNER")
+        temperature = waves.corner_temperature()
+
+        # Run the loop in hold, then the OTA and capacitors at its top-plate level
+        runs = {"loop_dm": simulate("loop_dm", folder, header, netlist, kit_root)}
+        level = parameters.read_printed(os.path.join(runs["loop_dm"], "run.log"), ["xp_v"])["xp_v"]
+        for bench in ("model_ota", "model_capacitance"):
+            runs[bench] = simulate(bench, folder, header, netlist, kit_root, {"input_common": level})
+
+        # Run the stage transient
+        runs["stage_transfer"] = simulate("stage_transfer", folder, header, netlist, kit_root)
+
+        # Fit the model and keep its parameters
+        p = parameters.fit(runs, netlist, corner, temperature, kit_root, level)
+        parameters.save(p, os.path.join(folder, "model_parameters.json"))
+
+        # Compare the settled hold outputs
+        _, _, sampled, transistor, _ = stage_transfer.hold_samples(runs["stage_transfer"])
+        waves.report(figures(p, sampled, transistor))
+    except (stage.ModelError, waves.MeasureError) as error:
+        print(f"model_agreement: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,187 @@
+"""Model parameters from the block runs, and their file"""
+import dataclasses
+import json
+import math
+import os
+import re
+
+import numpy as np
+
+from measure import loop_gain, waves
+from model.stage import ModelError, Parameters
+
+TABLES = ("output_levels", "input_levels", "drive_levels", "output_current")
+KIT_MISMATCH = "ihp-sg13g2/libs.tech/ngspice/models/capacitors_mod_mismatch.lib"
+CAPACITANCE_NAMES = ("sample_top_ff", "sample_signal_ff", "hold_top_ff", "hold_feedback_ff", "hold_imbalance_ff",
+                     "sample_level")
+
+
+# Parameter file
+
+def save(p, path):
+    values = dataclasses.asdict(p)
+    for name in TABLES:
+        values[name] = [float(value) for value in values[name]]
+    with open(path, "w") as handle:
+        json.dump(values, handle, indent=1)
+        handle.write("\n")
+
+
+def load(path):
+    """Read a parameter file and check every value before the model uses it."""
+    if not os.path.isfile(path):
+        raise ModelError(f"{path}: no such parameter file")
+    try:
+        with open(path) as handle:
+            values = json.load(handle)
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ModelError(f"{path}: not a parameter file ({error})") from None
+    if not isinstance(values, dict):
+        raise ModelError(f"{path}: not a parameter file")
+    fields = {field.name: field for field in dataclasses.fields(Parameters)}
+    unknown = sorted(set(values) - set(fields))
+    if unknown:
+        raise ModelError(f"{path}: unknown parameter {', '.join(unknown)}")
+    missing = [name for name, field in fields.items()
+               if name not in values and field.default is dataclasses.MISSING]
+    if missing:
+        raise ModelError(f"{path}: no {', '.join(missing)}")
+    try:
+        return check(Parameters(**{name: convert(name, value) for name, value in values.items()}))
+    except ModelError as error:
+        raise ModelError(f"{path}: {error}") from None
+
+
+def convert(name, value):
+    if name == "corner":
+        if not isinstance(value, str) or not value:
+            raise ModelError("corner is not a name")
+        return value
+    if name in TABLES:
+        if not isinstance(value, list) or not all(isinstance(item, (int, float)) for item in value):
+            raise ModelError(f"{name} is not a list of numbers")
+        return np.array(value, dtype=float)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ModelError(f"{name} is not a number")
+    return float(value)
+
+
+def check(p):
+    """Reject values that no working stage has."""
+    for name in TABLES:
+        table = getattr(p, name)
+        if table.size < 5 or not np.all(np.isfinite(table)):
+            raise ModelError(f"{name} needs at least five finite values")
+    if p.output_levels.size != p.input_levels.size or p.drive_levels.size != p.output_current.size:
+        raise ModelError("a transfer table has columns of unequal length")
+    if np.any(np.diff(p.output_levels) <= 0) or np.any(np.diff(p.drive_levels) <= 0):
+        raise ModelError("a transfer table does not rise monotonically in its first column")
+    for name in ("temperature", "sampling_capacitance", "feedback_capacitance", "hold_top_capacitance",
+                 "sample_top_capacitance", "capacitor_sigma", "top_plate_imbalance", "top_plate_shift",
+                 "crossover", "phase_margin",
+                 "supply_coupling", "amplifier_noise"):
+        if not math.isfinite(getattr(p, name)):
+            raise ModelError(f"{name} is not finite")
+    for name in ("sampling_capacitance", "feedback_capacitance", "hold_top_capacitance",
+                 "sample_top_capacitance", "crossover"):
+        if not getattr(p, name) > 0:
+            raise ModelError(f"{name} is not positive")
+    signal = p.sampling_capacitance + p.feedback_capacitance
+    if p.hold_top_capacitance < signal or p.sample_top_capacitance < signal:
+        raise ModelError("a top plate holds less than its sampling and feedback capacitors")
+    if not 0 < p.phase_margin < 90:
+        raise ModelError(f"phase_margin of {p.phase_margin:g} deg is not between 0 and 90")
+    if p.capacitor_sigma < 0 or p.supply_coupling < 0 or p.amplifier_noise < 0:
+        raise ModelError("a sigma, coupling or noise is negative")
+    return p
+
+
+# Block runs
+
+def read_printed(path, names):
+    """Values that a deck printed as 'name = number'."""
+    if not os.path.isfile(path):
+        raise ModelError(f"{path}: no such file")
+    values = {}
+    for line in open(path):
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match and match.group(1) in names:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ModelError(f"{path}: unreadable value in '{line.strip()}'") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ModelError(f"{path}: no {', '.join(missing)}")
+    return values
+
+
+def read_columns(path, columns):
+    try:
+        return waves.read_table(path, columns)
+    except waves.MeasureError as error:
+        raise ModelError(str(error)) from None
+
+
+def capacitor_size(netlist, instance="XCsp"):
+    """Width and length in um of one sampling capacitor, as the netlist draws it."""
+    if not os.path.isfile(netlist):
+        raise ModelError(f"{netlist}: no such netlist")
+    pattern = re.compile(rf"^{instance}\s.*\bcap_cmim\b.*\bw=([0-9.eE+-]+)u\s+l=([0-9.eE+-]+)u", re.IGNORECASE)
+    for line in open(netlist):
+        match = pattern.match(line.strip())
+        if match:
+            return float(match.group(1)), float(match.group(2))
+    raise ModelError(f"{netlist}: no cap_cmim instance {instance} with w and l in um")
+
+
+def capacitor_sigma(netlist, kit_root):
+    """Relative sigma of one capacitor from the kit's cap_cmim mismatch model.
+
+    The kit scales a unit gaussian by one over the root of the area in um2.
+    """
+    path = os.path.join(kit_root, KIT_MISMATCH)
+    if not os.path.isfile(path):
+        raise ModelError(f"{path}: no such kit file")
+    text = open(path).read()
+    body = re.search(r"\.subckt\s+cap_cmim\b(.*?)\.ends", text, re.IGNORECASE | re.DOTALL)
+    if not body:
+        raise ModelError(f"{path}: no cap_cmim subcircuit")
+    spread = re.search(r"agauss\(\s*1\s*,\s*([0-9.eE+-]+)\s*,\s*\(", body.group(1))
+    scale = re.search(r"scale='\(1\+\(cap_carea_mm-1\)/sqrt\(l\*w\*1e12\)\)'", body.group(1))
+    if not spread or not scale:
+        raise ModelError(f"{path}: the cap_cmim mismatch is not a unit gaussian over the root of the area")
+    width, length = capacitor_size(netlist)
+    return float(spread.group(1)) / math.sqrt(width * length)
+
+
+def fit(folders, netlist, corner, temperature, kit_root, hold_level):
+    """Parameters from the folders of the OTA, capacitance and loop runs.
+
+    hold_level is the top-plate level in hold that the loop run found.
+    """
+    gain = read_columns(os.path.join(folders["model_ota"], "model_ota_gain.txt"), ["out_diff", "in_diff"])
+    current = read_columns(os.path.join(folders["model_ota"], "model_ota_current.txt"), ["in_drive", "out_current"])
+    capacitance = read_printed(os.path.join(folders["model_capacitance"], "model_capacitance.txt"), CAPACITANCE_NAMES)
+    try:
+        margin, crossing = loop_gain.margin(os.path.join(folders["loop_dm"], "loop_dm.txt"))
+    except waves.MeasureError as error:
+        raise ModelError(str(error)) from None
+    feedback = 1e-15 * capacitance["hold_feedback_ff"]
+    return check(Parameters(
+        corner=corner,
+        temperature=temperature,
+        sampling_capacitance=1e-15 * capacitance["sample_signal_ff"] - feedback,
+        feedback_capacitance=feedback,
+        hold_top_capacitance=1e-15 * capacitance["hold_top_ff"],
+        sample_top_capacitance=1e-15 * capacitance["sample_top_ff"],
+        capacitor_sigma=capacitor_sigma(netlist, kit_root),
+        top_plate_imbalance=1e-15 * capacitance["hold_imbalance_ff"],
+        top_plate_shift=hold_level - capacitance["sample_level"],
+        output_levels=gain["out_diff"],
+        input_levels=gain["in_diff"],
+        drive_levels=current["in_drive"],
+        output_current=current["out_current"],
+        crossover=crossing,
+        phase_margin=margin,
+    ))
