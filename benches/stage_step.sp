@@ -42,10 +42,10 @@ Xload vddload 0 outp outn loadxp loadxn loadoutp loadoutn loadcm l1 l1b l1e l1eb
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(outp) v(outn) v(xdut.p2)
+save v(inp) v(inn) v(outp) v(outn) v(xdut.p2)
 tran 0.05n 670n 0 0.1n
 set wr_singlescale
 set wr_vecnames
-wrdata stage_step.txt v(outp) v(outn) v(xdut.p2)
+wrdata stage_step.txt v(outp) v(outn) v(xdut.p2) v(inp) v(inn)
 .endc
 .end

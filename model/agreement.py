@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from measure import stage_transfer, waves
+from measure import stage_step, stage_transfer, waves
 from model import parameters, stage
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -73,13 +73,32 @@ def simulate(bench, folder, header, netlist, kit_root, values=None):
     return run
 
 
+def step_figures(p, folder):
+    """Model against transistors on the stretched full-scale hold of the step run."""
+    table = parameters.read_columns(os.path.join(folder, "stage_step.txt"),
+                                    ["time", "v(outp)", "v(outn)", waves.PHASE_COLUMN, "v(inp)", "v(inn)"])
+    time = table["time"]
+    start = waves.crossings(time, table[waves.PHASE_COLUMN], float(np.max(table[waves.PHASE_COLUMN])) / 2)[-1]
+    sampled = waves.at(time, table["v(inp)"] - table["v(inn)"], np.array([start - 3e-9]))
+    transistor = stage_step.figures(folder)
+    output = table["v(outp)"] - table["v(outn)"]
+    sampled_transistor = float(waves.at(time, output, start + waves.HOLD_DELAY))
+    modelled = float(stage.hold_output(p, sampled)[0])
+    final = float(stage.hold_output(p, sampled, time=time[-1] - start - stage_step.FINAL_MARGIN)[0])
+    return {
+        "step_error_pct": 100 * abs(modelled - sampled_transistor) / waves.OUTPUT_FULL_SCALE,
+        "settle_model_pct": 100 * abs(modelled - final) / abs(final),
+        "settle_transistor_pct": transistor["settle_error_pct"],
+    }
+
+
 def figures(p, sampled, transistor):
-    """Model against transistors, and the figures of the model that the datasheet quotes."""
+    """Model against transistors on the staircase, and the model's own figures."""
     modelled = stage.hold_output(p, sampled)
     ideal = waves.CLOSED_LOOP_GAIN * sampled
     edge = np.array([-waves.OUTPUT_FULL_SCALE / 2, waves.OUTPUT_FULL_SCALE / 2])
     return {
-        "max_error_pct": 100 * float(np.max(np.abs(modelled - transistor))) / waves.OUTPUT_FULL_SCALE,
+        "staircase_error_pct": 100 * float(np.max(np.abs(modelled - transistor))) / waves.OUTPUT_FULL_SCALE,
         "ideal_error_pct": 100 * float(np.max(np.abs(ideal - transistor))) / waves.OUTPUT_FULL_SCALE,
         "model_hold_error_pct": 100 * float(np.max(np.abs(modelled - ideal))) / waves.OUTPUT_FULL_SCALE,
         "hold_samples": sampled.size,
@@ -113,8 +132,9 @@ def main():
         for bench in ("model_ota", "model_capacitance"):
             runs[bench] = simulate(bench, folder, header, netlist, kit_root, {"input_common": level})
 
-        # Run the stage transient
-        runs["stage_transfer"] = simulate("stage_transfer", folder, header, netlist, kit_root)
+        # Run the stage transients
+        for bench in ("stage_transfer", "stage_step"):
+            runs[bench] = simulate(bench, folder, header, netlist, kit_root)
 
         # Fit the model and keep its parameters
         p = parameters.fit(runs, netlist, corner, temperature, kit_root, level)
@@ -122,7 +142,10 @@ def main():
 
         # Compare the settled hold outputs
         _, _, sampled, transistor, _ = stage_transfer.hold_samples(runs["stage_transfer"])
-        waves.report(figures(p, sampled, transistor))
+        result = figures(p, sampled, transistor)
+        result.update(step_figures(p, runs["stage_step"]))
+        result["max_error_pct"] = max(result["staircase_error_pct"], result["step_error_pct"])
+        waves.report(result)
     except (stage.ModelError, waves.MeasureError) as error:
         print(f"model_agreement: {error}", file=sys.stderr)
         sys.exit(1)

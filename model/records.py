@@ -1,0 +1,43 @@
+"""Parameter sets from the folders of a sign-off run"""
+import dataclasses
+import glob
+import os
+
+from model import parameters
+from model.stage import ModelError
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+RUNS = "build/signoff/incline_hold/spec"
+RIPPLE_PEAK = 0.020
+RIPPLE_LEVELS = ("mid", "top", "bottom")
+
+
+def supply_coupling(runs):
+    """Worst input-referred ripple per volt of supply ripple over the mismatch samples of stage_ripple."""
+    folders = sorted(glob.glob(os.path.join(runs, "stage_ripple", "*", "post.log")))
+    if not folders:
+        raise ModelError(f"{runs}: no stage_ripple runs; run signoff run signoff/incline_hold.toml first")
+    names = [f"ripple_{level}_input_uv" for level in RIPPLE_LEVELS]
+    worst, where = 0.0, None
+    for path in folders:
+        for value in parameters.read_printed(path, names).values():
+            if value > worst:
+                worst, where = value, os.path.basename(os.path.dirname(path))
+    if where is None:
+        raise ModelError(f"{runs}: stage_ripple found no ripple")
+    return 1e-6 * worst / RIPPLE_PEAK, where
+
+
+def amplifier_noise(runs, corner):
+    """Input-referred noise of the hold phase from stage_noise at the corner, V rms."""
+    path = os.path.join(runs, "stage_noise", corner, "post.log")
+    return 1e-3 * parameters.read_printed(path, ["hold_noise_mv"])["hold_noise_mv"]
+
+
+def corner_parameters(runs, corner, coupling):
+    """The model_agreement parameters of a corner, with the noise and ripple of its benches."""
+    path = os.path.join(runs, "model_agreement", corner, "model_parameters.json")
+    if not os.path.isfile(path):
+        raise ModelError(f"{path}: no such parameter file; run signoff run signoff/incline_hold.toml first")
+    p = parameters.load(path)
+    return dataclasses.replace(p, supply_coupling=coupling, amplifier_noise=amplifier_noise(runs, corner))
