@@ -8,8 +8,12 @@ CORNERS := tt ss_cold ss_hot ff_hot
 BLOCK ?= ota_core
 BENCH ?= stage_transfer
 CORNER ?= tt
+RUNS ?= build/signoff/incline_hold/spec
+STEP_WAVES := $(foreach corner,$(CORNERS),$(RUNS)/stage_step/$(corner)/stage_step.txt)
+LOOP_WAVES := $(RUNS)/loop_dm/tt/loop_dm.txt $(RUNS)/loop_cm/tt/loop_cm_hold.txt $(RUNS)/loop_cm/tt/loop_cm_sample.txt
+need_waves = for file in $(1); do test -f $$file || { echo "$@: no $$file, run signoff run $(CONFIG) first" >&2; exit 1; }; done
 
-.PHONY: all requirements test blocks block switch-ron sim plot crossings signoff ci clean
+.PHONY: all requirements test blocks block switch-ron sim plot plot-step plot-loops crossings spectra linearity budget signoff ci clean
 
 all: test signoff
 
@@ -41,6 +45,28 @@ sim:
 plot: requirements
 	signoff sim $(CONFIG) stage_transfer --corner tt --samples 0 --out build/plot
 	PYTHONPATH=. $(PYTHON) scripts/plot_transfer.py $$(find build/plot -name stage_transfer.txt | head -1) doc/plots/stage_transfer_tt.png
+
+# Plot the step settling of the last signoff at every corner
+plot-step: requirements
+	@$(call need_waves,$(STEP_WAVES))
+	PYTHONPATH=. $(PYTHON) scripts/plot_step.py $(STEP_WAVES) doc/plots/stage_step.png
+
+# Plot the loop gains of the last signoff at tt
+plot-loops: requirements
+	@$(call need_waves,$(LOOP_WAVES))
+	PYTHONPATH=. $(PYTHON) scripts/plot_loops.py doc/plots/loop_gain_tt.png $(LOOP_WAVES)
+
+# Run the model's coherent spectra with supply ripple, from the last sign-off run
+spectra: requirements
+	$(PYTHON) -m model.spectra --runs $(RUNS) --plot doc/plots/output_spectrum_tt.png
+
+# Run the model's integral nonlinearity, from the last sign-off run
+linearity: requirements
+	$(PYTHON) -m model.linearity --runs $(RUNS)
+
+# Print the model's error budget, from the last sign-off run
+budget: requirements
+	$(PYTHON) -m model.budget --runs $(RUNS)
 
 # Run the crossings of process, supply and temperature, two at a time
 crossings:

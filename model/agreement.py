@@ -117,6 +117,11 @@ def figures(p, sampled, transistor):
     }
 
 
+def largest_error(result):
+    """The row's figure: the larger of the staircase and step differences."""
+    return max(result["staircase_error_pct"], result["step_error_pct"])
+
+
 def main():
     try:
         folder = environment("SIGNOFF_DIR")
@@ -144,7 +149,7 @@ def main():
         _, _, sampled, transistor, _ = stage_transfer.hold_samples(runs["stage_transfer"])
         result = figures(p, sampled, transistor)
         result.update(step_figures(p, runs["stage_step"]))
-        result["max_error_pct"] = max(result["staircase_error_pct"], result["step_error_pct"])
+        result["max_error_pct"] = largest_error(result)
         waves.report(result)
     except (stage.ModelError, waves.MeasureError) as error:
         print(f"model_agreement: {error}", file=sys.stderr)

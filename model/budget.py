@@ -1,0 +1,70 @@
+"""Error budget of the stage at full scale, from the model"""
+import argparse
+import sys
+
+import numpy as np
+
+from measure import waves
+from model import records, stage
+
+DRAWS = 20000
+SEED = 7
+SIGMAS = 3
+LIMIT_PCT = 0.39
+NOISE_LIMIT_MV = 0.5
+
+
+def static_terms(p, ripple_peak=records.RIPPLE_PEAK, draws=DRAWS, seed=SEED):
+    """Each error of a full-scale hold sample, in percent of the output full scale."""
+    edges = np.array([-waves.OUTPUT_FULL_SCALE / 4, waves.OUTPUT_FULL_SCALE / 4])
+    gain = stage.capacitor_ratio(p)
+    charged = gain * edges + stage.top_plate_offset(p)
+    settled = stage.finite_gain(p, charged)
+    sampled = stage.two_pole_settling(p, np.zeros(2), settled)
+    rng = np.random.default_rng(seed)
+    spread = np.std([stage.capacitor_mismatch(p, rng) for _ in range(draws)])
+    scale = 100 / waves.OUTPUT_FULL_SCALE
+    return {
+        "finite gain": float(np.max(np.abs(settled - charged))) * scale,
+        "settling and slewing at 28 ns": float(np.max(np.abs(sampled - settled))) * scale,
+        "top-plate offset": abs(stage.top_plate_offset(p)) * scale,
+        f"capacitor mismatch, {SIGMAS} sigma": SIGMAS * spread * gain * edges[1] * scale,
+        "supply ripple, worst sample": gain * p.supply_coupling * ripple_peak * scale,
+    }
+
+
+def noise_terms(p):
+    """Input-referred noise of each source, mV rms."""
+    return {"kT/C": 1000 * stage.ktc_noise(p), "hold phase": 1000 * p.amplifier_noise}
+
+
+def print_table(title, rows, total, limit, unit):
+    print(f"| {title} | " + " | ".join(rows) + " |")
+    print("|---|" + "---|" * len(rows))
+    for name in next(iter(rows.values())):
+        print(f"| {name} | " + " | ".join(f"{rows[corner][name]:.4f}" for corner in rows) + " |")
+    print("| total | " + " | ".join(f"{total(rows[corner]):.4f}" for corner in rows) + " |")
+    print(f"| margin to {limit} {unit} | " + " | ".join(f"{limit - total(rows[corner]):.4f}" for corner in rows) + " |")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--runs", default=records.RUNS, help="spec folder of a signoff run")
+    arguments = parser.parse_args()
+    try:
+        coupling, where = records.supply_coupling(arguments.runs)
+        print(f"budget: full-scale input, supply coupling from stage_ripple {where}")
+        corners = {corner: records.corner_parameters(arguments.runs, corner, coupling) for corner in records.CORNERS}
+        print_table("hold-sample error (% of output full scale)",
+                    {corner: static_terms(p) for corner, p in corners.items()},
+                    lambda values: sum(values.values()), LIMIT_PCT, "%")
+        print()
+        print_table("input-referred noise (mV rms)", {corner: noise_terms(p) for corner, p in corners.items()},
+                    lambda values: float(np.sqrt(sum(value ** 2 for value in values.values()))), NOISE_LIMIT_MV, "mV")
+    except stage.ModelError as error:
+        print(f"budget: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

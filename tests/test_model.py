@@ -1,0 +1,408 @@
+"""Tests of the stage error model on corners with known answers"""
+import dataclasses
+import json
+import math
+import os
+import re
+
+import numpy as np
+import pytest
+
+from model import agreement, parameters, stage
+
+LEVELS = np.linspace(-0.5, 0.5, 101)
+DRIVES = np.linspace(-0.2, 0.2, 201)
+CROSSOVER = 100e6
+FULL_SCALE = 0.6
+
+
+def corner(gain=1e7, gm=1e-3, peak_current=5e-3, limited=False, **values):
+    """One synthetic corner whose OTA has a constant gain across the swing.
+
+    The output current follows a tanh of the drive, or with limited a straight line
+    clipped at the peak current.
+    """
+    if limited:
+        current = -gm * np.clip(DRIVES, -peak_current / gm, peak_current / gm)
+    else:
+        current = -peak_current * np.tanh(DRIVES * gm / peak_current)
+    fields = dict(
+        corner="tt",
+        temperature=27.0,
+        sampling_capacitance=150e-15,
+        feedback_capacitance=150e-15,
+        hold_top_capacitance=375e-15,
+        sample_top_capacitance=360e-15,
+        capacitor_sigma=0.001,
+        top_plate_imbalance=0.0,
+        top_plate_shift=0.0,
+        output_levels=LEVELS.copy(),
+        input_levels=-LEVELS / gain,
+        drive_levels=DRIVES.copy(),
+        output_current=current,
+        crossover=CROSSOVER,
+        phase_margin=60.0,
+    )
+    fields.update(values)
+    return stage.Parameters(**fields)
+
+
+# Finite gain
+
+def test_finite_gain_known_loop_gain():
+    print("finite gain: A of 2000 with Cf over a 375 fF top plate")
+    gain, sampling, feedback, top = 2000.0, 150e-15, 150e-15, 375e-15
+    p = corner(gain=gain, sampling_capacitance=sampling, feedback_capacitance=feedback, hold_top_capacitance=top)
+    sampled = np.array([-0.2, -0.05, 0.1, 0.2])
+    ratio = (sampling + feedback) / feedback
+    beta = feedback / top
+    expected = ratio * sampled / (1 + 1 / (gain * beta))
+    assert stage.feedback_factor(p) == pytest.approx(0.4, rel=1e-12)
+    assert stage.finite_gain(p, ratio * sampled) == pytest.approx(expected, rel=1e-9)
+    assert stage.open_loop_gain(p, [0.1, -0.3]) == pytest.approx([gain, gain], rel=1e-9)
+
+
+def test_finite_gain_at_the_output_level():
+    print("finite gain: A of 1000 within 250 mV, 100 beyond it")
+    near, far = 1000.0, 100.0
+    gain = np.where(np.abs(LEVELS) <= 0.25, near, far)
+    p = corner(input_levels=-LEVELS / gain)
+    beta = stage.feedback_factor(p)
+
+    # Check a small output, then one whose input lies in the high-gain part
+    # The second would settle on the gain of 1000 if the gain were looked up at the input level.
+    small, large = stage.finite_gain(p, [0.1, 0.4])
+    assert small == pytest.approx(0.1 / (1 + 1 / (near * beta)), rel=1e-9)
+    assert large == pytest.approx(0.4 / (1 + 1 / (far * beta)), rel=1e-9)
+    assert stage.finite_gain(p, [-0.4])[0] == pytest.approx(-large, rel=1e-9)
+
+
+def test_finite_gain_outside_the_table_fails():
+    print("finite gain: an output beyond the OTA transfer table")
+    with pytest.raises(stage.ModelError, match="outside the OTA transfer table"):
+        stage.finite_gain(corner(), [0.6])
+
+
+# Settling
+
+def test_nondominant_pole_from_margin():
+    print("settling: second pole from 60 and 45 deg of margin")
+    crossover = 2 * math.pi * CROSSOVER
+    assert stage.nondominant_pole(corner()) == pytest.approx(crossover * math.sqrt(3), rel=1e-12)
+    assert stage.nondominant_pole(corner(phase_margin=45.0)) == pytest.approx(crossover, rel=1e-12)
+    assert stage.nondominant_pole(corner(phase_margin=72.0)) == pytest.approx(
+        crossover / math.tan(math.radians(18)), rel=1e-12)
+
+
+def test_two_pole_small_step_closed_form():
+    print("settling: 1 mV steps follow the two-pole step response")
+    p = corner()
+    crossover = 2 * math.pi * CROSSOVER
+    pole = stage.nondominant_pole(p)
+    natural = math.sqrt(crossover * pole)
+    damping = pole / (2 * natural)
+    ringing = natural * math.sqrt(1 - damping ** 2)
+    target = np.array([1e-3, -1e-3])
+    for time in (1e-9, 2.5e-9, 5e-9, 8e-9, 12e-9):
+        envelope = math.exp(-damping * natural * time)
+        remaining = target * envelope * (math.cos(ringing * time)
+                                         + damping / math.sqrt(1 - damping ** 2) * math.sin(ringing * time))
+        output = stage.two_pole_settling(p, [0.0, 0.0], target, time)
+        assert np.all(np.abs((target - output) - remaining) <= 1e-4 * 1e-3 * envelope), time
+
+
+def test_slewing_ramp():
+    print("slewing: 0.8 V step on 20 uA of peak current")
+    peak, gm = 20e-6, 2e-3
+    p = corner(gm=gm, peak_current=peak, limited=True)
+    beta = stage.feedback_factor(p)
+    crossover = 2 * math.pi * CROSSOVER
+    assert stage.transconductance(p) == pytest.approx(gm, rel=1e-9)
+    assert stage.slew_rate(p) == pytest.approx(2 * peak / stage.load_capacitance(p), rel=1e-12)
+    assert stage.slew_rate(p) == pytest.approx(peak * crossover / (gm * beta), rel=1e-9)
+
+    # Take the ramp between 15 and 30 ns, well before the output nears its target
+    early, late = 15e-9, 30e-9
+    first = stage.two_pole_settling(p, [-0.4], [0.4], early)[0]
+    second = stage.two_pole_settling(p, [-0.4], [0.4], late)[0]
+    assert 0.4 - second > 10 * peak / (gm * beta)
+    assert (second - first) / (late - early) == pytest.approx(stage.slew_rate(p), rel=0.02)
+
+
+def test_load_capacitance_from_crossover():
+    print("settling: load for 1 mS at a feedback factor of 0.4 and 100 MHz")
+    p = corner(gm=1e-3, peak_current=5e-3)
+    expected = 2 * 1e-3 * 0.4 / (2 * math.pi * CROSSOVER)
+    assert stage.transconductance(p) == pytest.approx(1e-3, rel=1e-4)
+    assert stage.load_capacitance(p) == pytest.approx(expected, rel=1e-4)
+
+
+# Capacitors
+
+def test_capacitor_ratio_sets_the_gain():
+    print("capacitors: Cs of twice Cf gives a gain of three")
+    p = corner(sampling_capacitance=200e-15, feedback_capacitance=100e-15)
+    sampled = np.array([-0.15, 0.05, 0.1])
+    assert stage.capacitor_ratio(p) == pytest.approx(3, rel=1e-12)
+    assert stage.hold_output(p, sampled) == pytest.approx(3 * sampled, rel=1e-5)
+    assert stage.capacitor_ratio(corner()) == pytest.approx(2, rel=1e-12)
+    assert stage.hold_output(corner(), sampled) == pytest.approx(2 * sampled, rel=1e-5)
+
+
+def test_capacitor_mismatch_without_spread():
+    print("capacitors: no mismatch with a sigma of zero")
+    p = corner(capacitor_sigma=0.0)
+    rng = np.random.default_rng(7)
+    assert all(stage.capacitor_mismatch(p, rng) == 1.0 for _ in range(20))
+
+
+def test_capacitor_mismatch_spread():
+    print("capacitors: spread of the differential gain for 1% capacitors")
+    sigma = 0.01
+    p = corner(sampling_capacitance=200e-15, feedback_capacitance=100e-15, capacitor_sigma=sigma)
+    rng = np.random.default_rng(11)
+    draws = np.array([stage.capacitor_mismatch(p, rng) for _ in range(20000)])
+
+    # Derive the expected sigma of the differential gain
+    # One side varies by ratio * sigma * sqrt(2) over 1 + ratio, and the mean of two sides by sqrt(2) less.
+    ratio = 2.0
+    expected = ratio * sigma / (1 + ratio)
+    assert np.mean(draws) == pytest.approx(1, abs=3 * expected / math.sqrt(draws.size))
+    assert np.std(draws) == pytest.approx(expected, rel=0.03)
+
+
+def test_top_plate_offset_and_sign():
+    print("capacitors: 3 fF more on the p top plate, which moves 50 mV")
+    p = corner(top_plate_imbalance=3e-15, top_plate_shift=0.05)
+    assert stage.top_plate_offset(p) == pytest.approx(3e-15 * 0.05 / 150e-15, rel=1e-12)
+    assert stage.top_plate_offset(p) > 0
+    assert stage.top_plate_offset(dataclasses.replace(p, top_plate_shift=-0.05)) < 0
+    assert stage.top_plate_offset(dataclasses.replace(p, top_plate_imbalance=-3e-15)) < 0
+    assert stage.hold_output(p, [0.0])[0] == pytest.approx(1e-3, rel=1e-5)
+
+
+# Noise and supply
+
+def test_ktc_noise_known_capacitance():
+    print("noise: kT/C of a 360 fF top plate over 300 fF at 85 C")
+    p = corner(temperature=85.0, amplifier_noise=0.1e-3)
+    expected = math.sqrt(2 * 1.380649e-23 * 358.15 * 360e-15) / 300e-15
+    assert stage.ktc_noise(p) == pytest.approx(expected, rel=1e-12)
+    assert stage.input_noise(p) == pytest.approx(math.hypot(expected, 0.1e-3), rel=1e-12)
+
+
+def test_supply_ripple_shifts_the_output():
+    print("supply: coupling of 0.02 on ripple of 50 mV and -30 mV")
+    coupling = 0.02
+    p = corner(supply_coupling=coupling)
+    ripple = np.array([0.05, -0.03, 0.0])
+    sampled = np.array([0.1, -0.1, 0.1])
+    assert stage.supply_coupling(p, ripple) == pytest.approx(coupling * ripple, rel=1e-12)
+    shift = stage.hold_output(p, sampled, ripple=ripple) - stage.hold_output(p, sampled)
+    assert shift == pytest.approx(2 * coupling * ripple, abs=1e-8)
+
+
+# Agreement figures
+
+def test_agreement_worst_error_in_both_orders():
+    print("agreement: a 1.8 mV difference first, then last")
+    p = corner()
+    sampled = np.linspace(-0.15, 0.15, 8)
+    modelled = stage.hold_output(p, sampled)
+    differences = np.array([1.8e-3, -0.4e-3, 0.7e-3, 0.2e-3, -0.9e-3, 0.1e-3, 0.5e-3, -0.3e-3])
+    for ordered in (differences, np.roll(differences, -1), -differences[::-1]):
+        result = agreement.figures(p, sampled, modelled + ordered)
+        assert result["staircase_error_pct"] == pytest.approx(100 * 1.8e-3 / FULL_SCALE, rel=1e-6)
+        assert result["hold_samples"] == 8
+
+
+def test_agreement_catches_sign_flip():
+    print("agreement: transistor output of the opposite sign")
+    p = corner()
+    sampled = np.linspace(-0.15, 0.15, 8)
+    modelled = stage.hold_output(p, sampled)
+    result = agreement.figures(p, sampled, -modelled)
+    assert result["staircase_error_pct"] == pytest.approx(100 * 2 * 0.3 / FULL_SCALE, rel=1e-5)
+    assert result["ideal_error_pct"] == pytest.approx(100, rel=1e-5)
+    ideal = agreement.figures(p, sampled, 2 * sampled)
+    assert ideal["ideal_error_pct"] == pytest.approx(0, abs=1e-12)
+    assert ideal["staircase_error_pct"] < 1e-3
+    assert ideal["open_loop_gain_rest_db"] == pytest.approx(140, abs=1e-6)
+
+
+# Parameter file
+
+def parameter_values(path):
+    parameters.save(corner(), path)
+    return json.loads(open(path).read())
+
+
+def test_parameter_file_round_trip(tmp_path):
+    print("parameter file: save then load")
+    p = corner(top_plate_imbalance=-1.5e-15, top_plate_shift=0.031, supply_coupling=0.004)
+    path = str(tmp_path / "model_parameters.json")
+    parameters.save(p, path)
+    loaded = parameters.load(path)
+    for field in dataclasses.fields(stage.Parameters):
+        value, expected = getattr(loaded, field.name), getattr(p, field.name)
+        if field.name in parameters.TABLES:
+            assert isinstance(value, np.ndarray)
+            assert np.array_equal(value, expected), field.name
+        else:
+            assert value == expected, field.name
+
+
+def drop(name):
+    def change(values):
+        del values[name]
+    return change
+
+
+def assign(name, value):
+    def change(values):
+        values[name] = value
+    return change
+
+
+def shorten(values):
+    values["output_levels"] = values["output_levels"][:4]
+    values["input_levels"] = values["input_levels"][:4]
+
+
+def swap_levels(values):
+    levels = values["output_levels"]
+    levels[40], levels[41] = levels[41], levels[40]
+
+
+BROKEN_FILES = [
+    ("no field crossover", drop("crossover"), "no crossover"),
+    ("unknown field", assign("loop_gain", 1000.0), "unknown parameter loop_gain"),
+    ("crossover as a string", assign("crossover", "100e6"), "crossover is not a number"),
+    ("four output levels", shorten, "output_levels needs at least five"),
+    ("output levels out of order", swap_levels, "does not rise monotonically"),
+    ("phase margin of 95 deg", assign("phase_margin", 95.0), "phase_margin of 95 deg is not between 0 and 90"),
+    ("negative Cf", assign("feedback_capacitance", -150e-15), "feedback_capacitance is not positive"),
+    ("hold top plate under Cs plus Cf", assign("hold_top_capacitance", 250e-15),
+     "top plate holds less than its sampling and feedback"),
+]
+
+
+@pytest.mark.parametrize("case, change, message", BROKEN_FILES, ids=[case[0] for case in BROKEN_FILES])
+def test_parameter_file_broken_field(tmp_path, case, change, message):
+    print(f"parameter file: {case}")
+    path = str(tmp_path / "model_parameters.json")
+    values = parameter_values(path)
+    change(values)
+    with open(path, "w") as handle:
+        json.dump(values, handle)
+    with pytest.raises(stage.ModelError, match=re.escape(message)) as error:
+        parameters.load(path)
+    assert "model_parameters.json" in str(error.value)
+
+
+def test_parameter_file_unreadable(tmp_path):
+    print("parameter file: missing, not JSON, and a JSON list")
+    path = tmp_path / "model_parameters.json"
+    with pytest.raises(stage.ModelError, match="no such parameter file"):
+        parameters.load(str(path))
+    path.write_text("corner = tt\ncrossover = 100e6\n")
+    with pytest.raises(stage.ModelError, match="not a parameter file"):
+        parameters.load(str(path))
+    path.write_text("[1.0, 2.0, 3.0]\n")
+    with pytest.raises(stage.ModelError, match="not a parameter file"):
+        parameters.load(str(path))
+
+
+# Capacitor mismatch from the kit
+
+KIT_CAPACITOR = """* MIM capacitor with area mismatch
+.subckt cap_cmim PLUS MINUS
+.param l=7u
+.param w=7u
+.param mm_ok=1
+.param sf=1E-6
+R1 PLUS 1 r=55m
+.param cap_carea_mm={spread}
+C1 1 MINUS cmim_core l=l/sf w=w/sf scale='(1+(cap_carea_mm-1)/sqrt(l*w*1e12))'
+.ends cap_cmim
+"""
+GAUSSIAN = "'agauss(1, 0.01, (mm_ok != 1 ? 0 : 1))'"
+
+
+def write_kit(root, spread=GAUSSIAN):
+    path = os.path.join(root, parameters.KIT_MISMATCH)
+    os.makedirs(os.path.dirname(path))
+    with open(path, "w") as handle:
+        handle.write(KIT_CAPACITOR.format(spread=spread))
+
+
+def write_sampling(path, instances):
+    with open(path, "w") as handle:
+        handle.write(".subckt sampling xp xn bsp bsn\n" + "\n".join(instances) + "\n.ends sampling\n")
+
+
+def test_capacitor_sigma_from_kit(tmp_path):
+    print("kit: 1% over the root of a 9.95 um square")
+    kit = str(tmp_path / "kit")
+    write_kit(kit)
+    netlist = str(tmp_path / "sampling.spice")
+    write_sampling(netlist, ["XCsp xp bsp cap_cmim w=9.95u l=9.95u", "XCsn xn bsn cap_cmim w=9.95u l=9.95u"])
+    assert parameters.capacitor_sigma(netlist, kit) == pytest.approx(0.01 / 9.95, rel=1e-12)
+    write_sampling(netlist, ["XCsp xp bsp cap_cmim w=20u l=5u"])
+    assert parameters.capacitor_sigma(netlist, kit) == pytest.approx(0.01 / 10, rel=1e-12)
+
+
+def test_capacitor_sigma_bad_inputs_fail(tmp_path):
+    print("kit: no kit file, no gaussian spread, and no XCsp")
+    netlist = str(tmp_path / "sampling.spice")
+    write_sampling(netlist, ["XCsp xp bsp cap_cmim w=9.95u l=9.95u"])
+    with pytest.raises(stage.ModelError, match="no such kit file"):
+        parameters.capacitor_sigma(netlist, str(tmp_path / "nokit"))
+    flat = str(tmp_path / "flat")
+    write_kit(flat, spread="1")
+    with pytest.raises(stage.ModelError, match="not a unit gaussian"):
+        parameters.capacitor_sigma(netlist, flat)
+    kit = str(tmp_path / "kit")
+    write_kit(kit)
+    write_sampling(netlist, ["XCsn xn bsn cap_cmim w=9.95u l=9.95u"])
+    with pytest.raises(stage.ModelError, match="no cap_cmim instance XCsp"):
+        parameters.capacitor_sigma(netlist, kit)
+
+
+# Deck composition
+
+def cell_netlist(folder):
+    path = os.path.join(folder, "cells.spice")
+    with open(path, "w") as handle:
+        handle.write(".subckt ota_core vdd vss xp xn outp outn\n.ends ota_core\n"
+                     ".subckt bias vdd vss iref vbn\n.ends bias\n")
+    return path
+
+
+def test_compose_model_ota(tmp_path):
+    print("compose: model_ota with the corner's cells and an input common mode of 650 mV")
+    header = str(tmp_path / "corner.spice")
+    netlist = cell_netlist(str(tmp_path))
+    source = open(os.path.join(agreement.ROOT, "benches", "model_ota.sp")).read().splitlines()
+    deck = agreement.compose("model_ota", header, netlist, {"input_common": 0.65}).splitlines()
+    assert deck[:3] == [source[0], f".include {header}", f".include {netlist}"]
+    assert not any("ota_core.spice" in line or "bias.spice" in line for line in deck)
+    assert not any(re.match(r"\s*\.param\s+vdd\s*=", line, re.IGNORECASE) for line in deck)
+    assert ".param input_common=0.65" in deck
+    assert not any("input_common=0.72" in line for line in deck)
+
+    # Check that only the two includes and the supply went
+    assert len(deck) == len(source) - 3 + 2
+    assert deck[-1] == ".end"
+
+
+def test_compose_stage_transfer_keeps_stage(tmp_path):
+    print("compose: stage_transfer keeps the stage cell as an absolute path")
+    header = str(tmp_path / "corner.spice")
+    netlist = cell_netlist(str(tmp_path))
+    deck = agreement.compose("stage_transfer", header, netlist).splitlines()
+    stage_cell = os.path.join(agreement.ROOT, "spice", "incline_hold.spice")
+    assert os.path.isabs(stage_cell)
+    assert f".include {stage_cell}" in deck
+    assert not any("ota_core.spice" in line for line in deck)
+    assert not any("../spice" in line for line in deck)
