@@ -38,6 +38,26 @@ def noise_terms(p):
     return {"kT/C": 1000 * stage.ktc_noise(p), "hold phase": 1000 * p.amplifier_noise}
 
 
+def parameter_rows(p):
+    """The model's parameters in the units of the datasheet."""
+    edge = waves.OUTPUT_FULL_SCALE / 2
+    return {
+        "Cs, Cf (fF)": f"{1e15 * p.sampling_capacitance:.1f}, {1e15 * p.feedback_capacitance:.1f}",
+        "Ctop in hold (fF)": f"{1e15 * p.hold_top_capacitance:.1f}",
+        "OTA gain at rest, at 0.3 V (dB)": f"{20 * np.log10(stage.open_loop_gain(p, [1e-3])[0]):.1f}, "
+                                           f"{20 * np.log10(np.min(stage.open_loop_gain(p, [-edge, edge]))):.1f}",
+        "OTA peak current, transconductance (uA, uS)": f"{1e6 * np.min(np.abs(p.output_current[[0, -1]])):.1f}, "
+                                                     f"{1e6 * stage.transconductance(p):.0f}",
+        "crossover, phase margin (MHz, deg)": f"{p.crossover / 1e6:.1f}, {p.phase_margin:.1f}",
+        "non-dominant pole, slew rate (MHz, V/us)": f"{stage.nondominant_pole(p) / (2e6 * np.pi):.0f}, "
+                                                   f"{1e-6 * stage.slew_rate(p):.1f}",
+        "top-plate imbalance, move (fF, mV)": f"{1e15 * p.top_plate_imbalance:.3f}, {1e3 * p.top_plate_shift:.1f}",
+        "capacitor sigma (%)": f"{100 * p.capacitor_sigma:.3f}",
+        "hold-phase noise (mV rms)": f"{1e3 * p.amplifier_noise:.3f}",
+        "supply coupling (dB)": f"{20 * np.log10(p.supply_coupling):.1f}" if p.supply_coupling > 0 else "none",
+    }
+
+
 def print_table(title, rows, total, limit, unit):
     print(f"| {title} | " + " | ".join(rows) + " |")
     print("|---|" + "---|" * len(rows))
@@ -55,6 +75,12 @@ def main():
         coupling, where = records.supply_coupling(arguments.runs)
         print(f"budget: full-scale input, supply coupling from stage_ripple {where}")
         corners = {corner: records.corner_parameters(arguments.runs, corner, coupling) for corner in records.CORNERS}
+        rows = {corner: parameter_rows(p) for corner, p in corners.items()}
+        print("| parameter | " + " | ".join(rows) + " |")
+        print("|---|" + "---|" * len(rows))
+        for name in rows["tt"]:
+            print(f"| {name} | " + " | ".join(rows[corner][name] for corner in rows) + " |")
+        print()
         print_table("hold-sample error (% of output full scale)",
                     {corner: static_terms(p) for corner, p in corners.items()},
                     lambda values: sum(values.values()), LIMIT_PCT, "%")

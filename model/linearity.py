@@ -20,6 +20,8 @@ def transfer(p, points=POINTS):
 def integral_nonlinearity(sampled, output, bits=CONVERTER_BITS):
     """Deviation from the line through the end points, in LSB of the converter's output range."""
     sampled, output = np.asarray(sampled, dtype=float), np.asarray(output, dtype=float)
+    if sampled.shape != output.shape:
+        raise stage.ModelError(f"{sampled.size} inputs against {output.size} outputs")
     if sampled.size < 3 or sampled[-1] == sampled[0]:
         raise stage.ModelError("an INL needs at least three points over a nonzero range")
     line = output[0] + (output[-1] - output[0]) * (sampled - sampled[0]) / (sampled[-1] - sampled[0])

@@ -110,6 +110,8 @@ def read_printed(path, names):
                 values[match.group(1)] = float(match.group(2))
             except ValueError:
                 raise ModelError(f"{path}: unreadable value in '{line.strip()}'") from None
+            if not math.isfinite(values[match.group(1)]):
+                raise ModelError(f"{path}: value that is not finite in '{line.strip()}'")
     missing = [name for name in names if name not in values]
     if missing:
         raise ModelError(f"{path}: no {', '.join(missing)}")

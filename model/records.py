@@ -40,4 +40,8 @@ def corner_parameters(runs, corner, coupling):
     if not os.path.isfile(path):
         raise ModelError(f"{path}: no such parameter file; run signoff run signoff/incline_hold.toml first")
     p = parameters.load(path)
-    return dataclasses.replace(p, supply_coupling=coupling, amplifier_noise=amplifier_noise(runs, corner))
+    try:
+        return parameters.check(dataclasses.replace(p, supply_coupling=coupling,
+                                                    amplifier_noise=amplifier_noise(runs, corner)))
+    except ModelError as error:
+        raise ModelError(f"{path}: {error}") from None

@@ -34,6 +34,8 @@ def spectrum(samples):
     samples = np.asarray(samples, dtype=float)
     if samples.size < 64 or samples.size % 2:
         raise stage.ModelError(f"a spectrum needs an even record of at least 64 samples, not {samples.size}")
+    if not np.all(np.isfinite(samples)):
+        raise stage.ModelError("the record holds a sample that is not finite")
     amplitude = np.abs(np.fft.rfft(samples)) / samples.size
     power = amplitude ** 2
     power[1:-1] *= 2
