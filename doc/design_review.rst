@@ -39,8 +39,12 @@ names another run.
      - OTA sized for a loop crossover near 55 to 75 MHz with the real load,
        slewing allowed for, non-dominant poles well above crossover.
      - row settling at every corner (stage_step, worst 0.086% at ss_hot);
-       the model's two-pole and slewing terms against stage_step come with
-       the model (row model_agreement, pending).
+       model_agreement compares the model's two-pole settling with slewing
+       against the stretched full-scale step of stage_step at every corner.
+       On the extracted core the hold samples agree within 0.0133 % of full
+       scale (ss_hot), and the model's settling error 28 ns into hold is
+       three to eleven times below what stage_step finds, because of a slow
+       tail after large steps (``doc/datasheet.md``, the model).
    * - 3
      - In hold the OTA inputs and the shorted Cs bottom plates touch only
        capacitors and open switches, so an .op alone linearises an OTA whose

@@ -46,7 +46,7 @@ The rows run from bottom to top: the CMFB sense devices interdigitated with thei
 
 ## Results
 
-The stage is judged by `signoff run signoff/incline_hold.toml`, the run that CI makes, with the OTA core extracted from its layout (capacitance only) and the bias, sampling network and clock generator as schematics. The typical column is tt without mismatch, except where the row is taken over mismatch samples. The worst is over the four corners (tt, ss_cold and ss_hot at 1.14 V, ff_hot at 1.26 V) and, where the row says so, over ten mismatch samples. The margin is the distance of the worst figure from the limit. The last run ended SIGNOFF OPEN, with only model_agreement open and listed in `signoff/pending`. signoff's own table labels each row "on the schematic" and names bias, sampling and clockgen as simulated without a layout; the netlists of that run hold the extracted core, and its dm_phase_margin figures equal those of the drawn core's own run to the last digit.
+The stage is judged by `signoff run signoff/incline_hold.toml`, the run that CI makes, with the OTA core extracted from its layout (capacitance only) and the bias, sampling network and clock generator as schematics. The typical column is tt without mismatch, except where the row is taken over mismatch samples. The worst is over the four corners (tt, ss_cold and ss_hot at 1.14 V, ff_hot at 1.26 V) and, where the row says so, over ten mismatch samples. The margin is the distance of the worst figure from the limit. The last run ended SIGNOFF PASS. signoff's own table labels each row "on the schematic" and names bias, sampling and clockgen as simulated without a layout; the netlists of that run hold the extracted core, and its dm_phase_margin figures equal those of the drawn core's own run to the last digit.
 
 | Row | Limit | Bench | Typical (tt) | Worst, where | Margin | Core |
 |---|---|---|---|---|---|---|
@@ -62,7 +62,7 @@ The stage is judged by `signoff run signoff/incline_hold.toml`, the run that CI 
 | supply_current (tt only) | at most 0.6 mA | stage_transfer | 0.352 mA | 0.352 mA, tt | 0.248 mA | extracted |
 | cmfb_triode, sense-device triode margin | at least 0 mV | cmfb_triode | 201 mV | 156 mV, ss_cold | 156 mV | extracted |
 | startup, supply ramp to first good hold | at most 3 us | stage_startup | 0.82 us | 0.89 us, ss_hot | 2.11 us | extracted |
-| model_agreement | at most 0.1 % | none yet | | | | not built, pending |
+| model_agreement, model against transistors | at most 0.1 % | model_agreement | 0.0061 % | 0.0133 %, ss_hot | 0.0867 % | model against extracted |
 | settling_stretch | at most 0.1 % | stage_step | 0.0052 % | 0.045 %, ss_hot | 0.055 % | extracted, met (stretch) |
 | supply_rejection_stretch | at least 60 dB | stage_ripple, 10 samples at tt | 49.9 to 54.3 dB | 49.9 dB, tt sample 8 | -10.1 dB | extracted, missed (stretch, gates nothing) |
 | local_loop_margin (own) | at least 60 deg | local_loops | 66.8 deg | 64.8 deg, ff_hot | 4.8 deg | schematic copies |
@@ -72,11 +72,15 @@ local_loop_margin and output_cm_mismatch are the project's own rows, added by it
 
 The drawn core alone is judged by `signoff run signoff/ota_core.toml` (kind analog): DRC, LVS, extraction and the amplifier loop margin on the extracted core at every corner (81.3 deg at tt, 80.0 deg at worst at ff_hot, against 60 deg), which ended SIGNOFF PASS.
 
-Each configuration plants a fault that its checks must catch. `tests/faults/cmfb_reference_width.patch` draws the CMFB reference device at the width of one sense device, in both the schematic and the layout, so LVS still matches; row output_cm catches it. `tests/faults/input_finger_crossed.patch` wires one finger of the input cross-quad to the other side's drain; LVS catches it.
+Each configuration plants faults that its checks must catch. `tests/faults/cmfb_reference_width.patch` draws the CMFB reference device at the width of one sense device, in both the schematic and the layout, so LVS still matches. Row output_cm catches it. `tests/faults/feedback_capacitor_size.patch` draws both feedback capacitors at 140 fF, which moves the model's capacitor ratio from 2.00 to 2.07 (model_agreement at tt on the patched copy, run once by hand with `signoff sim`), and row function catches it. `tests/faults/input_finger_crossed.patch` wires one finger of the input cross-quad to the other side's drain, and LVS catches it.
 
 ![Stage transfer at tt](doc/plots/stage_transfer_tt.png)
 
 The plot shows the differential output over the full-scale staircase at tt with its hold samples, made by `make plot`.
+
+## Model
+
+A Python model of the stage (`model/`) gives the settled hold output from the finite gain of the OTA across its swing, two-pole settling with slewing, the top-plate offset, capacitor mismatch, kT/C and supply coupling. The bench model_agreement fits its parameters at each corner from the OTA, capacitance and loop runs on the extracted core and compares it with the stage's staircase and step transients. The datasheet, `doc/datasheet.md`, gives its parameters, the error budget, the coherent spectra with supply ripple (`make spectra`) and the integral nonlinearity (`make linearity`).
 
 ## Commands
 
@@ -100,6 +104,10 @@ make plot
 | `make block BLOCK=ota_core CORNER=tt` | runs a block testbench on the schematic |
 | `make switch-ron` | runs the switch on-resistance testbench at the four corners |
 | `make crossings` | runs the crossings of process, supply and temperature (not part of CI) |
+| `make spectra` | runs the model's coherent spectra with supply ripple from the last sign-off run and writes `doc/plots/output_spectrum_tt.png` |
+| `make linearity` | runs the model's integral nonlinearity from the last sign-off run |
+| `make budget` | prints the model's parameters and error budget from the last sign-off run |
+| `make plot-step`, `make plot-loops` | plot the step settling and the loop gains of the last sign-off run |
 | `make signoff` | runs the whole sign-off of the stage |
 
 `.ci/run` installs `requirements.txt`, runs `make test`, draws the core with `make layout`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
@@ -110,6 +118,7 @@ You need ngspice with the kit's OSDI models, the IHP SG13G2 kit under `PDK_ROOT`
 
 ## Documents
 
+- `doc/datasheet.md`: the datasheet, with pins, operating conditions, every row, the model and its error budget, the spectra and linearity, and power and area.
 - `doc/design_review.rst`: the faults found in the plan and in the first cut, with the fix and the run that covers each.
 - `doc/design_notes.rst`: switch on-resistance, OTA gain, hold operating point and clock timing at each corner, and the crossing runs.
 - `doc/failures/`: a short note on each design failure, with its cause and fix.
