@@ -3,13 +3,14 @@ import dataclasses
 import glob
 import os
 
+from measure import stage_ripple
 from model import parameters
 from model.stage import ModelError
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 RUNS = "build/signoff/incline_hold/spec"
-RIPPLE_PEAK = 0.020
-RIPPLE_LEVELS = ("mid", "top", "bottom")
+RIPPLE_PEAK = stage_ripple.RIPPLE_PEAK
+RIPPLE_FREQUENCY = stage_ripple.RIPPLE_FREQUENCY
 
 
 def supply_coupling(runs):
@@ -17,7 +18,7 @@ def supply_coupling(runs):
     folders = sorted(glob.glob(os.path.join(runs, "stage_ripple", "*", "post.log")))
     if not folders:
         raise ModelError(f"{runs}: no stage_ripple runs; run signoff run signoff/incline_hold.toml first")
-    names = [f"ripple_{level}_input_uv" for level in RIPPLE_LEVELS]
+    names = [f"ripple_{level}_input_uv" for level in stage_ripple.LEVELS]
     worst, where = 0.0, None
     for path in folders:
         for value in parameters.read_printed(path, names).values():
