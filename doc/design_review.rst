@@ -43,8 +43,8 @@ names another run.
        against the stretched full-scale step of stage_step at every corner.
        On the extracted core the hold samples agree within 0.0133 % of full
        scale (ss_hot), and the model's settling error 28 ns into hold is
-       three to eleven times below what stage_step finds, because of a slow
-       tail after large steps (``doc/datasheet.md``, the model).
+       three to eleven times below what stage_step finds, because the
+       transistors settle with a slow tail that the model leaves out (``doc/datasheet.md``, the model).
    * - 3
      - In hold the OTA inputs and the shorted Cs bottom plates touch only
        capacitors and open switches, so an .op alone linearises an OTA whose

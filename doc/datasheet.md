@@ -104,7 +104,7 @@ The bench model_agreement then runs the full-scale staircase of stage_transfer a
 
 The staircase, step and ideal columns are in percent of the output full scale, and the two settling columns in percent of the final value, as row settling takes it. The figures are printed by model_agreement in the sign-off run.
 
-The ideal column is the same difference for an ideal gain of two. On the staircase the model comes two to twenty times closer to the transistors, so it explains most of their hold error, which is the finite gain and the top-plate offset. Its settling is weaker. After a full-scale step the transistors settle with a slow tail (the step plot below, from about 22 ns on), and the two-pole model gives three to eleven times less error 28 ns into hold than stage_step finds. The tail is not in the small-signal loop at mid-scale, whose loop gain times jf/fc stays within 3 % of one from 0.1 to 40 MHz at tt, ss_cold and ss_hot (read from the loop_dm tables of the sign-off run). It is most likely the cascode boosters, whose gate nodes move with the output and settle through their own slower loops. For settling, use row settling, which is measured on the transistors. The supply coupling is the worst mismatch sample at tt at every corner, because stage_ripple runs only there. The model takes its capacitors from the p side of the sampling network, and the difference between the sides enters only through the capacitor-mismatch term.
+The ideal column is the same difference for an ideal gain of two. On the staircase the model comes two to twenty times closer to the transistors, so it explains most of their hold error, which is the finite gain and the top-plate offset. Its settling is weaker. After a full-scale step the transistors settle with a slow tail (the step plot below, from about 22 ns on), and the two-pole model gives three to eleven times less error 28 ns into hold than stage_step finds. The tail is not in the small-signal loop at mid-scale, whose loop gain times jf/fc stays within 3 % of one from 0.1 to 40 MHz at tt, ss_cold and ss_hot (read from the loop_dm tables of the sign-off run). Its cause has not been isolated. For settling, use row settling, which is measured on the transistors. The supply coupling is the worst mismatch sample at tt at every corner, because stage_ripple runs only there. The model takes its capacitors from the p side of the sampling network, and the difference between the sides enters only through the capacitor-mismatch term.
 
 ## Error budget
 
