@@ -58,11 +58,16 @@ def parameter_rows(p):
     }
 
 
-def print_table(title, rows, total, limit, unit):
+def print_rows(title, rows, form="{}"):
+    """A table with a column for each corner and a row for each name of the corners' rows."""
     print(f"| {title} | " + " | ".join(rows) + " |")
     print("|---|" + "---|" * len(rows))
     for name in next(iter(rows.values())):
-        print(f"| {name} | " + " | ".join(f"{rows[corner][name]:.4f}" for corner in rows) + " |")
+        print(f"| {name} | " + " | ".join(form.format(rows[corner][name]) for corner in rows) + " |")
+
+
+def print_table(title, rows, total, limit, unit):
+    print_rows(title, rows, "{:.4f}")
     print("| total | " + " | ".join(f"{total(rows[corner]):.4f}" for corner in rows) + " |")
     print(f"| margin to {limit} {unit} | " + " | ".join(f"{limit - total(rows[corner]):.4f}" for corner in rows) + " |")
 
@@ -75,11 +80,7 @@ def main():
         coupling, where = records.supply_coupling(arguments.runs)
         print(f"budget: full-scale input, supply coupling from stage_ripple {where}")
         corners = {corner: records.corner_parameters(arguments.runs, corner, coupling) for corner in records.CORNERS}
-        rows = {corner: parameter_rows(p) for corner, p in corners.items()}
-        print("| parameter | " + " | ".join(rows) + " |")
-        print("|---|" + "---|" * len(rows))
-        for name in rows["tt"]:
-            print(f"| {name} | " + " | ".join(rows[corner][name] for corner in rows) + " |")
+        print_rows("parameter", {corner: parameter_rows(p) for corner, p in corners.items()})
         print()
         print_table("hold-sample error (% of output full scale)",
                     {corner: static_terms(p) for corner, p in corners.items()},

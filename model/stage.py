@@ -123,13 +123,15 @@ def slew_rate(p):
     return 2 * float(np.min(np.abs(p.output_current[[0, -1]]))) / load_capacitance(p)
 
 
-def slewing(p, error):
+def slewing(p, error, gm=None):
     """Drive of the loop for an output-referred error, limited by the OTA's output current.
 
-    The drive is scaled to equal the error while the OTA is linear.
+    The drive is scaled to equal the error while the OTA is linear. gm, when given, is the
+    transconductance already fitted, so the settling integration fits it only once.
     """
+    gm = transconductance(p) if gm is None else gm
     current = np.interp(-feedback_factor(p) * np.asarray(error, dtype=float), p.drive_levels, p.output_current)
-    return current / (transconductance(p) * feedback_factor(p))
+    return current / (gm * feedback_factor(p))
 
 
 def nondominant_pole(p):
@@ -149,11 +151,12 @@ def two_pole_settling(p, start, target, time=HOLD_TIME):
     target = np.atleast_1d(np.asarray(target, dtype=float))
     crossover = 2 * math.pi * p.crossover
     pole = nondominant_pole(p)
+    gm = transconductance(p)
     count = target.size
 
     def derivative(_, state):
         output, drive = state[:count], state[count:]
-        return np.concatenate([crossover * drive, pole * (slewing(p, target - output) - drive)])
+        return np.concatenate([crossover * drive, pole * (slewing(p, target - output, gm) - drive)])
 
     state = np.concatenate([start, np.zeros(count)])
     solution = solve_ivp(derivative, (0.0, time), state, method="RK45", rtol=1e-9, atol=1e-12)
