@@ -9,16 +9,30 @@ set row_gap 1.2
 set segment_gap 0.4
 set device_margin 1.0
 
+# Name the same net on the other side of the pair
+proc partner {net} {
+    set pairs {xp xn outp outn sensep sensen foldp foldn gatep gaten sinkp sinkn boostp boostn}
+    set index [lsearch $pairs $net]
+    if {$index >= 0} {return [lindex $pairs [expr {$index ^ 1}]]}
+    if {[regexp {^(.*)_([pn])$} $net -> stem side]} {
+        return ${stem}_[expr {$side eq "p" ? "n" : "p"}]
+    }
+    return $net
+}
+
 # Spine columns, nearest to the rows first
-# Each side of the differential pair takes its own column, so the two sides
-# see mirrored wiring. The supplies and shared biases have a spine on both
-# sides, and the tail runs up the centre line between its symmetric stubs.
-# The folding nodes run over the rows, just outside their outermost stub.
-set near_left {foldp gatep boostp sinkp outp sidea_p sideb_p btail_p mirror_p xp}
-set near_right {foldn gaten boostn sinkn outn sidea_n sideb_n btail_n mirror_n xn}
+# The right columns are the left ones with every net swapped for its partner,
+# so each spine has the mirror image of its neighbours on the other side. The
+# shared nets have a spine on both sides, and the tail runs up the centre line
+# between its symmetric stubs. The folding nodes run over the rows, just
+# outside their outermost stub. The top plate and the sense port come next,
+# so that their spines sit beside the narrow rows they serve and their
+# tracks stay short.
+set near_left {foldp xp sensep gatep boostp sinkp outp sidea_p sideb_p btail_p mirror_p}
+set far_left {sense refsense vocm icm vfold vbn vbpc vbp vdd vss}
+set near_right [lmap net $near_left {partner $net}]
+set far_right [lmap net $far_left {partner $net}]
 set inner {foldp foldn}
-set far_left {sensep sense refsense vocm icm vfold vbn vbpc vbp vdd vss}
-set far_right {sensen vfold vbn vbpc vbp vdd vss}
 set centre {tail}
 set ports {vdd vss xp xn outp outn sensep sensen vocm vbp vbpc vfold vbn icm}
 set probes {tail foldp foldn sinkp sinkn gatep gaten sense}
@@ -51,17 +65,6 @@ proc segment {name kind x diff_bottom w l fingers} {
         guard 0 gate_ring 0 conn_gates 0 topc 1 botc 0 \
         viasrc 0 viadrn 0 viagate 0 full_metal 1 doports 0
     return [expr {$x + $fingers * ($l + 0.38) + 0.3}]
-}
-
-# Name the same net on the other side of the pair
-proc partner {net} {
-    set pairs {xp xn outp outn sensep sensen foldp foldn gatep gaten sinkp sinkn boostp boostn}
-    set index [lsearch $pairs $net]
-    if {$index >= 0} {return [lindex $pairs [expr {$index ^ 1}]]}
-    if {[regexp {^(.*)_([pn])$} $net -> stem side]} {
-        return ${stem}_[expr {$side eq "p" ? "n" : "p"}]
-    }
-    return $net
 }
 
 # Width of a row with its tap ring
@@ -124,14 +127,23 @@ proc tap_ring {kind x0 y0 x1 y1} {
     }
 }
 
-# Run a Metal2 track over all stubs of a net, out to its spines
-# A net without a spine stays local to its row.
-proc track {net y x_first x_last} {
-    global spine_x spine_ends track_width
+# Reach of a track over its stubs, out to its spines
+proc span {net x_first x_last} {
+    global spine_x
     if {[info exists spine_x($net)]} {
         foreach x $spine_x($net) {
             set x_first [expr {min($x_first, $x)}]
             set x_last [expr {max($x_last, $x)}]
+        }
+    }
+    return [list $x_first $x_last]
+}
+
+# Run a Metal2 track and tie it to the spines of its net
+proc track {net y x_first x_last} {
+    global spine_x spine_ends track_width
+    if {[info exists spine_x($net)]} {
+        foreach x $spine_x($net) {
             via 2 $x $y
             lappend spine_ends($net,$x) $y
         }
@@ -140,59 +152,166 @@ proc track {net y x_first x_last} {
         [expr {$x_last + 0.15}] [expr {$y + $track_width / 2.0}]
 }
 
+# Stack the track nets of a row in slots
+# A slot is one track height. It holds one net, or a net and its partner where
+# their tracks stay on their own sides. Nets missing from the given order are
+# added after it, each with its partner.
+proc stack {order segments position} {
+    set all {}
+    foreach segment $segments {
+        lappend all {*}[lindex $segment $position]
+    }
+    set slots $order
+    set placed [concat {*}$order]
+    foreach net $all {
+        foreach each [list $net [partner $net]] {
+            if {$each ni $all || $each in $placed} continue
+            lappend slots $each
+            lappend placed $each
+        }
+    }
+    return $slots
+}
+
+# How far the stubs of each net run from the devices
+# Where two partners sit in different slots, every stub that reaches the
+# nearer of the two runs on to the farther one, so that the stubs of each
+# side cross the same tracks as those of the other.
+proc stub_ends {heights_name sign} {
+    upvar $heights_name height
+    foreach net [array names height] {
+        set end($net) [expr {$sign * $height($net)}]
+    }
+    set changed 1
+    while {$changed} {
+        set changed 0
+        foreach net [array names height] {
+            set twin [partner $net]
+            if {$twin eq $net || ![info exists height($twin)]} continue
+            set near [expr {min($sign * $height($net), $sign * $height($twin))}]
+            set far [expr {max($sign * $height($net), $sign * $height($twin))}]
+            foreach other [array names end] {
+                if {$end($other) > $near - 0.001 && $end($other) < $far - 0.001} {
+                    set end($other) $far
+                    set changed 1
+                }
+            }
+        }
+    }
+    foreach net [array names end] {
+        set end($net) [expr {$sign * $end($net)}]
+    }
+    return [array get end]
+}
+
+# Length over which two tracks lie side by side
+proc beside {a b} {
+    lassign $a a0 a1
+    lassign $b b0 b1
+    return [expr {max(0.0, min($a1, $b1) - max($a0, $b0))}]
+}
+
+# Compare the neighbours of every sided track with those of its partner
+# Each net must have the partner of every neighbour of its partner's track, over
+# the same length, in the next slots. Two slots away, behind a track that
+# shields most of the field, a difference is only printed.
+proc check_mirror {name slots reach_name} {
+    upvar $reach_name reach
+    set count [llength $slots]
+    set faults {}
+    set done {}
+    for {set k 0} {$k < $count} {incr k} {
+        foreach net [lindex $slots $k] {
+            set twin [partner $net]
+            if {$twin eq $net || $twin in $done} continue
+            lappend done $net
+            foreach side [list $net $twin] {
+                set m -1
+                for {set j 0} {$j < $count} {incr j} {
+                    if {$side in [lindex $slots $j]} {set m $j}
+                }
+                if {$m < 0} break
+                foreach distance {1 2} {
+                    set near($side,$distance) {}
+                    foreach j [list [expr {$m - $distance}] [expr {$m + $distance}]] {
+                        if {$j < 0 || $j >= $count} continue
+                        foreach other [lindex $slots $j] {
+                            if {$other eq [partner $side]} continue
+                            set length [beside $reach($m,$side) $reach($j,$other)]
+                            if {$length <= 0} continue
+                            set key [expr {$side eq $net ? $other : [partner $other]}]
+                            if {[dict exists $near($side,$distance) $key]} {
+                                set length [expr {$length + [dict get $near($side,$distance) $key]}]
+                            }
+                            dict set near($side,$distance) $key $length
+                        }
+                    }
+                }
+            }
+            if {$m < 0} continue
+            foreach distance {1 2} {
+                set keys [lsort -unique [concat [dict keys $near($net,$distance)] [dict keys $near($twin,$distance)]]]
+                foreach key $keys {
+                    set a [expr {[dict exists $near($net,$distance) $key] ? [dict get $near($net,$distance) $key] : 0.0}]
+                    set b [expr {[dict exists $near($twin,$distance) $key] ? [dict get $near($twin,$distance) $key] : 0.0}]
+                    if {abs($a - $b) <= 0.05} continue
+                    set text [format "%s: %s and %s differ beside %s, %d slot(s) away: %.2f against %.2f um" \
+                        $name $net $twin $key $distance $a $b]
+                    if {$distance == 1} {
+                        lappend faults $text
+                    } else {
+                        puts "note: $text"
+                    }
+                }
+            }
+        }
+    }
+    return $faults
+}
+
 # Place a row of segments inside its own tap ring, centred on x = 0
 # A segment is {w l gates diffusions}, with w per finger, one gate net for every
 # finger and one diffusion net for every contact column, left to right.
-# Diffusion nets get Metal2 tracks below the devices, gate nets above.
+# Diffusion nets get Metal2 tracks below the devices, the first slot next to
+# the ring, and gate nets above, the first slot next to the devices. A supply
+# may take more than one slot. Its stubs go to the slot nearest the devices,
+# and the others are quiet tracks from spine to spine.
 proc row {name kind y0 segments} {
-    global tap_width track_pitch segment_gap device_margin row_gap gate_order diff_order
+    global tap_width track_pitch segment_gap device_margin row_gap gate_order diff_order mirror_faults
     set supply [expr {$kind eq "nmos" ? "vss" : "vdd"}]
     set row_x [expr {-[row_width $segments] / 2.0}]
+    set x1 [expr {-$row_x}]
     puts "placing row $name"
 
-    # Collect track nets, each with its partner on the other side
-    set gates_all {}
-    set diffs_all {}
-    foreach segment $segments {
-        lappend gates_all {*}[lindex $segment 2]
-        lappend diffs_all {*}[lindex $segment 3]
-    }
-    set gate_nets {}
-    set diff_nets {}
-    if {[info exists gate_order($name)]} {set gate_nets $gate_order($name)}
-    if {[info exists diff_order($name)]} {set diff_nets $diff_order($name)}
+    # Stack the tracks
+    set diff_slots [stack [expr {[info exists diff_order($name)] ? $diff_order($name) : {}}] $segments 3]
+    set gate_slots [stack [expr {[info exists gate_order($name)] ? $gate_order($name) : {}}] $segments 2]
     set w_max 0
     foreach segment $segments {
         lassign $segment w l gates diffs
         if {[llength $diffs] != [llength $gates] + 1} {
             error "$name: [llength $gates] gates need [expr {[llength $gates] + 1}] diffusions"
         }
-        foreach net $gates {
-            foreach each [list $net [partner $net]] {
-                if {$each ni $gates_all || $each in $gate_nets} continue
-                lappend gate_nets $each
-            }
-        }
-        foreach net $diffs {
-            foreach each [list $net [partner $net]] {
-                if {$each ni $diffs_all || $each in $diff_nets} continue
-                lappend diff_nets $each
-            }
-        }
         if {$w > $w_max} {set w_max $w}
     }
 
     # Set track and device heights
     set first_track [expr {$y0 + $tap_width + 0.6}]
-    foreach net $diff_nets {
-        set diff_y($net) [expr {$first_track + [lsearch $diff_nets $net] * $track_pitch}]
+    set k 0
+    foreach slot $diff_slots {
+        foreach net $slot {set diff_y($net) [expr {$first_track + $k * $track_pitch}]}
+        incr k
     }
-    set diff_bottom [expr {$first_track + ([llength $diff_nets] - 1) * $track_pitch + 0.8}]
+    set diff_bottom [expr {$first_track + ([llength $diff_slots] - 1) * $track_pitch + 0.8}]
     set poly_top [expr {$diff_bottom + $w_max + 0.37}]
-    foreach net $gate_nets {
-        set gate_y($net) [expr {$poly_top + 0.5 + [lsearch $gate_nets $net] * $track_pitch}]
+    set k [llength $gate_slots]
+    foreach slot [lreverse $gate_slots] {
+        incr k -1
+        foreach net $slot {set gate_y($net) [expr {$poly_top + 0.5 + $k * $track_pitch}]}
     }
-    set y1 [expr {$poly_top + 0.5 + ([llength $gate_nets] - 1) * $track_pitch + 0.6 + $tap_width}]
+    set y1 [expr {$poly_top + 0.5 + ([llength $gate_slots] - 1) * $track_pitch + 0.6 + $tap_width}]
+    array set diff_end [stub_ends diff_y -1]
+    array set gate_end [stub_ends gate_y 1]
 
     # Place segments and draw stubs
     set x [expr {$row_x + $tap_width + $device_margin}]
@@ -205,7 +324,7 @@ proc row {name kind y0 segments} {
         foreach net $diffs {
             set xc [expr {$x + 0.15 + $j * $pitch}]
             set yt $diff_y($net)
-            rect m1 [expr {$xc - 0.13}] [expr {$yt - 0.15}] [expr {$xc + 0.13}] [expr {$diff_bottom + 0.3}]
+            rect m1 [expr {$xc - 0.13}] [expr {$diff_end($net) - 0.15}] [expr {$xc + 0.13}] [expr {$diff_bottom + 0.3}]
             via 1 $xc $yt
             lappend diff_x($net) $xc
             incr j
@@ -214,7 +333,7 @@ proc row {name kind y0 segments} {
         foreach net $gates {
             set xc [expr {$x + 0.15 + ($l / 2.0 + 0.19) + $j * $pitch}]
             set yt $gate_y($net)
-            rect m1 [expr {$xc - 0.13}] [expr {$diff_bottom + $w + 0.14}] [expr {$xc + 0.13}] [expr {$yt + 0.15}]
+            rect m1 [expr {$xc - 0.13}] [expr {$diff_bottom + $w + 0.14}] [expr {$xc + 0.13}] [expr {$gate_end($net) + 0.15}]
             via 1 $xc $yt
             lappend gate_x($net) $xc
             incr j
@@ -222,14 +341,72 @@ proc row {name kind y0 segments} {
         set x [expr {$x_next + $segment_gap}]
         incr index
     }
-    set x1 [expr {$x - $segment_gap + $device_margin + $tap_width}]
+
+    # Find the reach of every track
+    # Each track also covers the mirror image of its partner's reach, so that
+    # a net lies beside every neighbour over the same length as its partner,
+    # even where a common-centroid row puts the two sides' stubs apart.
+    foreach kind_of {diff gate} base [list $first_track [expr {$poly_top + 0.5}]] {
+        set k 0
+        foreach slot [set ${kind_of}_slots] {
+            set y [expr {$base + $k * $track_pitch}]
+            foreach net $slot {
+                set stubs [lindex [array get ${kind_of}_x $net] 1]
+                set stub_y [lindex [array get ${kind_of}_y $net] 1]
+                if {$stubs ne {} && abs($y - $stub_y) < 0.001} {
+                    set own($kind_of,$net) [span $net [tcl::mathfunc::min {*}$stubs] [tcl::mathfunc::max {*}$stubs]]
+                    set slot_of($kind_of,$net) $k
+                } elseif {$net in {vdd vss}} {
+                    set reach($kind_of,$k,$net) [span $net $row_x $x1]
+                } else {
+                    error "$name: $net has a slot but no stubs there"
+                }
+                set height($kind_of,$k,$net) $y
+            }
+            incr k
+        }
+    }
+    foreach key [array names own] {
+        lassign [split $key ,] kind_of net
+        lassign $own($key) x_first x_last
+        set twin [partner $net]
+        if {[info exists own($kind_of,$twin)]} {
+            lassign $own($kind_of,$twin) twin_first twin_last
+            set x_first [expr {min($x_first, -$twin_last)}]
+            set x_last [expr {max($x_last, -$twin_first)}]
+        }
+        set reach($kind_of,$slot_of($key),$net) [list $x_first $x_last]
+    }
+
+    # Check the slots and the mirror
+    foreach kind_of {diff gate} {
+        set slots [set ${kind_of}_slots]
+        set k 0
+        foreach slot $slots {
+            foreach a $slot {
+                foreach b $slot {
+                    if {$a ne $b && [string compare $a $b] < 0} {
+                        lassign $reach($kind_of,$k,$a) a0 a1
+                        lassign $reach($kind_of,$k,$b) b0 b1
+                        if {min($a1, $b1) - max($a0, $b0) > -0.6} {
+                            error "$name: $a and $b share a slot but their tracks meet"
+                        }
+                    }
+                }
+            }
+            incr k
+        }
+        array unset local
+        foreach key [array names reach $kind_of,*] {
+            set local([join [lrange [split $key ,] 1 end] ,]) $reach($key)
+        }
+        lappend mirror_faults {*}[check_mirror "$name $kind_of" $slots local]
+    }
 
     # Run tracks to the spines
-    foreach net $diff_nets {
-        track $net $diff_y($net) [tcl::mathfunc::min {*}$diff_x($net)] [tcl::mathfunc::max {*}$diff_x($net)]
-    }
-    foreach net $gate_nets {
-        track $net $gate_y($net) [tcl::mathfunc::min {*}$gate_x($net)] [tcl::mathfunc::max {*}$gate_x($net)]
+    foreach key [array names reach] {
+        lassign [split $key ,] kind_of k net
+        track $net $height($key) {*}$reach($key)
     }
 
     # Draw the tap ring and tie it to the supply spine
@@ -239,7 +416,7 @@ proc row {name kind y0 segments} {
     set ring_right [expr {$x1 - $tap_width / 2.0}]
     via 1 $ring_left $ring_y
     via 1 $ring_right $ring_y
-    track $supply $ring_y $ring_left $ring_right
+    track $supply $ring_y {*}[span $supply $ring_left $ring_right]
     if {$kind eq "pmos"} {
         set margin [expr {$row_gap / 2.0}]
         rect nwell [expr {$row_x - $margin}] [expr {$y0 - $margin}] [expr {$x1 + $margin}] [expr {$y1 + $margin}]
@@ -293,13 +470,23 @@ proc mim {name net side w yc} {
 }
 
 # Draw every spine and label its net on the first one
+# A spine runs as far as the mirror image of its partner's, so that the two
+# lie beside the same neighbours.
 proc spines {} {
     global ports probes spine_x spine_ends
     foreach net [lsort [array names spine_x]] {
         set first 1
         foreach x $spine_x($net) {
             if {![info exists spine_ends($net,$x)]} continue
-            set ys [lsort -real $spine_ends($net,$x)]
+            set ys $spine_ends($net,$x)
+            set twin [partner $net]
+            set twin_x [format %.3f [expr {-$x}]]
+            foreach each [lindex [array get spine_x $twin] 1] {
+                if {[format %.3f $each] eq $twin_x && [info exists spine_ends($twin,$each)]} {
+                    lappend ys {*}$spine_ends($twin,$each)
+                }
+            }
+            set ys [lsort -real $ys]
             rect m3 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.8}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.15}]
 
             # Label clear of the vias, since Magic moves a label that lands on a via onto the via layer
@@ -315,18 +502,31 @@ proc spines {} {
 }
 
 # Track order where both sides share a row
-# The two sense gates sit between vocm and vss, so each sees the same
-# neighbours. Where the folding and output tracks of the two sides overlap,
-# a quiet track keeps them apart, and the next row swaps the sides so that
-# both get the same stub length in all.
-set gate_order(cmfb_sense) {vocm sensep sensen vss}
-set diff_order(input_abba) {foldp tail foldn}
-set diff_order(input_baab) {foldn tail foldp}
-set diff_order(source_a) {foldp vdd foldn}
-set diff_order(source_b) {foldn vdd foldp}
+# Nets that stay on their own side share a slot with their partner. Where both
+# sides run across the row, their part of the order reads the same from either
+# end with the sides swapped, and a quiet track or a shared net lies between
+# the two sides. A row whose two sides differ in neighbours fails to build.
+# The common-centroid row pairs (input, source, cascode) swap the sides from one
+# row to the next, so that each side gets the same distance to the devices and
+# to the ring in all. The sense gates sit either side of vocm, and the input
+# gates have vss on both sides, with vss between each of them and vfold.
+set gate_order(cmfb_sense) {vss sensep vocm sensen vss}
+set diff_order(booster_tail) {vss {btail_p btail_n}}
+set gate_order(input_abba) {vss xp vss vfold vss xn vss {foldp foldn}}
+set diff_order(input_abba) {{sidea_p sidea_n} {btail_p btail_n} {sideb_p sideb_n} vss foldp tail foldn vss}
+set gate_order(input_baab) {vss xn vss xp vss}
+set diff_order(input_baab) {vss foldn tail foldp vss}
+set diff_order(source_a) {vdd foldp vdd foldn vdd {boostp boostn}}
+set diff_order(source_b) {vdd foldn vdd foldp vdd}
+set gate_order(cascode_a) {vdd gatep gaten vdd}
 set diff_order(cascode_a) {foldp outp vdd outn foldn}
+set gate_order(cascode_b) {vdd gaten gatep vdd}
 set diff_order(cascode_b) {foldn outn vdd outp foldp}
-set diff_order(sink) {boostp sinkp vss sinkn boostn}
+set diff_order(booster_pmos) {vdd {sidea_p sidea_n} {sideb_p sideb_n} {gatep gaten} {mirror_p mirror_n}}
+set gate_order(nmos_cascode) {vss {mirror_p mirror_n} {boostp boostn}}
+set diff_order(nmos_cascode) {vss {gatep gaten} {mirror_p mirror_n} {sinkp sinkn} {outp outn}}
+set gate_order(sink) {{sinkp sinkn} vss vbn}
+set diff_order(sink) {vss sinkp vss sinkn vss {boostp boostn}}
 
 # Rows, bottom to top
 # Each row lists its segments left to right, with the outp side on the left.
@@ -491,7 +691,7 @@ foreach {column side} [list $near_left -1 $near_right 1] {
     set x 0.0
     foreach net $column {
         if {$net in $inner} {
-            set edge [expr {$side * [tcl::mathfunc::max {*}[lmap each $reach($net) {expr {$side * $each}}]] + 0.5}]
+            set edge [expr {[tcl::mathfunc::max {*}[lmap each $reach($net) {expr {$side * $each}}]] + 0.5}]
         } else {
             set edge [expr {$net_width($net) / 2.0 + 1.0}]
         }
@@ -512,6 +712,7 @@ foreach net $centre {
     set spine_x($net) 0.0
 }
 
+set mirror_faults {}
 cellname create ota_core
 load ota_core
 
@@ -537,6 +738,12 @@ foreach {net w} {gate 11.5 out 8.2 boost 5.0} {
 
 # Draw spines and labels
 spines
+
+# Stop on a row whose two sides differ
+if {[llength $mirror_faults] > 0} {
+    puts [join $mirror_faults \n]
+    error "[llength $mirror_faults] track(s) differ from their partners"
+}
 
 # Write the GDS
 select top cell

@@ -26,3 +26,67 @@ The folding-node spines run over the rows, 0.5 um outside their outermost stub, 
 | sensen | 4.4 | 8.1 |
 
 The remaining 2.6 fF between foldp and foldn is mostly coupling to vss and vdd. When a row is changed, compare the extracted wiring of each net pair (`signoff extract`) before going on.
+
+## Couplings to each neighbour (R5.2)
+
+The totals above matched within a few fF, but what each net coupled to did not. The core's own extraction (`signoff extract signoff/ota_core.toml ota_core`) gave these couplings before the fix. The review quotes 8.69 against 11.96 fF for the top plates to vss, read from the stage's netlist; the core alone gives the same 3.3 fF difference.
+
+| Coupling | p side (fF) | n side (fF) | Cause |
+|---|---|---|---|
+| sensep, sensen to vocm | 5.24 | 0.23 | The sense-gate order {vocm sensep sensen vss} put sensep beside vocm and sensen beside vss, while its comment said both sat between them. |
+| xp, xn to vfold | 4.85 | 1.41 | In the upper input row the xp gate track lay beside vfold and the xn track beside the tap ring. |
+| xp, xn to vss | 5.69 | 8.96 | The same track order. |
+| foldp, foldn to tail | 5.10 | 3.42 | The foldp spine sat at x = -0.8 um, beside the tail spine, because the left column took the sign of the stub reach twice. The foldn spine sat outside its outermost stub, as intended. |
+| foldp, foldn to vss | 5.76 | 7.59 | Stubs of different length on the two sides in the input rows, and the spine above. |
+
+Three more things broke the mirror everywhere. Tracks were stacked in the order in which their nets first appear in a row, so the two sides of a pair got different neighbours. In a common-centroid row the p stubs lie outside the n stubs (ABBA), so the p track ran beside the shared tracks over a longer length. The left spine columns held sense, refsense, vocm and icm, which the right ones lacked, so vfold, the biases and the supplies sat in different places on the two sides.
+
+The script now draws the two halves alike:
+
+- A track height is a slot. A net that stays on its own side shares a slot with its partner, so the two are exact mirror images.
+- Where both sides run across a row, the order reads the same from either end with the sides swapped (for example {vss sensep vocm sensen vss}), and a quiet track or a shared net lies between the two sides. The input gates have vss on both sides and vss between each of them and vfold. The source rows have vdd on both sides of each folding track.
+- Each track also covers the mirror image of its partner's reach, and a spine runs as far as the mirror image of its partner's.
+- Where two partners sit in different slots, every stub that reaches the nearer one runs on to the farther one, so the stubs of both sides cross the same tracks.
+- The right spine columns are the left ones with every net swapped for its partner. The shared nets have a spine on both sides. The xp and sensep spines are placed next to the rows, to keep the top-plate and sense-port wiring short, and the folding-node spines sit 0.5 um outside their outermost stub on both sides.
+- `make layout` stops when a sided track and its partner differ in what lies in the next slot, or in its length, and prints a note for a difference two slots away.
+
+Each step was measured with the row below:
+
+| Step | Largest difference (fF) | Pair and third net |
+|---|---|---|
+| Before | 5.00 | sensep, sensen to vocm |
+| Mirrored orders and spine columns, tracks drawn across the whole row | 0.46 | foldp, foldn to vss |
+| Tracks to the mirror of the partner's reach, xp and sense spines next to the rows | 0.44 | sinkp, sinkn to vss |
+| The stubs of two partners run to the farther of their slots, booster slots of the input row at the ring | 0.34 | xp, xn to vss |
+| Spines as long as their partner's | 0.39 | foldp, foldn to vdd |
+| vdd on both sides of each folding track in the source rows | 0.21 | sensep, sensen to vocm |
+| Every stub that reaches the nearer of two partner slots runs on to the farther one | 0.21 | sensep, sensen to vocm |
+
+Drawing every crossing track across the whole row met the limit too, but it took the top-plate wiring from 14 to 43 fF, which costs feedback factor. The final layout is clean in DRC and matches in LVS (`signoff run signoff/ota_core.toml --only drc,lvs,pex`), and measures 74.24 by 182.16 um.
+
+| Coupling | Before, p (fF) | Before, n (fF) | After, p (fF) | After, n (fF) |
+|---|---|---|---|---|
+| sensep, sensen to vocm | 5.24 | 0.23 | 2.26 | 2.05 |
+| xp, xn to vfold | 4.85 | 1.41 | 0.17 | 0.09 |
+| xp, xn to vss | 5.69 | 8.96 | 9.70 | 9.61 |
+| xp, xn in all | 14.0 | 13.9 | 12.4 | 12.3 |
+| outp, outn in all | 33.2 | 33.8 | 38.1 | 38.1 |
+| sensep, sensen in all | 9.0 | 8.1 | 6.0 | 5.9 |
+| foldp, foldn in all | 42.7 | 45.3 | 53.2 | 53.4 |
+| gatep, gaten in all | 29.6 | 28.4 | 37.0 | 37.0 |
+| sinkp, sinkn in all | 17.6 | 17.3 | 25.7 | 25.7 |
+| boostp, boostn in all | 17.0 | 16.8 | 19.7 | 19.7 |
+
+The quiet tracks add 4 to 10 fF on the folding, cascode-gate, sink and output nodes. The amplifier loop margin on the extracted core at tt went from 81.3 to 80.7 deg (`signoff sim signoff/ota_core.toml loop_dm --corner tt`); the other corners and the stage's rows were not rerun with this layout.
+
+The largest difference left is 0.21 fF, sensep and sensen to vocm. The sense row is a single common-centroid row, so one sense track lies nearer the devices and the other nearer the ring.
+
+### Checking it
+
+Row coupling_symmetry of `signoff/ota_core.toml` allows at most 0.5 fF. Its bench reads the extracted netlist and, for each pair (xp/xn, outp/outn, sensep/sensen, foldp/foldn, gatep/gaten, sinkp/sinkn, boostp/boostn), compares the coupling of the p-side net to every other net with that of the n-side net to that net's twin (xp to outp against xn to outn, xp to vocm against xn to vocm). The coupling between the two twins is not compared. Hierarchical names are matched by their last part (xota_foldp), and instance names are swapped too (xota_xboostp_sidea against xota_xboostn_sidea). Magic merges the substrate into the net that taps it, so the substrate capacitance appears as coupling to vss and is compared like any other net (an untied substrate would be named untied_substrate).
+
+Run it alone with `signoff sim signoff/ota_core.toml coupling_symmetry`. To see every third net of every pair on a fresh extraction, run:
+
+```
+python3 -m measure.coupling_symmetry build/extracted/ota_core.spice --list
+```
