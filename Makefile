@@ -38,11 +38,11 @@ switch-ron:
 	@for corner in $(CORNERS); do scripts/run_block.sh switch_ron $$corner || exit 1; done
 
 # Run one signoff bench at one corner, without mismatch
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 --out build/sim/$(BENCH)_$(CORNER)
 
 # Run the main transient at tt and plot it
-plot: requirements
+plot: requirements layout
 	signoff sim $(CONFIG) stage_transfer --corner tt --samples 0 --out build/plot
 	PYTHONPATH=. $(PYTHON) scripts/plot_transfer.py $$(find build/plot -name stage_transfer.txt | head -1) doc/plots/stage_transfer_tt.png
 
@@ -69,7 +69,7 @@ budget: requirements
 	$(PYTHON) -m model.budget --runs $(RUNS)
 
 # Run the crossings of process, supply and temperature, two at a time
-crossings:
+crossings: layout
 	$(PYTHON) scripts/crossings.py
 
 .PHONY: layout layout-plot
@@ -86,7 +86,7 @@ layout-plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/ota_core.gds doc/plots/ota_core_layout.png
 
 # Run the whole signoff
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 ci:
