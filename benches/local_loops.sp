@@ -39,7 +39,7 @@ XC1 gate vss cap_cmim w=11.5u l=11.5u
 .ends copied_booster
 
 * OTA
-.subckt copied_ota vdd vss xp xn outp outn tail vbp vbpc vfold vbn
+.subckt copied_ota vdd vss xp xn outp outn tail sinkp sinkn vbp vbpc vfold vbn
 + boostp break_nboostp boostn break_nboostn gatep break_pboostp gaten break_pboostn
 XM1 foldp xp tail vss sg13_lv_nmos w=20u l=0.3u ng=4 as=5.1e-12 ad=3.4e-12 ps=3.204e-05 pd=2.136e-05
 XM2 foldn xn tail vss sg13_lv_nmos w=20u l=0.3u ng=4 as=5.1e-12 ad=3.4e-12 ps=3.204e-05 pd=2.136e-05
@@ -57,26 +57,24 @@ XM13 boostp vbp vdd vdd sg13_lv_pmos w=4.8u l=1u ng=1 as=1.632e-12 ad=1.632e-12 
 XM14 boostn vbp vdd vdd sg13_lv_pmos w=4.8u l=1u ng=1 as=1.632e-12 ad=1.632e-12 ps=1.028e-05 pd=1.028e-05
 XC4 boostp vss cap_cmim w=5u l=5u
 XC5 boostn vss cap_cmim w=5u l=5u
-XM9 sinkp vbn vss vss sg13_lv_nmos w=18u l=2u ng=6 as=4.08e-12 ad=3.06e-12 ps=2.672e-05 pd=2.004e-05
-XM10 sinkn vbn vss vss sg13_lv_nmos w=18u l=2u ng=6 as=4.08e-12 ad=3.06e-12 ps=2.672e-05 pd=2.004e-05
-XC2 outp vss cap_cmim w=8.2u l=8.2u
-XC3 outn vss cap_cmim w=8.2u l=8.2u
 .ends copied_ota
 
 * common-mode feedback
-.subckt copied_cmfb vdd vss sensep sensen vocm tail icm
+.subckt copied_cmfb vdd vss sensep sensen vocm tail sinkp sinkn icm
 XM1 tail icm sense vss sg13_lv_nmos w=96u l=2u ng=16 as=1.836e-11 ad=1.632e-11 ps=0.0001141 pd=0.0001014
-XM2 sense sensep vss vss sg13_lv_nmos w=3u l=1u ng=2 as=1.02e-12 ad=5.1e-13 ps=7.36e-06 pd=3.68e-06
-XM3 sense sensen vss vss sg13_lv_nmos w=3u l=1u ng=2 as=1.02e-12 ad=5.1e-13 ps=7.36e-06 pd=3.68e-06
+XM6 sinkp icm sense vss sg13_lv_nmos w=48u l=2u ng=8 as=1.02e-11 ad=8.16e-12 ps=6.34e-05 pd=5.072e-05
+XM7 sinkn icm sense vss sg13_lv_nmos w=48u l=2u ng=8 as=1.02e-11 ad=8.16e-12 ps=6.34e-05 pd=5.072e-05
+XM2 sense sensep vss vss sg13_lv_nmos w=6u l=1u ng=4 as=1.53e-12 ad=1.02e-12 ps=1.104e-05 pd=7.36e-06
+XM3 sense sensen vss vss sg13_lv_nmos w=6u l=1u ng=4 as=1.53e-12 ad=1.02e-12 ps=1.104e-05 pd=7.36e-06
 XM4 icm icm refsense vss sg13_lv_nmos w=96u l=2u ng=16 as=1.836e-11 ad=1.632e-11 ps=0.0001141 pd=0.0001014
 XM5 refsense vocm vss vss sg13_lv_nmos w=6u l=1u ng=4 as=1.53e-12 ad=1.02e-12 ps=1.104e-05 pd=7.36e-06
 .ends copied_cmfb
 
-* core in the hold network, its sinks biased by the copied follower
+* core in the hold network, its booster tails biased by the copied follower
 Xfollower vdd 0 vbp vbpc copy_vbn nref_high break_follower copied_follower
-Xota vdd 0 xp xn outp outn tail vbp vbpc vfold copy_vbn
+Xota vdd 0 xp xn outp outn tail sinkp sinkn vbp vbpc vfold copy_vbn
 + boostp break_nboostp boostn break_nboostn gatep break_pboostp gaten break_pboostn copied_ota
-Xcmfb vdd 0 outp outn vocm tail icm copied_cmfb
+Xcmfb vdd 0 outp outn vocm tail sinkp sinkn icm copied_cmfb
 
 * loop breaks, load side on the plus terminal
 Vbreak_follower break_follower nref_high dc 0 ac 0
@@ -129,7 +127,7 @@ print xp_error_mv bottom_error_mv
 * The copied follower must give the bias block's own vbn, or the copy has drifted.
 let tail_v = v(tail)
 let vbn_copy_error_mv = 1000*(v(copy_vbn) - v(vbn))
-let sinkp_v = v(xota.sinkp)
+let sinkp_v = v(sinkp)
 let foldp_v = v(xota.foldp)
 print tail_v vbn_copy_error_mv sinkp_v foldp_v
 

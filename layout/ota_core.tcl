@@ -27,9 +27,12 @@ proc partner {net} {
 # between its symmetric stubs. The folding nodes run over the rows, just
 # outside their outermost stub. The top plate and the sense port come next,
 # so that their spines sit beside the narrow rows they serve and their
-# tracks stay short.
-set near_left {foldp xp sensep gatep boostp sinkp outp sidea_p sideb_p btail_p mirror_p}
-set far_left {sense refsense vocm icm vfold vbn vbpc vbp vdd vss}
+# tracks stay short. The sink and NMOS booster spines come last, outside the
+# wide sink row, so that they do not push the others out. The sense node has
+# two spines on each side, because the sinks in the top row return their
+# 60 uA through it to the sense devices at the bottom.
+set near_left {foldp xp sensep gatep outp sidea_p sideb_p btail_p mirror_p boostp sinkp}
+set far_left {sense sense refsense vocm icm vfold vbn vbpc vbp vdd vss}
 set near_right [lmap net $near_left {partner $net}]
 set far_right [lmap net $far_left {partner $net}]
 set inner {foldp foldn}
@@ -525,20 +528,21 @@ set diff_order(cascode_b) {foldn outn vdd outp foldp}
 set diff_order(booster_pmos) {vdd {sidea_p sidea_n} {sideb_p sideb_n} {gatep gaten} {mirror_p mirror_n}}
 set gate_order(nmos_cascode) {vss {mirror_p mirror_n} {boostp boostn}}
 set diff_order(nmos_cascode) {vss {gatep gaten} {mirror_p mirror_n} {sinkp sinkn} {outp outn}}
-set gate_order(sink) {{sinkp sinkn} vss vbn}
-set diff_order(sink) {vss sinkp vss sinkn vss {boostp boostn}}
+set gate_order(sink) {{sinkp sinkn} vss icm}
+set diff_order(sink) {vss sinkp sense sinkn vss {boostp boostn}}
 
 # Rows, bottom to top
 # Each row lists its segments left to right, with the outp side on the left.
 set rows {}
 
 # CMFB sense devices and reference
-# XM2 and XM3 (3 um in 2 fingers each) pair up on the two sense drains and XM5
-# (6 um in 4) takes the outer drains, so all three share one centroid.
+# XM2 and XM3 (6 um in 4 fingers each) pair up on the four sense drains, ABBA
+# twice, and XM5 (6 um in 4) takes the outer drains, so all three share one
+# centroid.
 lappend rows cmfb_sense nmos {
     {1.5 1.0
-        {vss vocm vocm sensep sensen sensen sensep vocm vocm vss}
-        {vss vss refsense vss sense vss sense vss refsense vss vss}}
+        {vss vocm vocm sensep sensen sensen sensep sensep sensen sensen sensep vocm vocm vss}
+        {vss vss refsense vss sense vss sense vss sense vss sense vss refsense vss vss}}
 }
 
 # CMFB tail XM1 and its copy XM4
@@ -658,16 +662,17 @@ lappend rows nmos_cascode nmos {
 }
 
 # Output sinks and cascode boosters
-# XM9 and XM10 are 18 um in 6 fingers, ABBAAB in two-finger units on a shared
-# ground. XM11 and XM12 are 4 um in 1 finger, one at each end.
+# The CMFB sinks XM6 and XM7 are 48 um in 8 fingers of 6 um, ABBAABBA in
+# two-finger units on the sense node. XM11 and XM12 are 4 um in 1 finger, one
+# at each end.
 lappend rows sink nmos {
     {4.0 1.0 {sinkp} {boostp vss}}
     {4.0 1.0 {vss} {vss vss}}
-    {3.0 2.0 {vss} {vss vss}}
-    {3.0 2.0
-        {vbn vbn vbn vbn vbn vbn vbn vbn vbn vbn vbn vbn}
-        {vss sinkp vss sinkn vss sinkn vss sinkp vss sinkp vss sinkn vss}}
-    {3.0 2.0 {vss} {vss vss}}
+    {6.0 2.0 {vss} {vss vss}}
+    {6.0 2.0
+        {icm icm icm icm icm icm icm icm icm icm icm icm icm icm icm icm}
+        {sense sinkp sense sinkn sense sinkn sense sinkp sense sinkp sense sinkn sense sinkn sense sinkp sense}}
+    {6.0 2.0 {vss} {vss vss}}
     {4.0 1.0 {vss} {vss vss}}
     {4.0 1.0 {sinkn} {vss boostn}}
 }
@@ -725,11 +730,10 @@ foreach {name kind segments} $rows {
 }
 
 # Place the MIM capacitors over the upper rows
-# XC1 of each booster (11.5 um) holds gatep or gaten, XC2 and XC3 (8.2 um) the
-# outputs, XC4 and XC5 (5 um) the NMOS cascode gates. Only Metal1 to Metal4
-# run under them.
+# XC1 of each booster (11.5 um) holds gatep or gaten, XC4 and XC5 (5 um) the
+# NMOS cascode gates. Only Metal1 to Metal4 run under them.
 set y [expr {$row_bottom(booster_pmos) + 0.5}]
-foreach {net w} {gate 11.5 out 8.2 boost 5.0} {
+foreach {net w} {gate 11.5 boost 5.0} {
     set yc [expr {$y + ($w + 1.2) / 2.0}]
     mim mim_${net}p ${net}p left $w $yc
     mim mim_${net}n ${net}n right $w $yc

@@ -53,6 +53,10 @@ XMP6 vbpc vbpc vdd vdd sg13_lv_pmos w=5.8u l=3u ng=1 as=1.972e-12 ad=1.972e-12 p
 XMP7 icm_mid vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=12 as=1.904e-11 ad=1.632e-11 ps=0.0001168 pd=0.0001001
 * twice the OTA cascode, because it carries the full 60 uA
 XMP8 icm vbpc icm_mid vdd sg13_lv_pmos w=96u l=0.5u ng=24 as=1.768e-11 ad=1.632e-11 ps=0.0001128 pd=0.0001042
+* Hold icm still against the sense node. The CMFB devices on icm are 192 um wide, and
+* without the capacitor their gate follows the sense node above 100 MHz and the
+* common-mode loop loses phase in sampling.
+XC3 icm vss cap_cmim w=25.8u l=25.8u $ 1 pF
 
 * Input common-mode replica
 * about 20 uA, set by the kick settling and not by the replica
@@ -72,6 +76,6 @@ C_vfold vfold vss 20f
 C_vcmi vcmi vss 20f
 C_icm icm vss 20f
 
-* XC2 has its bottom plate on vss, so its plate parasitic needs no element.
+* XC2 and XC3 have their bottom plates on vss, so their plate parasitics need no element.
 
 .ends bias

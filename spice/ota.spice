@@ -16,7 +16,7 @@ XB9 gate mirror vss vss sg13_lv_nmos w=3u l=1u ng=1 as=1.02e-12 ad=1.02e-12 ps=6
 XC1 gate vss cap_cmim w=11.5u l=11.5u $ 200 fF, sets the booster loop crossover below the folding-node pole
 .ends ota_booster
 
-.subckt ota vdd vss xp xn outp outn tail vbp vbpc vfold vbn
+.subckt ota vdd vss xp xn outp outn tail sinkp sinkn vbp vbpc vfold vbn
 
 * input pair
 * xp drives the outp side, so outp falls as xp rises
@@ -46,11 +46,4 @@ XM14 boostn vbp vdd vdd sg13_lv_pmos w=4.8u l=1u ng=1 as=1.632e-12 ad=1.632e-12 
 XC4 boostp vss cap_cmim w=5u l=5u $ 40 fF, keeps the booster loop crossover under the sink-node pole
 XC5 boostn vss cap_cmim w=5u l=5u $ matches XC4
 
-* output sinks
-XM9 sinkp vbn vss vss sg13_lv_nmos w=18u l=2u ng=6 as=4.08e-12 ad=3.06e-12 ps=2.672e-05 pd=2.004e-05 $ 30 uA, long for output resistance and low noise
-XM10 sinkn vbn vss vss sg13_lv_nmos w=18u l=2u ng=6 as=4.08e-12 ad=3.06e-12 ps=2.672e-05 pd=2.004e-05 $ matches XM9
-
-* output compensation
-XC2 outp vss cap_cmim w=8.2u l=8.2u $ 100 fF, slows the common-mode loop in sampling, where the outputs carry no other load
-XC3 outn vss cap_cmim w=8.2u l=8.2u $ matches XC2
 .ends ota

@@ -51,6 +51,14 @@ Xholdn outn bfn p2 p2b vdd vss sampling_switch_hold
 * Reset the outputs on p1
 Xreset outp outn p1 p1b vdd vss sampling_switch_reset
 
+* Load the outputs on p1 only
+* With the outputs shorted in sampling, only these keep the common-mode loop stable. In hold
+* the next stage loads the outputs, so the capacitors are let float and slow neither loop.
+XCcompp outp compp cap_cmim w=11.5u l=11.5u $ 200 fF
+XCcompn outn compn cap_cmim w=11.5u l=11.5u $ matches XCcompp
+XMcompp compp p1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ 1 kOhm, small for little injection into the floating plate
+XMcompn compn p1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ matches XMcompp
+
 * Bottom-plate parasitics
 * The cap_cmim model has no plate parasitics. Each Metal5 plate is 11.15 um square (0.6 um past the MIM layer),
 * which gives 0.9 fF of area and 1.2 fF of fringe to substrate at 7.1 aF/um2 and 27.5 aF/um (kit extraction table),
@@ -59,6 +67,8 @@ Cbsp bsp vss 3.6f
 Cbfp bfp vss 3.6f
 Cbsn bsn vss 3.6f
 Cbfn bfn vss 3.6f
+Ccompp compp vss 4f
+Ccompn compn vss 4f
 
 * Wire loads
 * Estimated as 0.075 fF per um of Metal2, with 40 um on each top plate net and 60 um on each output net.

@@ -47,7 +47,7 @@ The script now draws the two halves alike:
 - Where both sides run across a row, the order reads the same from either end with the sides swapped (for example {vss sensep vocm sensen vss}), and a quiet track or a shared net lies between the two sides. The input gates have vss on both sides and vss between each of them and vfold. The source rows have vdd on both sides of each folding track.
 - Each track also covers the mirror image of its partner's reach, and a spine runs as far as the mirror image of its partner's.
 - Where two partners sit in different slots, every stub that reaches the nearer one runs on to the farther one, so the stubs of both sides cross the same tracks.
-- The right spine columns are the left ones with every net swapped for its partner. The shared nets have a spine on both sides. The xp and sensep spines are placed next to the rows, to keep the top-plate and sense-port wiring short, and the folding-node spines sit 0.5 um outside their outermost stub on both sides.
+- The right spine columns are the left ones with every net swapped for its partner. The shared nets have a spine on both sides. The xp and sensep spines are placed next to the rows, to keep the top-plate and sense-port wiring short, and the folding-node spines sit 0.5 um outside their outermost stub on both sides. The sink and NMOS booster spines come last, outside the sink row, which is the widest.
 - `make layout` stops when a sided track and its partner differ in what lies in the next slot, or in its length, and prints a note for a difference two slots away.
 
 Each step was measured with the row below:
@@ -62,7 +62,7 @@ Each step was measured with the row below:
 | vdd on both sides of each folding track in the source rows | 0.21 | sensep, sensen to vocm |
 | Every stub that reaches the nearer of two partner slots runs on to the farther one | 0.21 | sensep, sensen to vocm |
 
-Drawing every crossing track across the whole row met the limit too, but it took the top-plate wiring from 14 to 43 fF, which costs feedback factor. The final layout is clean in DRC and matches in LVS (`signoff run signoff/ota_core.toml --only drc,lvs,pex`), and measures 74.24 by 182.16 um.
+Drawing every crossing track across the whole row met the limit too, but it took the top-plate wiring from 14 to 43 fF, which costs feedback factor. That layout was clean in DRC, matched in LVS (`signoff run signoff/ota_core.toml --only drc,lvs,pex`) and measured 74.24 by 182.16 um.
 
 | Coupling | Before, p (fF) | Before, n (fF) | After, p (fF) | After, n (fF) |
 |---|---|---|---|---|
@@ -90,3 +90,30 @@ Run it alone with `signoff sim signoff/ota_core.toml coupling_symmetry`. To see 
 ```
 python3 -m measure.coupling_symmetry build/extracted/ota_core.spice --list
 ```
+
+## Sinks on the sense node (R5.1)
+
+The output sinks now sit on the sense node of the CMFB, to speed up the common-mode loop in hold (see `cm-loop-hold-slow.md`). The layout follows the schematic as below.
+
+| Devices | Size | Place |
+|---|---|---|
+| XM6, XM7 (sinks, gate icm, source sense) | 48 um in 8 fingers of 6 um, L 2 um | Top row in place of XM9 and XM10, ABBAABBA in two-finger units, a dummy at each end, XM11 and XM12 at the row ends |
+| XM2, XM3 (sense) | 6 um in 4 fingers each, L 1 um | Sense row, ABBA twice, between the two halves of XM5 |
+| XM5 (reference) | 6 um in 4 fingers, L 1 um | Sense row, outer drains, unchanged |
+| XC2, XC3 | removed | |
+
+The sinks stay beside the NMOS cascodes, so sinkp and sinkn stay short, and sense and icm run up from the CMFB rows instead. Because sense returns the sinks' 60 uA over the height of the core, it has two Metal3 spines on each side. The four spines in parallel come to about 15 ohm by the sheet resistance of Metal3. Note that the extraction holds capacitance only, so the simulations do not see this resistance.
+
+The sink row is 55.9 um wide, the widest in the core. With the old spine order it pushed the output, booster and mirror spines out, and the core grew to 85.36 um. The sink and booster spines now come last in their columns instead.
+
+| Figure | XM9, XM10 on vbn | XM6, XM7 on sense |
+|---|---|---|
+| Size (um) | 74.24 by 182.16 | 77.36 by 184.16 |
+| Largest coupling difference (fF) | 0.21, sensep and sensen to vocm | 0.21, sensep and sensen to vocm |
+| outp, outn in all (fF) | 38.1 | 35.2 |
+| sensep, sensen in all (fF) | 6.0 | 9.1 |
+| sinkp, sinkn in all (fF) | 25.7 | 33.1 |
+| gatep, gaten in all (fF) | 37.0 | 38.9 |
+| boostp, boostn in all (fF) | 19.7 | 20.6 |
+
+The layout is clean in DRC, matches in LVS and takes 14,249 um2 (`signoff run signoff/ota_core.toml --only drc,lvs,pex`). On the extracted core at tt, loop_dm has 80.1 deg at 60.4 MHz (`signoff sim signoff/ota_core.toml loop_dm --corner tt`). loop_cm has 80.9 deg at 19.4 MHz in hold and 68.7 deg at 32.7 MHz in sampling (`signoff sim signoff/incline_hold.toml loop_cm --corner tt --samples 0`), with the bias, sampling and clock generator blocks on their schematics. The other corners were not rerun with this layout.
