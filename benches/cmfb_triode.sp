@@ -37,8 +37,8 @@ Xcore vdd 0 xp xn outp outn outp outn vocm vbp vbpc vfold vbn icm ota_core
 Ereplicagatep replica_gatep 0 outp 0 1
 Ereplicagaten replica_gaten 0 outn 0 1
 Ereplicadrain replica_drain 0 xcore.xcmfb.sense 0 1
-XMreplicap replica_drain replica_gatep 0 0 sg13_lv_nmos w=6u l=1u ng=4 as=1.53e-12 ad=1.02e-12 ps=1.104e-05 pd=7.36e-06
-XMreplican replica_drain replica_gaten 0 0 sg13_lv_nmos w=6u l=1u ng=4 as=1.53e-12 ad=1.02e-12 ps=1.104e-05 pd=7.36e-06
+XMreplicap replica_drain replica_gatep 0 0 sg13_lv_nmos w=4.8u l=1u ng=4 as=1.224e-12 ad=8.16e-13 ps=9.24e-06 pd=6.16e-06
+XMreplican replica_drain replica_gaten 0 0 sg13_lv_nmos w=4.8u l=1u ng=4 as=1.224e-12 ad=8.16e-13 ps=9.24e-06 pd=6.16e-06
 
 .control
 set num_threads=1

@@ -51,8 +51,8 @@ Xboostp vdd vss foldp vfold gatep vbp vbpc vbn copied_booster
 Xboostn vdd vss foldn vfold gaten vbp vbpc vbn copied_booster
 XM7 outp break_nboostp sinkp vss sg13_lv_nmos w=9u l=0.5u ng=3 as=2.04e-12 ad=2.04e-12 ps=1.336e-05 pd=1.336e-05
 XM8 outn break_nboostn sinkn vss sg13_lv_nmos w=9u l=0.5u ng=3 as=2.04e-12 ad=2.04e-12 ps=1.336e-05 pd=1.336e-05
-XM11 boostp sinkp vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
-XM12 boostn sinkn vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+XM11 boostp sinkp vss vss sg13_lv_nmos w=3u l=2u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06
+XM12 boostn sinkn vss vss sg13_lv_nmos w=3u l=2u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06
 XM13 boostp vbp vdd vdd sg13_lv_pmos w=4.8u l=1u ng=1 as=1.632e-12 ad=1.632e-12 ps=1.028e-05 pd=1.028e-05
 XM14 boostn vbp vdd vdd sg13_lv_pmos w=4.8u l=1u ng=1 as=1.632e-12 ad=1.632e-12 ps=1.028e-05 pd=1.028e-05
 XC4 boostp vss cap_cmim w=5u l=5u
@@ -64,10 +64,10 @@ XC5 boostn vss cap_cmim w=5u l=5u
 XM1 tail icm sense vss sg13_lv_nmos w=96u l=2u ng=16 as=1.836e-11 ad=1.632e-11 ps=0.0001141 pd=0.0001014
 XM6 sinkp icm sense vss sg13_lv_nmos w=48u l=2u ng=8 as=1.02e-11 ad=8.16e-12 ps=6.34e-05 pd=5.072e-05
 XM7 sinkn icm sense vss sg13_lv_nmos w=48u l=2u ng=8 as=1.02e-11 ad=8.16e-12 ps=6.34e-05 pd=5.072e-05
-XM2 sense sensep vss vss sg13_lv_nmos w=6u l=1u ng=4 as=1.53e-12 ad=1.02e-12 ps=1.104e-05 pd=7.36e-06
-XM3 sense sensen vss vss sg13_lv_nmos w=6u l=1u ng=4 as=1.53e-12 ad=1.02e-12 ps=1.104e-05 pd=7.36e-06
+XM2 sense sensep vss vss sg13_lv_nmos w=4.8u l=1u ng=4 as=1.224e-12 ad=8.16e-13 ps=9.24e-06 pd=6.16e-06
+XM3 sense sensen vss vss sg13_lv_nmos w=4.8u l=1u ng=4 as=1.224e-12 ad=8.16e-13 ps=9.24e-06 pd=6.16e-06
 XM4 icm icm refsense vss sg13_lv_nmos w=96u l=2u ng=16 as=1.836e-11 ad=1.632e-11 ps=0.0001141 pd=0.0001014
-XM5 refsense vocm vss vss sg13_lv_nmos w=6u l=1u ng=4 as=1.53e-12 ad=1.02e-12 ps=1.104e-05 pd=7.36e-06
+XM5 refsense vocm vss vss sg13_lv_nmos w=4.8u l=1u ng=4 as=1.224e-12 ad=8.16e-13 ps=9.24e-06 pd=6.16e-06
 .ends copied_cmfb
 
 * core in the hold network, its booster tails biased by the copied follower

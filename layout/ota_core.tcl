@@ -536,11 +536,11 @@ set diff_order(sink) {vss sinkp sense sinkn vss {boostp boostn}}
 set rows {}
 
 # CMFB sense devices and reference
-# XM2 and XM3 (6 um in 4 fingers each) pair up on the four sense drains, ABBA
-# twice, and XM5 (6 um in 4) takes the outer drains, so all three share one
+# XM2 and XM3 (4.8 um in 4 fingers each) pair up on the four sense drains, ABBA
+# twice, and XM5 (4.8 um in 4) takes the outer drains, so all three share one
 # centroid.
 lappend rows cmfb_sense nmos {
-    {1.5 1.0
+    {1.2 1.0
         {vss vocm vocm sensep sensen sensen sensep sensep sensen sensen sensep vocm vocm vss}
         {vss vss refsense vss sense vss sense vss sense vss sense vss refsense vss vss}}
 }
@@ -663,18 +663,18 @@ lappend rows nmos_cascode nmos {
 
 # Output sinks and cascode boosters
 # The CMFB sinks XM6 and XM7 are 48 um in 8 fingers of 6 um, ABBAABBA in
-# two-finger units on the sense node. XM11 and XM12 are 4 um in 1 finger, one
-# at each end.
+# two-finger units on the sense node. XM11 and XM12 are 3 um in 1 finger of
+# 2 um length, one at each end.
 lappend rows sink nmos {
-    {4.0 1.0 {sinkp} {boostp vss}}
-    {4.0 1.0 {vss} {vss vss}}
+    {3.0 2.0 {sinkp} {boostp vss}}
+    {3.0 2.0 {vss} {vss vss}}
     {6.0 2.0 {vss} {vss vss}}
     {6.0 2.0
         {icm icm icm icm icm icm icm icm icm icm icm icm icm icm icm icm}
         {sense sinkp sense sinkn sense sinkn sense sinkp sense sinkp sense sinkn sense sinkn sense sinkp sense}}
     {6.0 2.0 {vss} {vss vss}}
-    {4.0 1.0 {vss} {vss vss}}
-    {4.0 1.0 {sinkn} {vss boostn}}
+    {3.0 2.0 {vss} {vss vss}}
+    {3.0 2.0 {sinkn} {vss boostn}}
 }
 
 # Assign spines

@@ -39,8 +39,8 @@ Xboostn vdd vss foldn vfold gaten vbp vbpc vbn ota_booster
 * Each cascode gate is driven by a one-transistor booster that holds its source, because the kit's short devices give a gain per stage near 20 only.
 XM7 outp boostp sinkp vss sg13_lv_nmos w=9u l=0.5u ng=3 as=2.04e-12 ad=2.04e-12 ps=1.336e-05 pd=1.336e-05 $ 30 uA
 XM8 outn boostn sinkn vss sg13_lv_nmos w=9u l=0.5u ng=3 as=2.04e-12 ad=2.04e-12 ps=1.336e-05 pd=1.336e-05 $ matches XM7
-XM11 boostp sinkp vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ booster, sets the sink drain near 0.27 V
-XM12 boostn sinkn vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ matches XM11
+XM11 boostp sinkp vss vss sg13_lv_nmos w=3u l=2u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06 $ booster, long to hold the sink drain near 0.33 V, so the CMFB sinks stay saturated at ff_hot
+XM12 boostn sinkn vss vss sg13_lv_nmos w=3u l=2u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06 $ matches XM11
 XM13 boostp vbp vdd vdd sg13_lv_pmos w=4.8u l=1u ng=1 as=1.632e-12 ad=1.632e-12 ps=1.028e-05 pd=1.028e-05 $ 3 uA booster load, a slice of XM3
 XM14 boostn vbp vdd vdd sg13_lv_pmos w=4.8u l=1u ng=1 as=1.632e-12 ad=1.632e-12 ps=1.028e-05 pd=1.028e-05 $ matches XM13
 XC4 boostp vss cap_cmim w=5u l=5u $ 40 fF, keeps the booster loop crossover under the sink-node pole
