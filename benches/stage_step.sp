@@ -1,7 +1,10 @@
 incline-hold full-scale step settling
 .include ../spice/ota_core.spice
 .include ../spice/incline_hold.spice
+.include residue_load.inc
 .param vdd=1.2
+.param step_sign=1
+.param input_common=0.6
 
 * supply and references
 Vsupply supply 0 {vdd}
@@ -20,9 +23,9 @@ Vclkload clkloadsrc 0 pwl(0 {vdd} 10n {vdd} 11n 0 41.25n 0 42.25n {vdd} 72.5n {v
 + 135n {vdd} 136n 0 166.25n 0 167.25n {vdd})
 Rclkload clkloadsrc clkload 50
 
-* input from negative to positive full scale in the second hold
-Vinp inpsrc 0 pwl(0 0.525 119n 0.525 120n 0.675)
-Vinn innsrc 0 pwl(0 0.675 119n 0.675 120n 0.525)
+* input full-scale step in the second hold, negative to positive for step_sign=1
+Vinp inpsrc 0 pwl(0 {input_common-step_sign*0.075} 119n {input_common-step_sign*0.075} 120n {input_common+step_sign*0.075})
+Vinn innsrc 0 pwl(0 {input_common+step_sign*0.075} 119n {input_common+step_sign*0.075} 120n {input_common-step_sign*0.075})
 Rinp inpsrc inp 50
 Rinn innsrc inn 50
 
@@ -34,18 +37,40 @@ Vsupplyload supplyload 0 {vdd}
 Rsupplyload supplyload vddload 1
 Xloadclock vddload 0 clkload l1 l1b l1e l1eb l2 l2b clockgen
 Vloadcm loadcm 0 0.6
-Vloadout loadout 0 0.70
-Rloadoutp loadout loadoutp 1k
-Rloadoutn loadout loadoutn 1k
 Xload vddload 0 outp outn loadxp loadxn loadoutp loadoutn loadcm l1 l1b l1e l1eb l2 l2b sampling
+
+* next-stage residue, seeded pseudo-random levels, new each time the load enters its hold
+* The levels stop before the stretched hold, where the load tracks the stage.
+Xresidue residuep residuen residue_step
+Rloadoutp residuep loadoutp 1k
+Rloadoutn residuen loadoutn 1k
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn) v(xdut.p2)
-tran 0.05n 670n 0 0.1n
 set wr_singlescale
 set wr_vecnames
+
+* step up at 0.6 V input common mode
+tran 0.05n 670n 0 0.1n
 wrdata stage_step.txt v(outp) v(outn) v(xdut.p2) v(inp) v(inn)
+
+* step down at 0.6 V
+alterparam step_sign=-1
+reset
+tran 0.05n 670n 0 0.1n
+wrdata stage_step_down.txt v(outp) v(outn) v(xdut.p2) v(inp) v(inn)
+
+* step up at 0.55 and 0.65 V input common mode
+alterparam step_sign=1
+alterparam input_common=0.55
+reset
+tran 0.05n 670n 0 0.1n
+wrdata stage_step_low.txt v(outp) v(outn) v(xdut.p2) v(inp) v(inn)
+alterparam input_common=0.65
+reset
+tran 0.05n 670n 0 0.1n
+wrdata stage_step_high.txt v(outp) v(outn) v(xdut.p2) v(inp) v(inn)
 .endc
 .end

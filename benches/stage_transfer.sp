@@ -1,7 +1,9 @@
 incline-hold stage transfer over a full-scale staircase
 .include ../spice/ota_core.spice
 .include ../spice/incline_hold.spice
+.include residue_load.inc
 .param vdd=1.2
+.param residue_sign=1
 
 * supply and references
 Vsupply supply 0 {vdd}
@@ -37,18 +39,27 @@ Vclkload clkloadsrc 0 pulse({vdd} 0 10n 1n 1n 30.25n 62.5n)
 Rclkload clkloadsrc clkload 50
 Xloadclock vddload 0 clkload l1 l1b l1e l1eb l2 l2b clockgen
 Vloadcm loadcm 0 0.6
-Vloadout loadout 0 0.70
-Rloadoutp loadout loadoutp 1k
-Rloadoutn loadout loadoutn 1k
+
+* next-stage residue, seeded pseudo-random levels, new each time the load enters its hold
+* The second run inverts every level, so the two runs differ only in the residue that the load's Cf plates bring back.
+Xresidue residuep residuen residue_transfer sign={residue_sign}
+Rloadoutp residuep loadoutp 1k
+Rloadoutn residuen loadoutn 1k
 Xload vddload 0 outp outn loadxp loadxn loadoutp loadoutn loadcm l1 l1b l1e l1eb l2 l2b sampling
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(inp) v(inn) v(outp) v(outn) v(xdut.p2) i(vsupply)
-tran 0.1n 1075n 0 0.2n
+save v(inp) v(inn) v(outp) v(outn) v(xdut.p2) i(vsupply) v(residuep) v(residuen)
 set wr_singlescale
 set wr_vecnames
-wrdata stage_transfer.txt v(inp) v(inn) v(outp) v(outn) v(xdut.p2) i(vsupply)
+
+* run the staircase with the residue sequence, then with it inverted
+tran 0.1n 1075n 0 0.2n
+wrdata stage_transfer.txt v(inp) v(inn) v(outp) v(outn) v(xdut.p2) i(vsupply) v(residuep) v(residuen)
+alterparam residue_sign=-1
+reset
+tran 0.1n 1075n 0 0.2n
+wrdata stage_transfer_inverted.txt v(inp) v(inn) v(outp) v(outn) v(xdut.p2) i(vsupply) v(residuep) v(residuen)
 .endc
 .end

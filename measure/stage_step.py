@@ -1,4 +1,4 @@
-"""Settling of a full-scale step against the stretched final hold"""
+"""Settling of full-scale steps against the stretched final hold"""
 import os
 
 import numpy as np
@@ -6,30 +6,66 @@ import numpy as np
 from measure import waves
 
 FINAL_MARGIN = 5e-9
+STRETCH = 400e-9
+COLUMNS = ["time", "v(outp)", "v(outn)", waves.PHASE_COLUMN, "v(inp)", "v(inn)"]
+COMMON_TOLERANCE = 5e-3
+
+# case name, wave file, step direction, input common mode
+CASES = [
+    ("up", "stage_step.txt", 1, 0.60),
+    ("down", "stage_step_down.txt", -1, 0.60),
+    ("low", "stage_step_low.txt", 1, 0.55),
+    ("high", "stage_step_high.txt", 1, 0.65),
+]
 
 
-def figures(folder):
-    table = waves.read_table(os.path.join(folder, "stage_step.txt"), ["time", "v(outp)", "v(outn)", waves.PHASE_COLUMN])
+def case_figures(path, sign, input_common):
+    """Settling and output common-mode error 28 ns into the stretched hold of one step."""
+    table = waves.read_table(path, COLUMNS)
     time, phase = table["time"], table[waves.PHASE_COLUMN]
     starts = waves.crossings(time, phase, float(np.max(phase)) / 2, rising=True)
     if starts.size < 3:
-        raise waves.MeasureError(f"only {starts.size} hold phases in the step run")
+        raise waves.MeasureError(f"{path}: only {starts.size} hold phases in the step run")
+    start = starts[-1]
+    if time[-1] - start < STRETCH:
+        raise waves.MeasureError(f"{path}: the last hold is not stretched")
+
+    # Check the input common mode that the case was run at
+    common_in = float(waves.at(time, (table["v(inp)"] + table["v(inn)"]) / 2, start - 3e-9))
+    if abs(common_in - input_common) > COMMON_TOLERANCE:
+        raise waves.MeasureError(f"{path}: input common mode {common_in:.4g} V, expected {input_common:g} V")
 
     # Compare 28 ns into the last hold with the end of that stretched hold
     output = table["v(outp)"] - table["v(outn)"]
-    start = starts[-1]
-    if time[-1] - start < 400e-9:
-        raise waves.MeasureError("the last hold is not stretched")
-    sampled = float(waves.at(time, output, start + waves.HOLD_DELAY))
-    final = float(waves.at(time, output, time[-1] - FINAL_MARGIN))
+    common = (table["v(outp)"] + table["v(outn)"]) / 2
+    sampled_at, final_at = start + waves.HOLD_DELAY, time[-1] - FINAL_MARGIN
+    sampled = float(waves.at(time, output, sampled_at))
+    final = float(waves.at(time, output, final_at))
     before = float(waves.at(time, output, starts[-2] + waves.HOLD_DELAY))
-    if final <= 0 or before >= 0:
-        raise waves.MeasureError(f"the step does not run from negative ({before:.4g} V) to positive ({final:.4g} V)")
+    if sign * final <= 0 or sign * before >= 0:
+        direction = "negative to positive" if sign > 0 else "positive to negative"
+        raise waves.MeasureError(f"{path}: the step does not run {direction} ({before:.4g} V to {final:.4g} V)")
+    common_error = float(waves.at(time, common, sampled_at) - waves.at(time, common, final_at))
     return {
         "settle_error_pct": 100 * abs(sampled - final) / abs(final),
-        "step_final_v": final,
-        "step_before_v": before,
+        "cm_error_mv": 1000 * abs(common_error),
+        "final_v": final,
+        "before_v": before,
     }
+
+
+def figures(folder):
+    cases = {name: case_figures(os.path.join(folder, file), sign, common) for name, file, sign, common in CASES}
+    result = {
+        "settle_error_pct": max(case["settle_error_pct"] for case in cases.values()),
+        "cm_error_mv": max(case["cm_error_mv"] for case in cases.values()),
+        "step_final_v": cases["up"]["final_v"],
+        "step_before_v": cases["up"]["before_v"],
+    }
+    for name, case in cases.items():
+        result[f"settle_{name}_pct"] = case["settle_error_pct"]
+        result[f"cm_{name}_mv"] = case["cm_error_mv"]
+    return result
 
 
 if __name__ == "__main__":

@@ -1,23 +1,28 @@
-"""Stage transfer figures from the staircase run"""
+"""Stage transfer figures from the staircase runs"""
 import os
 
 import numpy as np
 
-from measure import waves
+from measure import residue, waves
 
 WARM_UP = 100e-9
 VOCM = 0.70
 COLUMNS = ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)", waves.PHASE_COLUMN, "i(vsupply)"]
+RESIDUE_COLUMNS = ["time", "v(residuep)", "v(residuen)"]
+RESIDUE_TOLERANCE = 1e-3
+
+# wave file, sign of the residue sequence
+RUNS = [("stage_transfer.txt", 1), ("stage_transfer_inverted.txt", -1)]
 
 
-def hold_samples(folder):
+def hold_samples(folder, name=RUNS[0][0]):
     """The waveform table, the hold-phase starts, and the sampled input, output and common mode."""
-    table = waves.read_table(os.path.join(folder, "stage_transfer.txt"), COLUMNS)
+    table = waves.read_table(os.path.join(folder, name), COLUMNS)
     time = table["time"]
     high = float(np.max(table[waves.PHASE_COLUMN]))
     instants = waves.hold_times(time, table[waves.PHASE_COLUMN], high, after=WARM_UP)
     if instants.size < 8:
-        raise waves.MeasureError(f"only {instants.size} hold samples")
+        raise waves.MeasureError(f"{name}: only {instants.size} hold samples")
 
     # Take the input as it stood at the end of sampling, just before the hold phase
     starts = instants - waves.HOLD_DELAY
@@ -27,25 +32,57 @@ def hold_samples(folder):
     return table, starts, sampled, output, common
 
 
-def figures(folder):
-    table, starts, sampled, output, common = hold_samples(folder)
-    time = table["time"]
+def check_residue(path, sign):
+    """Fail unless the run's load carried the generated residue sequence with the given sign."""
+    table = waves.read_table(path, RESIDUE_COLUMNS)
+    middles = residue.FIRST + residue.EDGE + residue.PERIOD * (np.arange(residue.TRANSFER_LEVELS) + 0.5)
+    middles = middles[middles < table["time"][-1]]
+    seen = waves.at(table["time"], table["v(residuep)"] - table["v(residuen)"], middles)
+    expected = residue.waveform(middles, sign)
+    if middles.size == 0 or np.max(np.abs(seen - expected)) > RESIDUE_TOLERANCE:
+        raise waves.MeasureError(f"{path}: the load's residue is not the generated sequence with sign {sign:+d}")
 
+
+def run_figures(folder, name, sign):
+    check_residue(os.path.join(folder, name), sign)
+    table, starts, sampled, output, common = hold_samples(folder, name)
+    time = table["time"]
     error = output - waves.CLOSED_LOOP_GAIN * sampled
     slope, _ = waves.gain_slope(sampled, output)
 
     # Average the supply current over whole clock periods
-    first, last = starts[0], starts[-1]
-    window = (time >= first) & (time <= last)
+    window = (time >= starts[0]) & (time <= starts[-1])
     span = time[window]
     current = -np.trapezoid(table["i(vsupply)"][window], span) / (span[-1] - span[0])
-
     return {
+        "starts": starts,
+        "sampled": sampled,
+        "error": error,
         "hold_error_pct": 100 * float(np.max(np.abs(error))) / waves.OUTPUT_FULL_SCALE,
         "gain_error_pct": 100 * abs(slope / waves.CLOSED_LOOP_GAIN - 1),
         "vocm_error_mv": 1000 * float(np.max(np.abs(common - VOCM))),
         "idd_ma": 1000 * current,
-        "hold_samples": starts.size,
+    }
+
+
+def memory(first, second):
+    """Largest change of a hold sample's error between two runs, in percent of output full scale."""
+    if first["starts"].size != second["starts"].size or np.max(np.abs(first["starts"] - second["starts"])) > 1e-9:
+        raise waves.MeasureError("the two staircase runs have different hold instants")
+    if np.max(np.abs(first["sampled"] - second["sampled"])) > 1e-3:
+        raise waves.MeasureError("the two staircase runs sampled different inputs")
+    return 100 * float(np.max(np.abs(first["error"] - second["error"]))) / waves.OUTPUT_FULL_SCALE
+
+
+def figures(folder):
+    runs = [run_figures(folder, name, sign) for name, sign in RUNS]
+    return {
+        "hold_error_pct": max(run["hold_error_pct"] for run in runs),
+        "gain_error_pct": max(run["gain_error_pct"] for run in runs),
+        "vocm_error_mv": max(run["vocm_error_mv"] for run in runs),
+        "idd_ma": runs[0]["idd_ma"],
+        "memory_pct": memory(*runs),
+        "hold_samples": runs[0]["starts"].size,
     }
 
 
