@@ -43,20 +43,23 @@ save v(outp) v(outn) v(xdut.p2)
 set wr_singlescale
 set wr_vecnames
 
+* Each level runs two clock periods to settle and then exactly one ripple period, which the fit takes.
+* The step stays at most 0.25 ns: at 0.5 ns two of ten tt mismatch samples stopped on a timestep too small.
+
 * hold mid-scale
-tran 0.1n 3.26u 0 0.25n
+tran 0.1n 1.08u 0 0.25n
 wrdata stage_ripple_mid.txt v(outp) v(outn) v(xdut.p2)
 
 * hold the top of the full scale
 alterparam level=0.15
 reset
-tran 0.1n 3.26u 0 0.25n
+tran 0.1n 1.08u 0 0.25n
 wrdata stage_ripple_top.txt v(outp) v(outn) v(xdut.p2)
 
 * hold the bottom of the full scale
 alterparam level=-0.15
 reset
-tran 0.1n 3.26u 0 0.25n
+tran 0.1n 1.08u 0 0.25n
 wrdata stage_ripple_bottom.txt v(outp) v(outn) v(xdut.p2)
 .endc
 .end

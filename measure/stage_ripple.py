@@ -8,8 +8,9 @@ from measure import waves
 
 RIPPLE_PEAK = 0.020
 RIPPLE_FREQUENCY = 1e6
-WARM_UP = 250e-9
-PERIODS = 3
+WARM_UP = 125e-9
+PERIODS = 1
+HOLDS_PER_PERIOD = 16
 LEVELS = {"mid": 0.0, "top": 0.15, "bottom": -0.15}
 
 
@@ -19,8 +20,11 @@ def input_ripple(path):
     time, phase = table["time"], table[waves.PHASE_COLUMN]
     instants = waves.hold_times(time, phase, float(np.max(phase)), after=WARM_UP)
     instants = instants[instants <= WARM_UP + PERIODS / RIPPLE_FREQUENCY]
-    if instants.size < 16 * PERIODS - 1:
-        raise waves.MeasureError(f"{path}: only {instants.size} hold samples over {PERIODS} ripple periods")
+
+    # Fit whole ripple periods only, because the fit carries an offset
+    if instants.size != HOLDS_PER_PERIOD * PERIODS:
+        raise waves.MeasureError(f"{path}: {instants.size} hold samples in {PERIODS} ripple periods after "
+                                 f"{1e9 * WARM_UP:g} ns, not {HOLDS_PER_PERIOD * PERIODS}")
     output = waves.at(time, table["v(outp)"] - table["v(outn)"], instants)
     referred = waves.sine_amplitude(instants, output, RIPPLE_FREQUENCY) / waves.CLOSED_LOOP_GAIN
     if not referred > 0:

@@ -7,10 +7,16 @@ import sys
 
 import numpy as np
 
-from measure import stage_step, stage_transfer, waves
+from measure import waves
 from model import parameters, stage
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TRANSFER_COLUMNS = ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)", waves.PHASE_COLUMN]
+STEP_COLUMNS = ["time", "v(outp)", "v(outn)", waves.PHASE_COLUMN, "v(inp)", "v(inn)"]
+TRANSFER_WARM_UP = 100e-9
+SAMPLE_LEAD = 3e-9
+STEP_STRETCH = 400e-9
+STEP_FINAL_MARGIN = 5e-9
 FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|singular matrix|no such vector", re.IGNORECASE)
 
 
@@ -73,23 +79,74 @@ def simulate(bench, folder, header, netlist, kit_root, values=None):
     return run
 
 
+def staircase_samples(folder):
+    """Sampled inputs and the transistors' hold samples of the staircase in stage_transfer.txt."""
+    table = parameters.read_columns(os.path.join(folder, "stage_transfer.txt"), TRANSFER_COLUMNS)
+    time, phase = table["time"], table[waves.PHASE_COLUMN]
+    instants = waves.hold_times(time, phase, float(np.max(phase)), after=TRANSFER_WARM_UP)
+    if instants.size < 8:
+        raise stage.ModelError(f"{folder}: only {instants.size} hold samples on the staircase")
+    sampled = waves.at(time, table["v(inp)"] - table["v(inn)"], instants - waves.HOLD_DELAY - SAMPLE_LEAD)
+    return sampled, waves.at(time, table["v(outp)"] - table["v(outn)"], instants)
+
+
 def step_figures(p, folder):
-    """Model against transistors on the stretched full-scale hold of the step run."""
-    table = parameters.read_columns(os.path.join(folder, "stage_step.txt"),
-                                    ["time", "v(outp)", "v(outn)", waves.PHASE_COLUMN, "v(inp)", "v(inn)"])
-    time = table["time"]
-    start = waves.crossings(time, table[waves.PHASE_COLUMN], float(np.max(table[waves.PHASE_COLUMN])) / 2)[-1]
-    sampled = waves.at(time, table["v(inp)"] - table["v(inn)"], np.array([start - 3e-9]))
-    transistor = stage_step.figures(folder)
+    """Model against transistors on the stretched -FS to +FS hold in stage_step.txt.
+
+    Also returns the sampled input, the transistors' and the model's hold sample.
+    """
+    path = os.path.join(folder, "stage_step.txt")
+    table = parameters.read_columns(path, STEP_COLUMNS)
+    time, phase = table["time"], table[waves.PHASE_COLUMN]
+    starts = waves.crossings(time, phase, float(np.max(phase)) / 2)
+    if starts.size < 3 or time[-1] - starts[-1] < STEP_STRETCH:
+        raise stage.ModelError(f"{path}: the last of at least three holds is not stretched")
+    start = starts[-1]
+    sampled = waves.at(time, table["v(inp)"] - table["v(inn)"], np.array([start - SAMPLE_LEAD]))
     output = table["v(outp)"] - table["v(outn)"]
     sampled_transistor = float(waves.at(time, output, start + waves.HOLD_DELAY))
+    final_transistor = float(waves.at(time, output, time[-1] - STEP_FINAL_MARGIN))
+    if not (sampled[0] > 0 and final_transistor > 0):
+        raise stage.ModelError(f"{path}: not a step to positive full scale ({sampled[0]:.4g} V in, "
+                               f"{final_transistor:.4g} V out)")
+
+    # Settle both against the end of the stretched hold
     modelled = float(stage.hold_output(p, sampled)[0])
-    final = float(stage.hold_output(p, sampled, time=time[-1] - start - stage_step.FINAL_MARGIN)[0])
+    final = float(stage.hold_output(p, sampled, time=time[-1] - start - STEP_FINAL_MARGIN)[0])
+    settle_model = 100 * abs(modelled - final) / abs(final)
+    settle_transistor = 100 * abs(sampled_transistor - final_transistor) / final_transistor
     return {
         "step_error_pct": 100 * abs(modelled - sampled_transistor) / waves.OUTPUT_FULL_SCALE,
-        "settle_model_pct": 100 * abs(modelled - final) / abs(final),
-        "settle_transistor_pct": transistor["settle_error_pct"],
-    }
+        "settle_model_pct": settle_model,
+        "settle_transistor_pct": settle_transistor,
+        "settling_ratio": ratio(settle_model, settle_transistor, "the transistors' settling on stage_step.txt"),
+    }, (float(sampled[0]), sampled_transistor, modelled)
+
+
+def ratio(value, reference, name):
+    """value over reference, both finite, the reference above zero."""
+    if not (np.isfinite(value) and np.isfinite(reference)):
+        raise stage.ModelError(f"{name}: a value that is not finite")
+    if not reference > 0:
+        raise stage.ModelError(f"{name} is {reference:g}, so there is nothing to compare against")
+    return float(value / reference)
+
+
+def unexplained_ratio(sampled, transistor, modelled):
+    """Largest model difference from the transistors over the largest difference of an ideal gain of two.
+
+    Both run over the same hold samples, so one means the model explains none of the
+    transistors' hold error and zero means it explains all of it.
+    """
+    sampled, transistor, modelled = (np.asarray(values, dtype=float) for values in (sampled, transistor, modelled))
+    if sampled.size == 0 or sampled.shape != transistor.shape or sampled.shape != modelled.shape:
+        raise stage.ModelError(f"{sampled.size} inputs against {transistor.size} and {modelled.size} hold samples")
+    for values in (sampled, transistor, modelled):
+        if not np.all(np.isfinite(values)):
+            raise stage.ModelError("a hold sample that is not finite")
+    unexplained = float(np.max(np.abs(modelled - transistor)))
+    ideal = float(np.max(np.abs(waves.CLOSED_LOOP_GAIN * sampled - transistor)))
+    return ratio(unexplained, ideal, "the transistors' largest difference from a gain of two")
 
 
 def figures(p, sampled, transistor):
@@ -114,6 +171,10 @@ def figures(p, sampled, transistor):
         "slew_rate_v_per_us": 1e-6 * stage.slew_rate(p),
         "capacitor_sigma_pct": 100 * p.capacitor_sigma,
         "ktc_noise_mv": 1000 * stage.ktc_noise(p),
+        "common_mode_error_mv": 1000 * p.common_mode_error,
+        "common_mode_time_constant_ns": 1e9 * p.common_mode_time_constant,
+        "common_mode_share": p.common_mode_share,
+        "common_mode_conversion_per_v": p.common_mode_conversion,
     }
 
 
@@ -138,7 +199,7 @@ def main():
             runs[bench] = simulate(bench, folder, header, netlist, kit_root, {"input_common": level})
 
         # Run the stage transients
-        for bench in ("stage_transfer", "stage_step"):
+        for bench in ("model_common", "stage_transfer", "stage_step"):
             runs[bench] = simulate(bench, folder, header, netlist, kit_root)
 
         # Fit the model and keep its parameters
@@ -146,10 +207,21 @@ def main():
         parameters.save(p, os.path.join(folder, "model_parameters.json"))
 
         # Compare the settled hold outputs
-        _, _, sampled, transistor, _ = stage_transfer.hold_samples(runs["stage_transfer"])
+        sampled, transistor = staircase_samples(runs["stage_transfer"])
         result = figures(p, sampled, transistor)
-        result.update(step_figures(p, runs["stage_step"]))
+        step, (step_sampled, step_transistor, step_modelled) = step_figures(p, runs["stage_step"])
+        result.update(step)
         result["max_error_pct"] = largest_error(result)
+
+        common = parameters.common_mode(runs["model_common"])
+        for index, name in enumerate(("top", "bottom")):
+            result[f"common_mode_error_{name}_mv"] = 1000 * common["errors"][index]
+            result[f"common_mode_share_{name}"] = common["shares"][index]
+
+        # Judge the model on the error it explains, staircase and step together
+        result["unexplained_ratio"] = unexplained_ratio(
+            np.append(sampled, step_sampled), np.append(transistor, step_transistor),
+            np.append(stage.hold_output(p, sampled), step_modelled))
         waves.report(result)
     except (stage.ModelError, waves.MeasureError) as error:
         print(f"model_agreement: {error}", file=sys.stderr)

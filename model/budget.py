@@ -27,6 +27,7 @@ def static_terms(p, ripple_peak=records.RIPPLE_PEAK, draws=DRAWS, seed=SEED):
     return {
         "finite gain": float(np.max(np.abs(settled - charged))) * scale,
         "settling and slewing at 28 ns": float(np.max(np.abs(sampled - settled))) * scale,
+        "output common mode at 28 ns": float(np.max(np.abs(stage.common_mode_conversion(p, settled)))) * scale,
         "top-plate offset": abs(stage.top_plate_offset(p)) * scale,
         f"capacitor mismatch, {SIGMAS} sigma": SIGMAS * spread * gain * edges[1] * scale,
         "supply ripple, worst sample": gain * p.supply_coupling * ripple_peak * scale,
@@ -51,6 +52,10 @@ def parameter_rows(p):
         "crossover, phase margin (MHz, deg)": f"{p.crossover / 1e6:.1f}, {p.phase_margin:.1f}",
         "non-dominant pole, slew rate (MHz, V/us)": f"{stage.nondominant_pole(p) / (2e6 * np.pi):.0f}, "
                                                    f"{1e-6 * stage.slew_rate(p):.1f}",
+        "output common mode at 28 ns, recovery (mV, ns)": f"{1e3 * p.common_mode_error:.2f}, "
+                                                          f"{1e9 * p.common_mode_time_constant:.1f}",
+        "common mode into differential, fixed and per volt (1, 1/V)": f"{p.common_mode_share:.4f}, "
+                                                                      f"{p.common_mode_conversion:.4f}",
         "top-plate imbalance, move (fF, mV)": f"{1e15 * p.top_plate_imbalance:.3f}, {1e3 * p.top_plate_shift:.1f}",
         "capacitor sigma (%)": f"{100 * p.capacitor_sigma:.3f}",
         "hold-phase noise (mV rms)": f"{1e3 * p.amplifier_noise:.3f}",
@@ -77,9 +82,11 @@ def main():
     parser.add_argument("--runs", default=records.RUNS, help="spec folder of a signoff run")
     arguments = parser.parse_args()
     try:
-        coupling, where = records.supply_coupling(arguments.runs)
-        print(f"budget: full-scale input, supply coupling from stage_ripple {where}")
-        corners = {corner: records.corner_parameters(arguments.runs, corner, coupling) for corner in records.CORNERS}
+        corners = {}
+        for corner in records.CORNERS:
+            coupling, where = records.supply_coupling(arguments.runs, corner)
+            print(f"budget: {corner} at full-scale input, supply coupling from stage_ripple {where}")
+            corners[corner] = records.corner_parameters(arguments.runs, corner, coupling)
         print_rows("parameter", {corner: parameter_rows(p) for corner, p in corners.items()})
         print()
         print_table("hold-sample error (% of output full scale)",

@@ -8,10 +8,13 @@ import re
 import numpy as np
 
 from measure import loop_gain, waves
-from model.stage import ModelError, Parameters
+from model.stage import HOLD_TIME, ModelError, Parameters
 
 TABLES = ("output_levels", "input_levels", "drive_levels", "output_current")
 KIT_MISMATCH = "ihp-sg13g2/libs.tech/ngspice/models/capacitors_mod_mismatch.lib"
+COMMON_MODE_HOLD = 100e-9
+COMMON_MODE_FINAL = 5e-9
+COMMON_MODE_SHIFT = 2e-3
 CAPACITANCE_NAMES = ("sample_top_ff", "sample_signal_ff", "hold_top_ff", "hold_feedback_ff", "hold_imbalance_ff",
                      "sample_level")
 
@@ -78,12 +81,12 @@ def check(p):
         raise ModelError("a transfer table does not rise monotonically in its first column")
     for name in ("temperature", "sampling_capacitance", "feedback_capacitance", "hold_top_capacitance",
                  "sample_top_capacitance", "capacitor_sigma", "top_plate_imbalance", "top_plate_shift",
-                 "crossover", "phase_margin",
-                 "supply_coupling", "amplifier_noise"):
+                 "crossover", "phase_margin", "common_mode_error", "common_mode_time_constant",
+                 "common_mode_share", "common_mode_conversion", "supply_coupling", "amplifier_noise"):
         if not math.isfinite(getattr(p, name)):
             raise ModelError(f"{name} is not finite")
     for name in ("sampling_capacitance", "feedback_capacitance", "hold_top_capacitance",
-                 "sample_top_capacitance", "crossover"):
+                 "sample_top_capacitance", "crossover", "common_mode_time_constant"):
         if not getattr(p, name) > 0:
             raise ModelError(f"{name} is not positive")
     signal = p.sampling_capacitance + p.feedback_capacitance
@@ -157,6 +160,68 @@ def capacitor_sigma(netlist, kit_root):
     return float(spread.group(1)) / math.sqrt(width * length)
 
 
+def hold_wave(path):
+    """Time into the last hold, output common mode and differential output of a stretched hold."""
+    table = read_columns(path, ["time", "v(outp)", "v(outn)", waves.PHASE_COLUMN])
+    time, phase = table["time"], table[waves.PHASE_COLUMN]
+    starts = waves.crossings(time, phase, float(np.max(phase)) / 2, rising=True)
+    if starts.size < 2 or time[-1] - starts[-1] < COMMON_MODE_HOLD:
+        raise ModelError(f"{path}: the last hold is not stretched to {1e9 * COMMON_MODE_HOLD:g} ns")
+    return (time - starts[-1], (table["v(outp)"] + table["v(outn)"]) / 2, table["v(outp)"] - table["v(outn)"])
+
+
+def common_mode_recovery(into, error):
+    """Time constant of the common-mode error from a quarter of the hold instant until it first changes sign."""
+    into, error = np.asarray(into), np.asarray(error)
+    window = (into >= HOLD_TIME / 4) & (into <= HOLD_TIME)
+    into, error = into[window], error[window]
+    if into.size == 0 or not np.all(np.isfinite(error)):
+        raise ModelError("no finite common-mode error between a quarter of the hold instant and the hold instant")
+    turns = np.nonzero((np.sign(error) != np.sign(error[0])) | (error == 0))[0]
+    last = turns[0] if turns.size else error.size
+    if last < 5:
+        raise ModelError("the common-mode error vanishes or changes sign within a quarter of the hold instant")
+    slope = np.polyfit(into[:last], np.log(np.abs(error[:last])), 1)[0]
+    if not slope < 0:
+        raise ModelError("the output common mode does not recover in hold")
+    return -1 / slope
+
+
+def common_mode(folder):
+    """Common-mode error at the hold instant, its time constant, and its conversion into differential output.
+
+    Each level runs with vocm at its value and shifted, and the differential move over the
+    common-mode move at the end of the stretched hold is fitted as a line against the output.
+    """
+    shares, signals, errors, constants = [], [], [], []
+    for level in ("top", "bottom"):
+        into, common, differential = hold_wave(os.path.join(folder, f"model_common_{level}.txt"))
+        shifted_into, shifted_common, shifted_differential = hold_wave(
+            os.path.join(folder, f"model_common_{level}_shift.txt"))
+        final = into[-1] - COMMON_MODE_FINAL
+        settled_common = float(np.interp(final, into, common))
+        errors.append(float(np.interp(HOLD_TIME, into, common)) - settled_common)
+        constants.append(common_mode_recovery(into, common - settled_common))
+        moved = float(np.interp(final, shifted_into, shifted_common)) - settled_common
+        if abs(moved) < COMMON_MODE_SHIFT:
+            raise ModelError(f"{folder}: the vocm shift moves the {level} output common mode by only "
+                             f"{1e3 * moved:.3g} mV")
+        signals.append(float(np.interp(final, into, differential)))
+        shares.append((float(np.interp(final, shifted_into, shifted_differential)) - signals[-1]) / moved)
+    if not signals[0] - signals[1] > 0.1:
+        raise ModelError(f"{folder}: the top and bottom holds settle at {signals[0]:.3g} and {signals[1]:.3g} V")
+    conversion = (shares[0] - shares[1]) / (signals[0] - signals[1])
+    return {
+        "error": float(np.mean(errors)),
+        "time_constant": float(np.mean(constants)),
+        "share": shares[0] - conversion * signals[0],
+        "conversion": conversion,
+        "shares": shares,
+        "errors": errors,
+        "time_constants": constants,
+    }
+
+
 def fit(folders, netlist, corner, temperature, kit_root, hold_level):
     """Parameters from the folders of the OTA, capacitance and loop runs.
 
@@ -169,6 +234,7 @@ def fit(folders, netlist, corner, temperature, kit_root, hold_level):
         margin, crossing = loop_gain.margin(os.path.join(folders["loop_dm"], "loop_dm.txt"))
     except waves.MeasureError as error:
         raise ModelError(str(error)) from None
+    common = common_mode(folders["model_common"])
     feedback = 1e-15 * capacitance["hold_feedback_ff"]
     return check(Parameters(
         corner=corner,
@@ -186,4 +252,8 @@ def fit(folders, netlist, corner, temperature, kit_root, hold_level):
         output_current=current["out_current"],
         crossover=crossing,
         phase_margin=margin,
+        common_mode_error=common["error"],
+        common_mode_time_constant=common["time_constant"],
+        common_mode_share=common["share"],
+        common_mode_conversion=common["conversion"],
     ))

@@ -2,6 +2,7 @@
 import dataclasses
 import glob
 import os
+import re
 
 from measure import stage_ripple
 from model import parameters
@@ -13,19 +14,26 @@ RIPPLE_PEAK = stage_ripple.RIPPLE_PEAK
 RIPPLE_FREQUENCY = stage_ripple.RIPPLE_FREQUENCY
 
 
-def supply_coupling(runs):
-    """Worst input-referred ripple per volt of supply ripple over the mismatch samples of stage_ripple."""
-    folders = sorted(glob.glob(os.path.join(runs, "stage_ripple", "*", "post.log")))
+def corner_runs(runs, bench, corner):
+    """Run folders of a bench at one corner, its mismatch samples and any run without mismatch."""
+    folders = sorted(glob.glob(os.path.join(runs, bench, "*")))
+    pattern = re.compile(rf"{re.escape(corner)}(_sample_\d+)?")
+    return [folder for folder in folders if pattern.fullmatch(os.path.basename(folder))]
+
+
+def supply_coupling(runs, corner):
+    """Worst input-referred ripple per volt of supply ripple over the stage_ripple runs of a corner."""
+    folders = corner_runs(runs, "stage_ripple", corner)
     if not folders:
-        raise ModelError(f"{runs}: no stage_ripple runs; run signoff run signoff/incline_hold.toml first")
+        raise ModelError(f"{runs}: no stage_ripple runs at {corner}; run signoff run signoff/incline_hold.toml first")
     names = [f"ripple_{level}_input_uv" for level in stage_ripple.LEVELS]
     worst, where = 0.0, None
-    for path in folders:
-        for value in parameters.read_printed(path, names).values():
+    for folder in folders:
+        for value in parameters.read_printed(os.path.join(folder, "post.log"), names).values():
             if value > worst:
-                worst, where = value, os.path.basename(os.path.dirname(path))
+                worst, where = value, os.path.basename(folder)
     if where is None:
-        raise ModelError(f"{runs}: stage_ripple found no ripple")
+        raise ModelError(f"{runs}: stage_ripple found no ripple at {corner}")
     return 1e-6 * worst / RIPPLE_PEAK, where
 
 

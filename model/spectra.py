@@ -88,18 +88,19 @@ def main():
     ripple_bin = round(RIPPLE_FREQUENCY * RECORD / SAMPLE_RATE)
     need = 6.02 * CONVERTER_BITS + 1.76
     try:
-        coupling, where = records.supply_coupling(arguments.runs)
-        print(f"spectra: supply coupling {20 * math.log10(coupling):.1f} dB, worst stage_ripple run {where}")
         print(f"spectra: tone at bin {TONE_BIN} ({TONE_BIN * SAMPLE_RATE / RECORD / 1e6:.4f} MHz), "
               f"{TONE_LEVEL_DBFS:g} dBFS, ripple at bin {ripple_bin}, {RECORD} samples, no window")
-        print(f"| corner | SNDR (dB) | SFDR (dB) | ripple spur (dBc) | ENOB | margin over {CONVERTER_BITS} bits (dB) |")
-        print("|---|---|---|---|---|---|")
+        print(f"| corner | supply coupling (dB), worst stage_ripple run | SNDR (dB) | SFDR (dB) | ripple spur (dBc) "
+              f"| ENOB | margin over {CONVERTER_BITS} bits (dB) |")
+        print("|---|---|---|---|---|---|---|")
         powers = {}
         for corner in records.CORNERS:
+            coupling, where = records.supply_coupling(arguments.runs, corner)
             p = records.corner_parameters(arguments.runs, corner, coupling)
             powers[corner] = spectrum(record(p))
             result = figures(powers[corner], TONE_BIN, ripple_bin)
-            print(f"| {corner} | {result['sndr_db']:.1f} | {result['sfdr_db']:.1f} | {result['ripple_spur_dbc']:.1f} "
+            print(f"| {corner} | {20 * math.log10(coupling):.1f}, {where} | {result['sndr_db']:.1f} "
+                  f"| {result['sfdr_db']:.1f} | {result['ripple_spur_dbc']:.1f} "
                   f"| {result['enob']:.2f} | {result['sndr_db'] - need:.1f} |", flush=True)
 
         # Plot the typical corner

@@ -33,6 +33,10 @@ class Parameters:
     output_current: np.ndarray  # current into one output at each drive level, A
     crossover: float  # loop crossover, Hz
     phase_margin: float  # loop phase margin, deg
+    common_mode_error: float  # output common mode less its settled level at the hold instant, V
+    common_mode_time_constant: float  # recovery of the output common mode in hold, s
+    common_mode_share: float  # differential error per volt of common-mode error at zero signal
+    common_mode_conversion: float  # differential error per volt of common-mode error and of signal, 1/V
     supply_coupling: float = 0.0  # input-referred ripple per volt of supply ripple
     amplifier_noise: float = 0.0  # input-referred noise of the hold phase, V rms
 
@@ -165,6 +169,19 @@ def two_pole_settling(p, start, target, time=HOLD_TIME):
     return solution.y[:count, -1]
 
 
+# Output common mode
+
+def common_mode_conversion(p, settled, time=HOLD_TIME):
+    """Differential error from the output common mode that is still recovering in hold.
+
+    The common mode starts each hold off its level and recovers with its own time constant,
+    and a share of it, part fixed and part growing with the signal, appears between the outputs:
+    verr = (s + k vout) vcm(t), vcm(t) = vcm(thold) exp(-(t - thold) / tcm).
+    """
+    common = p.common_mode_error * math.exp(-(time - HOLD_TIME) / p.common_mode_time_constant)
+    return (p.common_mode_share + p.common_mode_conversion * np.asarray(settled, dtype=float)) * common
+
+
 # Noise and supply
 
 def ktc_noise(p):
@@ -197,4 +214,4 @@ def hold_output(p, sampled, time=HOLD_TIME, gain_factor=1.0, ripple=None, noise=
         referred = referred + noise
     charged = gain_factor * capacitor_ratio(p) * referred + top_plate_offset(p)
     settled = finite_gain(p, charged)
-    return two_pole_settling(p, np.zeros_like(settled), settled, time)
+    return two_pole_settling(p, np.zeros_like(settled), settled, time) + common_mode_conversion(p, settled, time)

@@ -27,12 +27,16 @@ def limits(path=LIMITS):
 
 
 def settling(path):
-    """Corner, time into the last hold, error against the final value in percent, and the sign-off figure."""
+    """Corner, time into the last hold, error against the final value in percent, and the figure of this step.
+
+    The file holds the -FS to +FS step at 0.6 V input common mode, so its figure is settle_up_pct,
+    not settle_error_pct, which is the worst of the four steps.
+    """
     if os.path.basename(path) != WAVE_NAME:
         raise waves.MeasureError(f"{path}: the step file must be named {WAVE_NAME}")
     table = waves.read_table(path, COLUMNS)
 
-    # Take the final value and the figure at 28 ns from the sign-off measurement
+    # Take the final value and this step's figure at 28 ns from the sign-off measurement
     settled = stage_step.figures(os.path.dirname(path))
     final = settled["step_final_v"]
 
@@ -43,7 +47,7 @@ def settling(path):
     inside = (time >= start) & (time <= start + WINDOW)
     error = 100 * np.abs(output[inside] - final) / abs(final)
     corner = os.path.basename(os.path.dirname(os.path.abspath(path)))
-    return corner, time[inside] - start, error, settled["settle_error_pct"]
+    return corner, time[inside] - start, error, settled["settle_up_pct"]
 
 
 def main(argv):

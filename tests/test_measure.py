@@ -5,7 +5,7 @@ import os
 import numpy as np
 import pytest
 
-from measure import loop_gain, stage_noise, stage_ripple, stage_startup, stage_step, stage_transfer, waves
+from measure import loop_gain, residue, stage_noise, stage_ripple, stage_startup, stage_step, stage_transfer, waves
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 PERIOD = 62.5e-9
@@ -42,14 +42,20 @@ def staircase(time):
     return levels[index]
 
 
-def transfer_case(folder, gain=2.0, common=0.70, current=2.5e-4, sign=1.0):
+def transfer_case(folder, gain=2.0, common=0.70, current=2.5e-4, sign=1.0, inverted=None, memory=0.0):
+    """Both staircase runs; inverted holds the second run's own gain and common mode, memory shifts its seventh hold."""
     time = np.arange(0, 1075e-9, STEP)
     phase = hold_phase(time)
     difference = staircase(time)
-    output = sign * held_output(time, phase, lambda t: np.interp(t, time, difference), gain)
-    data = [time, 0.6 + difference / 2, 0.6 - difference / 2, common + output / 2, common - output / 2,
-            phase, np.full_like(time, -current)]
-    write_table(os.path.join(folder, "stage_transfer.txt"), TRANSFER_COLUMNS, data)
+    for name, residue_sign in stage_transfer.RUNS:
+        run_gain, run_common = (gain, common) if residue_sign > 0 or inverted is None else inverted
+        output = sign * held_output(time, phase, lambda t: np.interp(t, time, difference), run_gain)
+        if residue_sign < 0:
+            output += np.where((time >= 42e-9 + 6 * PERIOD) & (time < 42e-9 + 7 * PERIOD) & (phase > 0.6), memory, 0.0)
+        load = residue.waveform(time, residue_sign)
+        data = [time, 0.6 + difference / 2, 0.6 - difference / 2, run_common + output / 2, run_common - output / 2,
+                phase, np.full_like(time, -current), 0.7 + load / 2, 0.7 - load / 2]
+        write_table(os.path.join(folder, name), TRANSFER_COLUMNS + ["v(residuep)", "v(residuen)"], data)
 
 
 # Stage transfer
@@ -89,6 +95,78 @@ def test_transfer_common_mode_and_current(tmp_path):
     result = stage_transfer.figures(str(tmp_path))
     assert result["vocm_error_mv"] == pytest.approx(30, rel=1e-6)
     assert result["idd_ma"] == pytest.approx(0.4, rel=1e-6)
+
+
+def test_transfer_known_memory(tmp_path):
+    print("transfer: one hold 0.3 mV off in the inverted-residue run")
+    transfer_case(tmp_path, memory=0.3e-3)
+    result = stage_transfer.figures(str(tmp_path))
+    assert result["memory_pct"] == pytest.approx(100 * 0.3e-3 / 0.6, rel=1e-6)
+    assert result["hold_error_pct"] == pytest.approx(100 * 0.3e-3 / 0.6, rel=1e-6)
+    transfer_case(tmp_path, memory=-0.6e-3)
+    assert stage_transfer.figures(str(tmp_path))["memory_pct"] == pytest.approx(100 * 0.6e-3 / 0.6, rel=1e-6)
+
+
+def test_transfer_worst_run_in_both_orders(tmp_path):
+    print("transfer: gain 0.5% low and common mode 30 mV high in one run, then in the other")
+    for first, second in [((2.0, 0.70), (2 * 0.995, 0.73)), ((2 * 0.995, 0.73), (2.0, 0.70))]:
+        transfer_case(tmp_path, gain=first[0], common=first[1], inverted=second)
+        result = stage_transfer.figures(str(tmp_path))
+        assert result["hold_error_pct"] == pytest.approx(100 * 0.01 * 0.15 / 0.6, rel=1e-6)
+        assert result["gain_error_pct"] == pytest.approx(0.5, rel=1e-6)
+        assert result["vocm_error_mv"] == pytest.approx(30, rel=1e-6)
+        assert result["memory_pct"] == pytest.approx(100 * 0.01 * 0.15 / 0.6, rel=1e-6)
+
+
+def test_transfer_wrong_residue_fails(tmp_path):
+    print("transfer: the runs' residue sequences swapped")
+    transfer_case(tmp_path)
+    first, second = (tmp_path / name for name, _ in stage_transfer.RUNS)
+    text = first.read_text()
+    first.write_text(second.read_text())
+    second.write_text(text)
+    with pytest.raises(waves.MeasureError):
+        stage_transfer.figures(str(tmp_path))
+
+
+def test_transfer_missing_inverted_run_fails(tmp_path):
+    print("transfer: no inverted-residue run")
+    transfer_case(tmp_path)
+    (tmp_path / stage_transfer.RUNS[1][0]).unlink()
+    with pytest.raises(waves.MeasureError):
+        stage_transfer.figures(str(tmp_path))
+
+
+def test_transfer_missing_residue_column_fails(tmp_path):
+    print("transfer: no residue columns")
+    transfer_case(tmp_path)
+    time = np.arange(0, 1075e-9, STEP)
+    write_table(tmp_path / stage_transfer.RUNS[0][0], TRANSFER_COLUMNS, [time] * len(TRANSFER_COLUMNS))
+    with pytest.raises(waves.MeasureError):
+        stage_transfer.figures(str(tmp_path))
+
+
+# Residue sequence
+
+def test_residue_include_is_generated():
+    print("residue: committed include equals the generator's output")
+    with open(residue.INCLUDE) as handle:
+        assert handle.read() == residue.include_text()
+
+
+def test_residue_levels():
+    print("residue: seeded levels within 0.15 V, inverted by sign")
+    levels = residue.levels()
+    assert levels.size == residue.TRANSFER_LEVELS
+    assert np.all(np.abs(levels) <= 0.15) and np.ptp(levels) > 0.15
+    assert np.array_equal(levels, residue.levels())
+    middle = residue.FIRST + residue.EDGE + 3.5 * residue.PERIOD
+    assert residue.waveform(middle) == pytest.approx(levels[3])
+    assert residue.waveform(middle, -1) == pytest.approx(-levels[3])
+    assert residue.waveform(residue.FIRST / 2) == 0
+    # Expect each level at both ends of its span, the last at its start only, on each side
+    expected = sum(2 * (2 * count - 1) for count in (residue.TRANSFER_LEVELS, residue.STEP_LEVELS))
+    assert residue.include_text().count("{0.70") == expected
 
 
 def test_hold_times_follow_the_rising_edge():
@@ -142,17 +220,26 @@ def test_worst_in_both_orders():
 
 # Settling
 
-def step_case(folder, tau):
+def step_case(folder, tau, taus=None, tails=None, tail_tau=10e-9, skip=(), input_shift=0.0, direction=1):
+    """The four steps; taus and tails (output common mode at hold start less its final value) per case."""
     time = np.arange(0, 670e-9, 0.05e-9)
     phase = hold_phase(time, length=30e-9)
     last = 167.5e-9
     phase = np.where(time >= last, 1.2, np.where(time < 135e-9, phase, 0.0))
-    output = np.zeros_like(time)
-    output[(time >= 104.75e-9) & (time < 135e-9)] = -0.3
     after = time >= last
-    output[after] = 0.3 * (1 - np.exp(-(time[after] - last) / tau))
-    write_table(os.path.join(folder, "stage_step.txt"), ["time", "v(outp)", "v(outn)", "v(xdut.p2)"],
-                [time, 0.7 + output / 2, 0.7 - output / 2, phase])
+    for name, file, sign, input_common in stage_step.CASES:
+        if name in skip:
+            continue
+        sign *= direction
+        output = np.zeros_like(time)
+        output[(time >= 104.75e-9) & (time < 135e-9)] = -0.3 * sign
+        output[after] = 0.3 * sign * (1 - np.exp(-(time[after] - last) / (taus or {}).get(name, tau)))
+        common = np.full_like(time, 0.7)
+        common[after] += (tails or {}).get(name, 0.0) * np.exp(-(time[after] - last) / tail_tau)
+        swing = np.where(time < 120e-9, -0.075, 0.075) * sign
+        input_level = input_common + input_shift
+        write_table(os.path.join(folder, file), stage_step.COLUMNS,
+                    [time, common + output / 2, common - output / 2, phase, input_level + swing, input_level - swing])
 
 
 def test_step_known_settling(tmp_path):
@@ -166,14 +253,76 @@ def test_step_known_settling(tmp_path):
     assert stage_step.figures(str(tmp_path))["settle_error_pct"] > 10 * expected
 
 
+def test_step_known_common_mode_tail(tmp_path):
+    print("step: output common mode 24 mV low at hold start, 10 ns recovery")
+    step_case(tmp_path, 4e-9, tails={"up": -24e-3, "down": -24e-3, "low": -24e-3, "high": -24e-3})
+    result = stage_step.figures(str(tmp_path))
+    expected = 24 * math.exp(-28e-9 / 10e-9)
+    assert result["cm_error_mv"] == pytest.approx(expected, rel=1e-2)
+    assert result["cm_up_mv"] == pytest.approx(expected, rel=1e-2)
+    step_case(tmp_path, 4e-9, tails={"high": 48e-3}, tail_tau=5e-9)
+    result = stage_step.figures(str(tmp_path))
+    assert result["cm_error_mv"] == pytest.approx(48 * math.exp(-28e-9 / 5e-9), rel=1e-2)
+    assert result["cm_up_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_step_worst_case_in_both_orders(tmp_path):
+    print("step: the slowest case and the largest tail, first in one case, then in another")
+    tau = 4e-9
+    worst = 100 * math.exp(-28e-9 / (1.5 * tau))
+    for slow, tail in [("down", "high"), ("high", "down")]:
+        step_case(tmp_path, tau, taus={slow: 1.5 * tau}, tails={tail: 10e-3, "up": 2e-3})
+        result = stage_step.figures(str(tmp_path))
+        assert result["settle_error_pct"] == pytest.approx(worst, rel=2e-2)
+        assert result[f"settle_{slow}_pct"] == pytest.approx(worst, rel=2e-2)
+        assert result["settle_up_pct"] < worst / 10
+        assert result["cm_error_mv"] == pytest.approx(10 * math.exp(-2.8), rel=1e-2)
+        assert result["step_final_v"] == pytest.approx(0.3, rel=1e-3)
+
+
+def test_step_missing_case_fails(tmp_path):
+    print("step: the 0.65 V common-mode case was not written")
+    step_case(tmp_path, 4e-9, skip=("high",))
+    with pytest.raises(waves.MeasureError):
+        stage_step.figures(str(tmp_path))
+
+
+def test_step_missing_input_column_fails(tmp_path):
+    print("step: a case file without the input columns")
+    step_case(tmp_path, 4e-9)
+    time = np.arange(0, 670e-9, 0.05e-9)
+    write_table(tmp_path / "stage_step_down.txt", ["time", "v(outp)", "v(outn)", "v(xdut.p2)"], [time] * 4)
+    with pytest.raises(waves.MeasureError):
+        stage_step.figures(str(tmp_path))
+
+
+def test_step_wrong_input_common_mode_fails(tmp_path):
+    print("step: every case 50 mV off its input common mode")
+    step_case(tmp_path, 4e-9, input_shift=0.05)
+    with pytest.raises(waves.MeasureError):
+        stage_step.figures(str(tmp_path))
+
+
+def test_step_wrong_direction_fails(tmp_path):
+    print("step: every case runs the other way")
+    step_case(tmp_path, 4e-9, direction=-1)
+    with pytest.raises(waves.MeasureError):
+        stage_step.figures(str(tmp_path))
+
+
 # Supply ripple
 
-def ripple_case(folder, amplitudes):
-    """One wave file a level, each with its own output ripple amplitude."""
-    time = np.arange(0, 3.26e-6, 0.25e-9)
+def ripple_case(folder, amplitudes, stop=1.08e-6, start_up=0.0):
+    """One wave file a level, each with its own output ripple amplitude.
+
+    start_up adds a ramp of that many volts that dies out 100 ns into the run.
+    """
+    time = np.arange(0, stop, 0.25e-9)
     phase = hold_phase(time)
     for name, amplitude in amplitudes.items():
-        output = held_output(time, phase, lambda t: amplitude * np.sin(2 * math.pi * 1e6 * t), 1.0)
+        def ripple(t):
+            return amplitude * np.sin(2 * math.pi * 1e6 * t) + start_up * np.clip(1 - t / 100e-9, 0, 1)
+        output = held_output(time, phase, ripple, 1.0)
         write_table(os.path.join(folder, f"stage_ripple_{name}.txt"), ["time", "v(outp)", "v(outn)", "v(xdut.p2)"],
                     [time, 0.7 + output / 2, 0.7 - output / 2, phase])
 
@@ -200,6 +349,21 @@ def test_ripple_worst_level_in_both_orders(tmp_path):
     result = stage_ripple.figures(str(tmp_path))
     assert result["psrr_db"] == pytest.approx(20 * math.log10(0.02 / 400e-6), abs=0.01)
     assert result["psrr_worst_level_mv"] == pytest.approx(-150)
+
+
+def test_ripple_start_up_is_left_out(tmp_path):
+    print("ripple: 50 mV of start-up in the first 100 ns under 200 uV of ripple")
+    ripple_case(tmp_path, {"mid": 200e-6, "top": 200e-6, "bottom": 200e-6}, start_up=0.05)
+    result = stage_ripple.figures(str(tmp_path))
+    assert result["ripple_top_input_uv"] == pytest.approx(100, rel=1e-3)
+    assert result["ripple_top_samples"] == 16
+
+
+def test_ripple_short_record_fails(tmp_path):
+    print("ripple: a record that stops 30 ns short of one ripple period after the warm-up")
+    ripple_case(tmp_path, {"mid": 200e-6, "top": 200e-6, "bottom": 200e-6}, stop=1.04e-6)
+    with pytest.raises(waves.MeasureError, match="15 hold samples"):
+        stage_ripple.figures(str(tmp_path))
 
 
 def test_ripple_missing_level_fails(tmp_path):

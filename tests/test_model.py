@@ -42,6 +42,10 @@ def corner(gain=1e7, gm=1e-3, peak_current=5e-3, limited=False, **values):
         output_current=current,
         crossover=CROSSOVER,
         phase_margin=60.0,
+        common_mode_error=0.0,
+        common_mode_time_constant=10e-9,
+        common_mode_share=0.0,
+        common_mode_conversion=0.0,
     )
     fields.update(values)
     return stage.Parameters(**fields)
@@ -202,7 +206,212 @@ def test_supply_ripple_shifts_the_output():
     assert shift == pytest.approx(2 * coupling * ripple, abs=1e-8)
 
 
+# Output common mode
+
+def test_common_mode_conversion_known_answer():
+    print("common mode: 4 mV low at 28 ns, 10 ns to recover, 0.07 per volt into a 0.3 V output")
+    p = corner(common_mode_error=-4e-3, common_mode_time_constant=10e-9, common_mode_conversion=0.07)
+    settled = np.array([0.3, -0.3, 0.0])
+    expected = 0.07 * settled * -4e-3
+    assert stage.common_mode_conversion(p, settled) == pytest.approx(expected, rel=1e-12)
+    assert stage.common_mode_conversion(p, settled, time=38e-9) == pytest.approx(expected / math.e, rel=1e-12)
+    assert stage.common_mode_conversion(p, settled, time=18e-9) == pytest.approx(expected * math.e, rel=1e-12)
+    assert abs(stage.common_mode_conversion(p, settled, time=500e-9)[0]) < 1e-20
+    fixed = corner(common_mode_error=-4e-3, common_mode_share=0.003, common_mode_conversion=0.07)
+    assert stage.common_mode_conversion(fixed, settled) == pytest.approx(expected + 0.003 * -4e-3, rel=1e-12)
+
+
+def test_common_mode_conversion_moves_the_hold_output():
+    print("common mode: the hold output moves by the conversion term, with the sign of the signal")
+    sampled = np.array([0.15, -0.15])
+    quiet = corner()
+    p = corner(common_mode_error=-4e-3, common_mode_conversion=0.07)
+    shift = stage.hold_output(p, sampled) - stage.hold_output(quiet, sampled)
+    assert shift == pytest.approx(0.07 * 2 * sampled * -4e-3, rel=1e-4)
+    assert shift[0] < 0 < shift[1]
+    late = stage.hold_output(p, sampled, time=400e-9) - stage.hold_output(quiet, sampled, time=400e-9)
+    assert np.max(np.abs(late)) < 1e-12
+
+
+HOLD_START = 170e-9
+
+
+def common_mode_wave(path, signal, error, time_constant, conversion, fixed_share, shift=0.0, overshoot=0.0):
+    """A stretched hold whose common mode recovers exponentially and leaks into the differential output.
+
+    shift moves the settled common mode, and overshoot adds a slower tail of the opposite sign.
+    """
+    time = np.arange(0, 330e-9, 0.1e-9)
+    phase = np.zeros_like(time)
+    for start in (42e-9, 104.5e-9, HOLD_START):
+        end = start + 30e-9 if start < HOLD_START else time[-1] + 1
+        phase += 1.2 * np.clip((time - start) / 1e-9 + 0.5, 0, 1) * (time < end)
+    into = np.clip(time - HOLD_START, 0, None)
+    common_error = (error * math.exp(stage.HOLD_TIME / time_constant) * np.exp(-into / time_constant)
+                    - overshoot * np.exp(-into / (3 * time_constant)))
+    differential = signal * (1 - np.exp(-into / 1e-9)) + (fixed_share + conversion * signal) * (common_error + shift)
+    common = 0.7 + shift + common_error
+    with open(path, "w") as handle:
+        handle.write("time v(outp) v(outn) v(xdut.p2)\n")
+        for row in zip(time, common + differential / 2, common - differential / 2, phase):
+            handle.write(" ".join(f"{value:.12g}" for value in row) + "\n")
+
+
+def common_mode_case(folder, error=-3.8e-3, time_constant=10e-9, conversion=0.072, fixed_share=0.003, shift=-10e-3,
+                     signals=(0.3, -0.3), overshoot=0.0):
+    for level, signal in zip(("top", "bottom"), signals):
+        common_mode_wave(os.path.join(folder, f"model_common_{level}.txt"), signal, error, time_constant,
+                         conversion, fixed_share, overshoot=overshoot)
+        common_mode_wave(os.path.join(folder, f"model_common_{level}_shift.txt"), signal, error, time_constant,
+                         conversion, fixed_share, shift, overshoot)
+
+
+def test_common_mode_fit_known_answer(tmp_path):
+    print("common mode fit: 3.8 mV low at 28 ns, 10 ns, 0.072 per volt with 0.003 at mid-scale")
+    common_mode_case(str(tmp_path))
+    result = parameters.common_mode(str(tmp_path))
+    assert result["error"] == pytest.approx(-3.8e-3, rel=1e-3)
+    assert result["time_constant"] == pytest.approx(10e-9, rel=1e-3)
+    assert result["conversion"] == pytest.approx(0.072, rel=1e-3)
+    assert result["share"] == pytest.approx(0.003, rel=1e-2)
+    assert result["shares"] == pytest.approx([0.003 + 0.072 * 0.3, 0.003 - 0.072 * 0.3], rel=1e-3)
+
+    # Swap the sign of the conversion and double the time constant
+    # The end of the stretched hold is still 7 uV short of settled at 20 ns, so the fit is 0.3 % short.
+    common_mode_case(str(tmp_path), time_constant=20e-9, conversion=-0.036)
+    result = parameters.common_mode(str(tmp_path))
+    assert result["time_constant"] == pytest.approx(20e-9, rel=1e-2)
+    assert result["conversion"] == pytest.approx(-0.036, rel=1e-2)
+
+
+def test_common_mode_fit_with_overshoot(tmp_path):
+    print("common mode fit: 5 ns recovery with a slower tail that takes it 0.32 mV high at 28 ns")
+    common_mode_case(str(tmp_path), error=-0.3e-3, time_constant=5e-9, overshoot=-4e-3)
+    result = parameters.common_mode(str(tmp_path))
+    expected = -0.3e-3 + 4e-3 * math.exp(-28 / 15)
+    assert expected > 0
+    assert result["error"] == pytest.approx(expected, rel=2e-3)
+    assert 2e-9 < result["time_constant"] < 10e-9
+    assert result["conversion"] == pytest.approx(0.072, rel=1e-3)
+
+
+def test_common_mode_fit_bad_runs_fail(tmp_path):
+    print("common mode fit: a missing shifted run, a shift that does not land, no common-mode error, equal levels")
+    folder = str(tmp_path)
+    common_mode_case(folder)
+    os.remove(os.path.join(folder, "model_common_bottom_shift.txt"))
+    with pytest.raises(stage.ModelError, match="no such file"):
+        parameters.common_mode(folder)
+    common_mode_case(folder, shift=-1e-3)
+    with pytest.raises(stage.ModelError, match="the vocm shift moves the top output common mode by only"):
+        parameters.common_mode(folder)
+    common_mode_case(folder, error=0.0)
+    with pytest.raises(stage.ModelError, match="vanishes or changes sign"):
+        parameters.common_mode(folder)
+    common_mode_case(folder, signals=(0.3, 0.3))
+    with pytest.raises(stage.ModelError, match="top and bottom holds settle at"):
+        parameters.common_mode(folder)
+
+
+def test_common_mode_fit_garbled_run_fails(tmp_path):
+    print("common mode fit: a quiet top run with nan in it")
+    folder = str(tmp_path)
+    common_mode_case(folder)
+    path = tmp_path / "model_common_top.txt"
+    lines = path.read_text().splitlines()
+    lines[1500] = " ".join(lines[1500].split()[:2] + ["nan", lines[1500].split()[3]])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(stage.ModelError, match="not finite"):
+        parameters.common_mode(folder)
+
+
 # Agreement figures
+
+@pytest.mark.parametrize("order", ["first", "last"])
+def test_unexplained_ratio_known_answer(order):
+    print(f"agreement: model 0.2 mV off where the transistors are 0.8 mV off a gain of two, largest {order}")
+    sampled = np.linspace(-0.15, 0.15, 8)
+    error = np.array([0.8e-3, 0.3e-3, -0.2e-3, 0.1e-3, -0.5e-3, 0.2e-3, 0.4e-3, -0.6e-3])
+    missed = np.array([-0.2e-3, 0.05e-3, 0.1e-3, -0.1e-3, 0.0, 0.15e-3, -0.05e-3, 0.1e-3])
+    if order == "last":
+        error, missed = error[::-1], missed[::-1]
+    transistor = 2 * sampled + error
+    assert agreement.unexplained_ratio(sampled, transistor, transistor + missed) == pytest.approx(0.25, rel=1e-9)
+    assert agreement.unexplained_ratio(sampled, transistor, 2 * sampled) == pytest.approx(1, rel=1e-9)
+    assert agreement.unexplained_ratio(sampled, transistor, transistor) == 0
+
+
+def test_unexplained_ratio_bad_inputs_fail():
+    print("agreement: unequal lengths, a nan sample, and transistors exactly at a gain of two")
+    sampled = np.linspace(-0.15, 0.15, 8)
+    transistor = 2 * sampled + 1e-4
+    with pytest.raises(stage.ModelError, match="inputs against"):
+        agreement.unexplained_ratio(sampled, transistor[:7], transistor)
+    with pytest.raises(stage.ModelError, match="inputs against"):
+        agreement.unexplained_ratio([], [], [])
+    broken = transistor.copy()
+    broken[3] = np.nan
+    with pytest.raises(stage.ModelError, match="not finite"):
+        agreement.unexplained_ratio(sampled, transistor, broken)
+    with pytest.raises(stage.ModelError, match="nothing to compare against"):
+        agreement.unexplained_ratio(sampled, 2 * sampled, transistor)
+
+
+def write_step(path, final=0.3, lacking=0.001, stretch=500e-9):
+    """Three holds and a stretched fourth, the last settling exponentially to final with 10 ns left at 28 ns."""
+    time = np.arange(0, 166e-9 + stretch, 0.05e-9)
+    phase = np.zeros_like(time)
+    for start in (42e-9, 104.5e-9, HOLD_START):
+        end = start + 30e-9 if start < HOLD_START else time[-1] + 1
+        phase += 1.2 * np.clip((time - start) / 1e-9 + 0.5, 0, 1) * (time < end)
+    into = time - HOLD_START
+    output = np.where(into > 0, final * (1 - lacking * np.exp(-(into - stage.HOLD_TIME) / 10e-9)), -final)
+    level = np.where(time < 120e-9, -final / 4, final / 4)
+    with open(path, "w") as handle:
+        handle.write("time v(outp) v(outn) v(xdut.p2) v(inp) v(inn)\n")
+        for row in zip(time, 0.7 + output / 2, 0.7 - output / 2, phase, 0.6 + level, 0.6 - level):
+            handle.write(" ".join(f"{value:.12g}" for value in row) + "\n")
+
+
+def test_step_figures_known_answer(tmp_path):
+    print("agreement: transistors 0.1 % short at 28 ns, the model 84 uV short from its common-mode term")
+    write_step(str(tmp_path / "stage_step.txt"))
+    p = corner(common_mode_error=-4e-3, common_mode_conversion=0.07)
+    result, (sampled, transistor, modelled) = agreement.step_figures(p, str(tmp_path))
+    assert sampled == pytest.approx(0.15, rel=1e-9)
+    assert result["settle_transistor_pct"] == pytest.approx(0.1, rel=1e-4)
+    assert result["settle_model_pct"] == pytest.approx(100 * 0.07 * 4e-3, rel=1e-3)
+    assert result["settling_ratio"] == pytest.approx(0.28, rel=1e-3)
+    assert transistor == pytest.approx(0.3 * 0.999, rel=1e-6)
+    assert result["step_error_pct"] == pytest.approx(100 * abs(modelled - transistor) / FULL_SCALE, rel=1e-9)
+
+
+def test_step_figures_bad_runs_fail(tmp_path):
+    print("agreement: a step to negative full scale, a hold not stretched, and no step file")
+    p = corner()
+    write_step(str(tmp_path / "stage_step.txt"), final=-0.3)
+    with pytest.raises(stage.ModelError, match="not a step to positive full scale"):
+        agreement.step_figures(p, str(tmp_path))
+    write_step(str(tmp_path / "stage_step.txt"), stretch=200e-9)
+    with pytest.raises(stage.ModelError, match="not stretched"):
+        agreement.step_figures(p, str(tmp_path))
+    os.remove(tmp_path / "stage_step.txt")
+    with pytest.raises(stage.ModelError, match="no such file"):
+        agreement.step_figures(p, str(tmp_path))
+
+
+def test_settling_ratio_known_answer_and_bad_inputs():
+    print("agreement: model settling 0.03 % against 0.045 %, then a zero and a nan reference")
+    assert agreement.ratio(0.03, 0.045, "settling") == pytest.approx(2 / 3, rel=1e-12)
+    assert agreement.ratio(0.045, 0.03, "settling") == pytest.approx(1.5, rel=1e-12)
+    with pytest.raises(stage.ModelError, match="nothing to compare against"):
+        agreement.ratio(0.03, 0.0, "settling")
+    with pytest.raises(stage.ModelError, match="not finite"):
+        agreement.ratio(math.nan, 0.045, "settling")
+    with pytest.raises(stage.ModelError, match="not finite"):
+        agreement.ratio(0.03, math.inf, "settling")
+
+
 
 def test_agreement_worst_error_in_both_orders():
     print("agreement: a 1.8 mV difference first, then last")
@@ -239,7 +448,9 @@ def parameter_values(path):
 
 def test_parameter_file_round_trip(tmp_path):
     print("parameter file: save then load")
-    p = corner(top_plate_imbalance=-1.5e-15, top_plate_shift=0.031, supply_coupling=0.004)
+    p = corner(top_plate_imbalance=-1.5e-15, top_plate_shift=0.031, supply_coupling=0.004,
+               common_mode_error=-3.8e-3, common_mode_time_constant=9.5e-9, common_mode_share=0.003,
+               common_mode_conversion=0.072)
     path = str(tmp_path / "model_parameters.json")
     parameters.save(p, path)
     loaded = parameters.load(path)
@@ -284,6 +495,10 @@ BROKEN_FILES = [
     ("negative Cf", assign("feedback_capacitance", -150e-15), "feedback_capacitance is not positive"),
     ("hold top plate under Cs plus Cf", assign("hold_top_capacitance", 250e-15),
      "top plate holds less than its sampling and feedback"),
+    ("no common-mode conversion", drop("common_mode_conversion"), "no common_mode_conversion"),
+    ("common-mode time constant of zero", assign("common_mode_time_constant", 0.0),
+     "common_mode_time_constant is not positive"),
+    ("common-mode error of nan", assign("common_mode_error", math.nan), "common_mode_error is not finite"),
 ]
 
 

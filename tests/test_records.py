@@ -242,6 +242,17 @@ def test_budget_supply_term():
     assert terms["supply ripple, worst sample"] == pytest.approx(100 * 2 * coupling * 0.02 / FULL_SCALE, rel=1e-12)
 
 
+@pytest.mark.parametrize("conversion", [0.07, -0.05])
+def test_budget_common_mode_term(conversion):
+    print(f"budget: 4 mV of common mode at 28 ns, {conversion} per volt into a 0.3 V output")
+    p = corner(common_mode_error=-4e-3, common_mode_conversion=conversion, capacitor_sigma=0.0)
+    terms = budget.static_terms(p, draws=10)
+    settled = stage.finite_gain(p, [0.3])[0]
+    assert terms["output common mode at 28 ns"] == pytest.approx(100 * abs(conversion) * settled * 4e-3 / FULL_SCALE,
+                                                                 rel=1e-9)
+    assert budget.static_terms(corner(), draws=10)["output common mode at 28 ns"] == 0
+
+
 @pytest.mark.parametrize("imbalance, shift", [(3e-15, 0.05), (-3e-15, 0.05), (3e-15, -0.05)])
 def test_budget_top_plate_term(imbalance, shift):
     print(f"budget: {1e15 * imbalance:g} fF of imbalance on a {1e3 * shift:g} mV shift")
@@ -287,15 +298,39 @@ def test_supply_coupling_worst_sample(tmp_path, worst_sample):
     else:
         ripple_log(runs, "tt_sample_1", 64.9, 63.5, 64.3)
         ripple_log(runs, "tt_sample_2", 63.8, 63.5, 71.4)
-    coupling, where = records.supply_coupling(runs)
+    coupling, where = records.supply_coupling(runs, "tt")
     assert coupling == pytest.approx(71.4e-6 / 0.020, rel=1e-12)
     assert where == worst_sample
+
+
+@pytest.mark.parametrize("worse", ["tt", "ss_cold"])
+def test_supply_coupling_of_each_corner(tmp_path, worse):
+    print(f"records: 90 uV of ripple at {worse}, 60 uV at the other corner, each corner takes its own")
+    runs = str(tmp_path)
+    ripple = {"tt": 60.0, "ss_cold": 60.0}
+    ripple[worse] = 90.0
+    for name, value in ripple.items():
+        ripple_log(runs, f"{name}_sample_1", value, 50.0, 40.0)
+        ripple_log(runs, f"{name}_sample_2", 45.0, value / 2, 40.0)
+    for name, value in ripple.items():
+        coupling, where = records.supply_coupling(runs, name)
+        assert coupling == pytest.approx(value * 1e-6 / 0.020, rel=1e-12)
+        assert where == f"{name}_sample_1"
+
+
+def test_supply_coupling_of_a_corner_without_runs_fails(tmp_path):
+    print("records: stage_ripple runs at tt and ss_hot, none at ss_cold or ff_hot")
+    ripple_log(str(tmp_path), "tt_sample_1", 63.8, 63.5, 64.3)
+    ripple_log(str(tmp_path), "ss_hot_sample_1", 63.8, 63.5, 64.3)
+    for name in ("ss_cold", "ff_hot", "ss"):
+        with pytest.raises(stage.ModelError, match=f"no stage_ripple runs at {name};"):
+            records.supply_coupling(str(tmp_path), name)
 
 
 def test_supply_coupling_without_runs_fails(tmp_path):
     print("records: no stage_ripple folder")
     with pytest.raises(stage.ModelError, match="no stage_ripple runs"):
-        records.supply_coupling(str(tmp_path))
+        records.supply_coupling(str(tmp_path), "tt")
 
 
 def test_supply_coupling_missing_level_fails(tmp_path):
@@ -304,14 +339,14 @@ def test_supply_coupling_missing_level_fails(tmp_path):
     write_log(str(tmp_path / "stage_ripple" / "tt_sample_2" / "post.log"),
               {"ripple_mid_input_uv": 63.8, "ripple_top_input_uv": 63.5})
     with pytest.raises(stage.ModelError, match="no ripple_bottom_input_uv"):
-        records.supply_coupling(str(tmp_path))
+        records.supply_coupling(str(tmp_path), "tt")
 
 
 def test_supply_coupling_unreadable_value_fails(tmp_path):
     print("records: a ripple printed as 6x.5")
     ripple_log(str(tmp_path), "tt_sample_1", 63.8, "6x.5", 64.3)
     with pytest.raises(stage.ModelError, match="unreadable value"):
-        records.supply_coupling(str(tmp_path))
+        records.supply_coupling(str(tmp_path), "tt")
 
 
 def test_supply_coupling_nan_value_fails(tmp_path):
@@ -319,7 +354,7 @@ def test_supply_coupling_nan_value_fails(tmp_path):
     ripple_log(str(tmp_path), "tt_sample_1", 63.8, 63.5, 64.3)
     ripple_log(str(tmp_path), "tt_sample_2", "nan", 63.5, 64.3)
     with pytest.raises(stage.ModelError):
-        records.supply_coupling(str(tmp_path))
+        records.supply_coupling(str(tmp_path), "tt")
 
 
 def test_amplifier_noise_in_volts(tmp_path):
@@ -391,6 +426,40 @@ def test_corner_parameters_without_noise_fails(tmp_path):
     agreement_parameters(str(tmp_path), "tt", corner())
     with pytest.raises(stage.ModelError, match="no such file"):
         records.corner_parameters(str(tmp_path), "tt", 0.0)
+
+
+@pytest.mark.parametrize("worse", ["ss_cold", "ff_hot"])
+def test_budget_takes_each_corner_coupling(tmp_path, capsys, monkeypatch, worse):
+    print(f"budget: 100 uV of ripple at {worse}, 50 uV at the other corners")
+    runs = str(tmp_path)
+    for name in records.CORNERS:
+        agreement_parameters(runs, name, corner(corner=name))
+        write_log(os.path.join(runs, "stage_noise", name, "post.log"), {"hold_noise_mv": 0.2})
+        ripple = 100.0 if name == worse else 50.0
+        ripple_log(runs, f"{name}_sample_1", ripple, 40.0, 30.0)
+        ripple_log(runs, f"{name}_sample_2", 30.0, 40.0, 30.0)
+    monkeypatch.setattr("sys.argv", ["budget", "--runs", runs])
+    budget.main()
+    output = capsys.readouterr().out
+    row = next(line for line in output.splitlines() if line.startswith("| supply coupling (dB)"))
+    expected = [f"{20 * math.log10((100.0 if name == worse else 50.0) * 1e-6 / 0.020):.1f}" for name in records.CORNERS]
+    assert row.split("|")[2:-1] == [f" {value} " for value in expected]
+    assert f"budget: {worse} at full-scale input, supply coupling from stage_ripple {worse}_sample_1" in output
+
+
+def test_budget_without_a_corner_ripple_fails(tmp_path, capsys, monkeypatch):
+    print("budget: every corner has its parameters, ss_hot has no stage_ripple run")
+    runs = str(tmp_path)
+    for name in records.CORNERS:
+        agreement_parameters(runs, name, corner(corner=name))
+        write_log(os.path.join(runs, "stage_noise", name, "post.log"), {"hold_noise_mv": 0.2})
+        if name != "ss_hot":
+            ripple_log(runs, f"{name}_sample_1", 50.0, 40.0, 30.0)
+    monkeypatch.setattr("sys.argv", ["budget", "--runs", runs])
+    with pytest.raises(SystemExit) as stop:
+        budget.main()
+    assert stop.value.code == 1
+    assert "no stage_ripple runs at ss_hot" in capsys.readouterr().err
 
 
 # Agreement figure
