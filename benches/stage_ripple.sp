@@ -17,9 +17,11 @@ Rvocm vocmsrc vocm 1k
 Vclk clksrc 0 pulse({vdd} 0 41.25n 1n 1n 30.25n 62.5n)
 Rclk clksrc clk 50
 
-* input held at one level, differential
-Vinp inpsrc 0 {0.6+level/2}
-Vinn innsrc 0 {0.6-level/2}
+* input held at one level, differential, reached 5 ns into the first sampling phase
+* Every level starts from the mid-scale operating point: at the top of the full scale the
+* operating point of ss_cold mismatch sample 6 did not converge.
+Vinp inpsrc 0 pwl(0 0.6 5n {0.6+level/2})
+Vinn innsrc 0 pwl(0 0.6 5n {0.6-level/2})
 Rinp inpsrc inp 50
 Rinn innsrc inn 50
 
