@@ -108,25 +108,25 @@ mismatch stays at most 0.2 % at every corner and mismatch fits inside the
      - Unity-gain frequency at rest (MHz)
      - Output common mode at rest (V)
    * - tt
-     - 81.7
-     - 80.0
-     - 157
+     - 80.5
+     - 79.0
+     - 176
      - 0.707
    * - ss_cold
-     - 80.8
-     - 76.8
-     - 167
-     - 0.717
+     - 79.2
+     - 76.3
+     - 188
+     - 0.708
    * - ss_hot
-     - 77.8
-     - 69.9
-     - 131
-     - 0.710
+     - 76.1
+     - 69.6
+     - 151
+     - 0.708
    * - ff_hot
-     - 79.1
-     - 78.2
-     - 140
-     - 0.691
+     - 78.0
+     - 77.1
+     - 156
+     - 0.704
 
 Every figure meets its target. The first cut gave 58.6 dB at rest at tt and
 35.5 dB at 0.3 V at ss_hot, because its plain PMOS cascodes fell into triode
@@ -134,14 +134,15 @@ at the top of the swing with 0.29 V of headroom at 1.14 V. The PMOS cascodes
 are now regulated by folded boosters (subcircuit ``ota_booster``) that hold
 the folding nodes at vfold, the drain of a replica of the folding source at
 its own current density in the bias block. The attempts and their figures are
-in ``doc/failures/ota-gain-top-of-swing.md``. The table is from the bias block
-with its stiffer cascode-bias diode (``doc/failures/supply-rejection-mismatch.md``),
+in ``doc/failures/ota-gain-top-of-swing.md``. The table is from the core with
+the CMFB steering the output sinks (``doc/failures/cm-loop-hold-slow.md``) and
+from the bias block with its stiffer cascode-bias diode (``doc/failures/supply-rejection-mismatch.md``),
 which holds vfold 141 to 160 mV under vdd over the corners.
 
 The gain error without mismatch, from ``signoff run
-signoff/incline_hold.toml`` on the extracted core, is 0.016 % at tt, 0.016 % at
-ss_cold, 0.054 % at ss_hot and 0.034 % at ff_hot, inside the 0.2 % target at
-every corner.
+signoff/incline_hold.toml`` on the extracted core with the residue-carrying
+load, is 0.020 % at tt, 0.013 % at ss_cold, 0.047 % at ss_hot and 0.063 % at
+ff_hot, inside the 0.2 % target at every corner.
 
 The same run gives a supply current of 0.352 mA at tt, 2 uA over the 0.35 mA
 that the plan aims for. The stiffer cascode-bias diode takes 2.9 uA of it. The
@@ -169,37 +170,176 @@ the CMFB tail device in saturation above the triode sense devices.
      - Tail node in hold (V)
      - Tail node in p1 (V)
    * - tt
-     - 0.725
+     - 0.728
      - 0.000
      - 0.000
      - 0.000
-     - 0.372
+     - 0.375
      - 0.311
    * - ss_cold
-     - 0.851
+     - 0.853
      - 0.000
      - 0.000
      - 0.000
-     - 0.419
+     - 0.420
      - 0.353
    * - ss_hot
-     - 0.749
+     - 0.751
      - 0.000
      - 0.000
      - 0.000
-     - 0.381
-     - 0.317
+     - 0.382
+     - 0.318
    * - ff_hot
-     - 0.557
-     - 0.000
-     - 0.678
-     - 0.264
-     - 0.308
-     - 0.256
+     - 0.562
+     - 0.003
+     - 0.628
+     - 0.237
+     - 0.312
+     - 0.257
 
-At ff_hot, where leakage is largest, the bottom-plate feeds are left 0.68 mV
-and 0.26 mV from their levels after twelve passes, about 0.1 % of the 0.6 V
+At ff_hot, where leakage is largest, the bottom-plate feeds are left 0.63 mV
+and 0.24 mV from their levels after twelve passes, about 0.1 % of the 0.6 V
 that those plates hold.
+
+Common-mode loop against the differential loop
+----------------------------------------------
+
+Every hold starts with the output common mode about 24 mV low, because each Cf
+bottom plate comes from the input common mode (0.6 V) onto an output at
+0.70 V. The plan asks for the common-mode loop in hold to cross over at half
+the differential crossover or more, with 60 degrees in both states, and for
+the common mode to come within 1 mV of its final value 28 ns into hold. The
+table gives loop_cm (both states) and loop_dm from ``signoff run
+signoff/incline_hold.toml`` on the extracted core, and cm_error_mv of
+stage_step, the worst of its four steps, from the same run. loop_cm and loop_dm
+are separate decks, so the ratio is taken here.
+
+.. list-table:: Common-mode and differential loops
+   :header-rows: 1
+
+   * - Corner
+     - CM in hold (MHz, deg)
+     - CM in p1 (MHz, deg)
+     - DM in hold (MHz, deg)
+     - CM over DM crossover in hold
+     - CM error 28 ns into hold (mV), worst step
+   * - tt
+     - 22.9, 79.8
+     - 39.2, 68.0
+     - 60.9, 80.1
+     - 0.375
+     - 0.44, high common mode
+   * - ss_cold
+     - 30.4, 82.1
+     - 50.7, 67.5
+     - 66.1, 85.2
+     - 0.460
+     - 0.39, high common mode
+   * - ss_hot
+     - 27.6, 80.0
+     - 46.6, 66.0
+     - 50.8, 83.1
+     - 0.542
+     - 0.45, high common mode
+   * - ff_hot
+     - 18.3, 79.9
+     - 31.8, 68.0
+     - 55.4, 78.3
+     - 0.330
+     - 0.49, low common mode
+
+Both states keep more than 60 degrees at every corner, and the common-mode
+error is at most 0.49 mV, inside the 1 mV of row cm_settling. The crossover
+ratio reaches 0.5 at ss_hot only. The landed circuit crossed over at 8.0 to
+12.7 MHz in hold, against 45.7 to 58.9 MHz for the differential loop; the CMFB now
+steers the output sinks as well as the tail, and the output capacitors act in
+p1 only. The candidates that were tried and the one that reached 0.52 at tt
+are in ``doc/failures/cm-loop-hold-slow.md``. That one drew 60 uA more and
+left 60 degrees in p1 with no margin, and its common mode was no closer 28 ns
+into hold, because after a full-scale step the common mode recovers while the
+differential output slews, which the small-signal crossover does not
+describe. The ratio stays open in ``signoff/pending``.
+
+Supply rejection at every corner
+--------------------------------
+
+stage_ripple puts 20 mV peak at 1 MHz on the supply through 1 Ohm, holds the
+input at mid-scale and at both ends of the full scale, and fits a 1 MHz sine
+to the 16 hold samples of one ripple period after two settled clock periods.
+The table gives the worst level of the ten mismatch samples at each corner,
+from ``signoff run signoff/incline_hold.toml`` on the extracted core, except
+ss_cold, whose sample 6 did not converge in that run and which is from
+``signoff sim signoff/incline_hold.toml stage_ripple --corner ss_cold
+--samples 10`` with the inputs started at mid-scale
+(``doc/failures/ripple-bench-convergence.md``).
+
+.. list-table:: Supply rejection, ten mismatch samples
+   :header-rows: 1
+
+   * - Corner
+     - Worst (dB), where
+     - Best (dB)
+     - Samples under 60 dB
+   * - tt
+     - 54.8, sample 9, +150 mV
+     - 68.7
+     - 6
+   * - ss_cold
+     - 54.3, sample 10, +150 mV
+     - 67.7
+     - 7
+   * - ss_hot
+     - 52.1, sample 9, +150 mV
+     - 59.6
+     - 10
+   * - ff_hot
+     - 56.7, sample 9, -150 mV
+     - 71.8
+     - 3
+
+Row supply_rejection_corners (at least 46 dB at every corner) is met with
+6.1 dB to spare at ss_hot. The stretch row asks for 60 dB and is missed at
+every corner. Each attempt at it, with its figure:
+
+.. list-table:: Attempts at 60 dB
+   :header-rows: 1
+
+   * - Attempt
+     - Figure
+     - Kept
+   * - The CMFB steering the output sinks (for the common-mode loop, see
+       above)
+     - worst of ten at tt from 49.9 dB to 54.8 dB
+     - yes
+   * - One block at a time on a clean supply, tt sample 9 at the top of the
+       scale (54.8 dB): clock generator, sampling network, next-stage load,
+       bias block, core
+     - 56.2, 55.1, 54.7, 44.8 and 30.9 dB: the bias lines must follow vdd
+       with the core, and the loss is how well they do
+     - diagnosis only
+   * - 2 pF from vbpc to vdd, from vfold to vdd, and both, same sample
+     - 54.9, 55.0 and 55.1 dB; vbpc still moves 3.2 % of the ripple away
+       from vdd
+     - no
+   * - 1 pF from vbnc to vss, same sample
+     - 55.9 dB
+     - no
+   * - The vbpc branch (XMP6, XMN6) at two and four times its current, same
+       sample
+     - 57.2 and 60.6 dB; the bias block then draws 5.2 and 15.6 uA more
+     - no, see the next row
+   * - The vbpc branch at four times its current, drawn in four fingers, all
+       ten tt samples
+     - worst 56.0 dB (sample 9), six samples under 60 dB
+     - no: 1.2 dB for 15.6 uA, 4.4 % of the supply current
+
+The attempts on one sample were single runs of the top-of-scale level, from
+the sample's netlist with the change made by hand, and the last row is
+``signoff sim signoff/incline_hold.toml stage_ripple --corner tt --samples
+10`` with the change in ``spice/bias.spice``, which was then taken out again.
+The earlier work on the same path is in
+``doc/failures/supply-rejection-mismatch.md``.
 
 Clock generator timing
 ----------------------
@@ -263,45 +403,54 @@ schematic of the core. It is not part of CI. The table is its last run.
      - Output CM error (mV)
      - Supply current (mA)
      - Settling error (%)
+     - CM error 28 ns into hold (mV)
      - DM margin (deg)
      - CM margin (deg)
    * - ff_hot, vdd=1.14
-     - 0.040
-     - 0.048
-     - 7.4
+     - 0.061
+     - 0.078
+     - 16.6
      - 0.354
-     - 0.030
-     - 80.1
-     - 69.2
+     - 0.047
+     - 0.61
+     - 78.6
+     - 68.1
    * - ss_cold, vdd=1.26
-     - 0.017
-     - 0.0085
-     - 2.5
+     - 0.018
+     - 0.0097
+     - 5.0
      - 0.350
-     - 0.0081
-     - 83.2
-     - 65.1
+     - 0.0014
+     - 0.38
+     - 82.2
+     - 67.2
    * - ff_hot, temp=0
-     - 0.013
-     - 0.0021
-     - 5.4
+     - 0.017
+     - 0.0051
+     - 13.9
      - 0.358
-     - 0.0063
-     - 79.8
-     - 72.0
+     - 0.0021
+     - 0.18
+     - 78.0
+     - 68.4
    * - ss_hot, vdd=1.26
-     - 0.026
+     - 0.027
      - 0.028
-     - 5.2
+     - 7.2
      - 0.352
-     - 0.023
-     - 82.4
-     - 63.0
+     - 0.0051
+     - 0.39
+     - 81.4
+     - 65.3
 
 Every figure meets its row (function 0.39 %, output_cm 40 mV, supply_current
-0.6 mA, settling 0.39 %, dm_phase_margin 60 deg, cm_phase_margin 50 deg); the
-gain error row is judged with mismatch at the four corners only, and these
-nominal figures sit far inside its 0.5 %. The CMFB triode bench gives a
-sense-device margin of 175.9 mV at sf_cold and 211.3 mV at fs_cold (row
-cmfb_triode asks for at least 0), with the output common mode at 0.714 V and
-0.705 V.
+0.6 mA, settling 0.39 %, cm_settling 1 mV, dm_phase_margin 60 deg,
+cm_phase_margin 50 deg); the gain error row is judged with mismatch at the
+four corners only, and these nominal figures sit far inside its 0.5 %. The
+worst crossing is the fast process at the low supply and 85 C, whose settling
+error (0.047 %) and common-mode error (0.61 mV) are the largest of the crossing runs,
+both under their rows. memory_pct stays at most 0.00044 %. The CMFB triode
+bench gives a sense-device margin of 149.8 mV at sf_cold and 195.9 mV at
+fs_cold (row cmfb_triode asks for at least 0), with the output common mode at
+0.708 V and 0.706 V. The table is from ``make crossings`` on the circuit of
+the sign-off run that the other tables quote.

@@ -2,13 +2,16 @@ incline-hold design review
 ==========================
 
 This table keeps the faults that a review of the plan found by reading, before
-any design work, one case from a second reading of the plan, and the findings
-of the review of the first cut (rows R3). Each row gives the failing case, how
+any design work, one case from a second reading of the plan, the findings
+of the review of the first cut (rows R3) and those of the review of the drawn
+core (rows R5). Each row gives the failing case, how
 serious it was, what the design does about it and the bench or run that covers
 it. Rows 1 to R2.1 quote the first cut, on the schematic. The figures of rows
 R3 come from ``signoff run signoff/incline_hold.toml`` with the OTA core
 extracted from its layout and the other blocks on the schematic, unless a row
-names another run.
+names another run. Rows R5 are the findings of the review of the drawn core,
+and their figures come from the same command after the repairs that they
+describe; the figures of rows R3 are from before those repairs.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +220,94 @@ names another run.
      - one ``requirements.txt`` that ``make test``, ``make plot`` and
        ``.ci/run`` install from.
      - ``.ci/run`` in a clean clone with an empty HOME.
+   * - R5.1
+     - The output common mode starts each hold about 24 mV low, because
+       each Cf bottom plate comes from the input common mode onto an output
+       at 0.70 V, and the common-mode loop in hold crossed over four to six
+       times below the differential loop (8.0 to 12.7 MHz against 45.7 to
+       58.9 MHz). 28 ns into hold the common mode was still 3 mV low at
+       ss_hot, and part of it turned into differential error.
+     - serious
+     - the CMFB now steers the output sinks as well as the input-pair tail
+       (XM6 and XM7 on its sense node, gates on icm), the sense pair and its
+       reference are 4.8 um each, the output capacitors left the core for
+       200 fF that the sampling network connects to each output in p1 only,
+       and the bias block holds icm with 1 pF
+       (``doc/failures/cm-loop-hold-slow.md``). stage_step runs four steps
+       (-FS to +FS and back at 0.6 V input common mode, and the rising step
+       at 0.55 and 0.65 V) and reports the worst.
+     - own row cm_settling (stage_step.cm_error_mv, at most 1 mV at every
+       corner), worst 0.49 mV at ff_hot (0.39 to 0.49 mV over the corners); rows settling and settling_stretch on the
+       worst of the four steps; row cm_phase_margin. The hold crossover is
+       0.33 to 0.54 of the differential one, under the 0.5 that the plan asks
+       for, and stays open in ``signoff/pending`` (table in
+       ``doc/design_notes.rst``).
+   * - R5.2
+     - The drawn core wired its two halves unlike each other: the shared
+       track order put the two sense gates beside different neighbours, and
+       the extraction gave 5.24 against 0.23 fF from the sense ports to vocm
+       and 4.85 against 1.41 fF from the top plates to vfold.
+     - serious for the drawing
+     - every shared track order in ``layout/ota_core.tcl`` is mirrored
+       about the centre line, each spine takes its position from its
+       partner's, the top plates have the same neighbours with a quiet track
+       between them and vfold, and the script checks the symmetry when it
+       builds (``doc/failures/layout-wiring-symmetry.md``).
+     - own row coupling_symmetry in ``signoff/ota_core.toml``
+       (``measure/coupling_symmetry.py`` on the extracted netlist, at most
+       0.5 fF between a p-side net's coupling to any net and its n-side
+       twin's), 0.206 fF, sensep and sensen to vocm; ``tests/test_coupling.py``.
+   * - R5.3
+     - Every bench returned the next-stage load's outputs to 0.70 V, so its
+       Cf plates never carried a residue onto the stage's outputs at the
+       start of a hold.
+     - moderate
+     - stage_transfer and stage_step drive the load's output nodes through
+       1 kOhm with a seeded pseudo-random residue (seed 20240517, within
+       +-0.15 V differential, a new level each time the load enters its
+       hold), generated into ``benches/residue_load.inc`` by
+       ``measure/residue.py``. stage_transfer runs its staircase with the
+       sequence and with its negative and prints memory_pct, the largest
+       change of a hold sample's error between the two.
+     - rows function, gain_error and settling with that load; memory_pct
+       at most 0.00044 % of full scale, at ff_hot; ``tests/test_measure.py`` (a known memory, the runs in
+       either order, swapped or missing residue runs).
+   * - R5.4
+     - An ideal gain of two came within 0.021 to 0.044 % of the
+       transistors, inside model_agreement's 0.1 %, so that row could not
+       fail for a working stage, and the model settled three to eleven
+       times better than stage_step.
+     - moderate
+     - model_agreement prints unexplained_ratio (the model's largest
+       difference from the transistors' hold samples over that of an ideal
+       gain of two, staircase and step together) and settling_ratio (the
+       model's settling error 28 ns into hold over the transistors', same
+       step). The model has a common-mode term from a block run at the
+       corner (benches/model_common.sp: the error at the hold instant, its
+       recovery, and its static conversion into differential output from a
+       10 mV vocm shift).
+     - own rows unexplained_ratio (at most 0.25), met at tt (0.103) and
+       ss_hot (0.101) and missed at ss_cold (0.526) and ff_hot (0.431), and
+       settling_ratio (0.5 to 2), met at ss_hot only (0.503) and 0.0128 at
+       worst at ff_hot. Both stay open in ``signoff/pending`` after three
+       attempts each (``doc/failures/model-unexplained-corners.md``,
+       ``doc/failures/model-settling-tail.md``); ``tests/test_model.py``.
+   * - R5.5
+     - Supply rejection was measured at tt only, and the model, budget and
+       spectra reused that coupling at every corner.
+     - moderate
+     - stage_ripple runs each level for two clock periods and then one
+       ripple period (1.08 us instead of 3.26 us, the same figures within
+       0.1 dB on two tt samples), and runs ten samples at every corner. The
+       model, budget and spectra take each corner's worst sample.
+     - own row supply_rejection_corners (at least 46 dB, ten samples at
+       every corner), worst 52.1 dB at ss_hot sample 9; the stretch attempts in
+       ``doc/design_notes.rst``; ``tests/test_records.py``.
+   * - R5.6
+     - In a fresh clone with an empty HOME, ``make plot`` stopped, because
+       it simulates the extracted core and nothing had drawn it.
+     - lesser
+     - every make target that simulates the stage (sim, plot, crossings,
+       signoff) depends on ``make layout``.
+     - ``make test`` and ``make plot`` in a fresh clone with an empty HOME;
+       ``.ci/run`` in a clean clone.

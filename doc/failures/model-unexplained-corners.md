@@ -4,7 +4,7 @@ Row unexplained_ratio holds the model's largest difference from the transistors'
 
 Cause at ff_hot: the transistors' hold samples carry a slow settling part that grows with the signal (`doc/failures/model-settling-tail.md`). Every hold starts from zero differential output, so every staircase sample is a full step, and at the ends of the full scale the model comes 115 uV (+FS) and 132 uV (-FS) away from the transistors. The ideal gain of two is 124 and 307 uV away there, as the staircase has an offset of its own.
 
-Cause at ss_cold: the transistors lose less gain than the model. Over the staircase the transistors sit 46 uV under an ideal gain of two at full scale, after their offset of 66 uV is taken out, and the model, from the OTA's DC transfer and the feedback factor (x(vout) / beta), puts that loss at 84 uV. At tt the two are 64 and 70 uV, and at ss_hot the model comes within 13 uV of every transistor sample. The ss_cold difference is a gain of 1.4e-4. It is not settling, since stage_step settles to 8.6e-4 % there, and not the DC loop gain, since loop_dm's gain at 10 kHz, taken back to its dominant pole, is within 15 % of the DC transfer's. Its cause has not been isolated.
+Cause at ss_cold: the transistors lose less gain than the model. Over the staircase the transistors sit 46 uV under an ideal gain of two at full scale, after their offset of 66 uV is taken out, and the model, from the OTA's DC transfer and the feedback factor (x(vout) / beta), puts that loss at 84 uV. At tt the two are 64 and 70 uV, and at ss_hot the model comes within 13 uV of every transistor sample. The ss_cold difference is a gain of 1.4e-4. It is not settling, since stage_step settles to 8.6e-4 % there, and not the DC loop gain, since loop_dm's gain at 10 kHz, taken back to its dominant pole, is within 15 % of the DC transfer's. Its cause has not been isolated. One check was made by hand: the staircase of stage_transfer at tt and ss_cold, from that run's decks, with the core replaced by an ideal transconductor (1 mS, 50 MOhm to 0.71 V, common mode held). The sampling network then gives a gain of 2.00027 at tt and 2.00085 at ss_cold, against the capacitor ratio of 2.0000 that model_capacitance measures. Adding that excess to the model would move it further from the transistors at both corners (to 3e-4 over them), so the network and the real OTA together behave in a way that neither block run shows.
 
 | Attempt | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
