@@ -268,11 +268,8 @@ stage_ripple puts 20 mV peak at 1 MHz on the supply through 1 Ohm, holds the
 input at mid-scale and at both ends of the full scale, and fits a 1 MHz sine
 to the 16 hold samples of one ripple period after two settled clock periods.
 The table gives the worst level of the ten mismatch samples at each corner,
-from ``signoff run signoff/incline_hold.toml`` on the extracted core, except
-ss_cold, whose sample 6 did not converge in that run and which is from
-``signoff sim signoff/incline_hold.toml stage_ripple --corner ss_cold
---samples 10`` with the inputs started at mid-scale
-(``doc/failures/ripple-bench-convergence.md``).
+from ``signoff run signoff/incline_hold.toml`` on the extracted core, with the
+inputs started at mid-scale (``doc/failures/ripple-bench-convergence.md``).
 
 .. list-table:: Supply rejection, ten mismatch samples
    :header-rows: 1

@@ -126,9 +126,9 @@ At tt and ss_hot the model explains about nine tenths of the transistors' hold e
 | output common mode at 28 ns | 0.0000 | 0.0000 | 0.0000 | 0.0001 |
 | top-plate offset | 0.0144 | 0.0138 | 0.0134 | 0.0139 |
 | capacitor mismatch, 3 sigma | 0.0753 | 0.0753 | 0.0753 | 0.0753 |
-| supply ripple, worst sample | 0.0121 | 0.0129 | 0.0166 | 0.0098 |
-| total | 0.1135 | 0.1161 | 0.1299 | 0.1148 |
-| margin to 0.39 % | 0.2765 | 0.2739 | 0.2601 | 0.2752 |
+| supply ripple, worst sample | 0.0121 | 0.0129 | 0.0166 | 0.0097 |
+| total | 0.1135 | 0.1161 | 0.1299 | 0.1147 |
+| margin to 0.39 % | 0.2765 | 0.2739 | 0.2601 | 0.2753 |
 
 | Input-referred noise (mV rms) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
