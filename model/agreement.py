@@ -7,16 +7,11 @@ import sys
 
 import numpy as np
 
-from measure import waves
+from measure import stage_step, stage_transfer, waves
 from model import parameters, stage
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-TRANSFER_COLUMNS = ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)", waves.PHASE_COLUMN]
-STEP_COLUMNS = ["time", "v(outp)", "v(outn)", waves.PHASE_COLUMN, "v(inp)", "v(inn)"]
-TRANSFER_WARM_UP = 100e-9
 SAMPLE_LEAD = 3e-9
-STEP_STRETCH = 400e-9
-STEP_FINAL_MARGIN = 5e-9
 FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|singular matrix|no such vector", re.IGNORECASE)
 
 
@@ -79,40 +74,29 @@ def simulate(bench, folder, header, netlist, kit_root, values=None):
     return run
 
 
-def staircase_samples(folder):
-    """Sampled inputs and the transistors' hold samples of the staircase in stage_transfer.txt."""
-    table = parameters.read_columns(os.path.join(folder, "stage_transfer.txt"), TRANSFER_COLUMNS)
-    time, phase = table["time"], table[waves.PHASE_COLUMN]
-    instants = waves.hold_times(time, phase, float(np.max(phase)), after=TRANSFER_WARM_UP)
-    if instants.size < 8:
-        raise stage.ModelError(f"{folder}: only {instants.size} hold samples on the staircase")
-    sampled = waves.at(time, table["v(inp)"] - table["v(inn)"], instants - waves.HOLD_DELAY - SAMPLE_LEAD)
-    return sampled, waves.at(time, table["v(outp)"] - table["v(outn)"], instants)
-
-
 def step_figures(p, folder):
     """Model against transistors on the stretched -FS to +FS hold in stage_step.txt.
 
     Also returns the sampled input, the transistors' and the model's hold sample.
     """
     path = os.path.join(folder, "stage_step.txt")
-    table = parameters.read_columns(path, STEP_COLUMNS)
+    table = parameters.read_columns(path, stage_step.COLUMNS)
     time, phase = table["time"], table[waves.PHASE_COLUMN]
     starts = waves.crossings(time, phase, float(np.max(phase)) / 2)
-    if starts.size < 3 or time[-1] - starts[-1] < STEP_STRETCH:
+    if starts.size < 3 or time[-1] - starts[-1] < stage_step.STRETCH:
         raise stage.ModelError(f"{path}: the last of at least three holds is not stretched")
     start = starts[-1]
     sampled = waves.at(time, table["v(inp)"] - table["v(inn)"], np.array([start - SAMPLE_LEAD]))
     output = table["v(outp)"] - table["v(outn)"]
     sampled_transistor = float(waves.at(time, output, start + waves.HOLD_DELAY))
-    final_transistor = float(waves.at(time, output, time[-1] - STEP_FINAL_MARGIN))
+    final_transistor = float(waves.at(time, output, time[-1] - stage_step.FINAL_MARGIN))
     if not (sampled[0] > 0 and final_transistor > 0):
         raise stage.ModelError(f"{path}: not a step to positive full scale ({sampled[0]:.4g} V in, "
                                f"{final_transistor:.4g} V out)")
 
     # Settle both against the end of the stretched hold
     modelled = float(stage.hold_output(p, sampled)[0])
-    final = float(stage.hold_output(p, sampled, time=time[-1] - start - STEP_FINAL_MARGIN)[0])
+    final = float(stage.hold_output(p, sampled, time=time[-1] - start - stage_step.FINAL_MARGIN)[0])
     settle_model = 100 * abs(modelled - final) / abs(final)
     settle_transistor = 100 * abs(sampled_transistor - final_transistor) / final_transistor
     return {
@@ -207,7 +191,7 @@ def main():
         parameters.save(p, os.path.join(folder, "model_parameters.json"))
 
         # Compare the settled hold outputs
-        sampled, transistor = staircase_samples(runs["stage_transfer"])
+        _, _, sampled, transistor, _ = stage_transfer.hold_samples(runs["stage_transfer"])
         result = figures(p, sampled, transistor)
         step, (step_sampled, step_transistor, step_modelled) = step_figures(p, runs["stage_step"])
         result.update(step)
