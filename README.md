@@ -1,6 +1,6 @@
 # incline-hold
 
-incline-hold is a fully differential switched-capacitor sample-and-amplify stage with a gain of two, on IHP SG13G2 with sg13_lv devices and cap_cmim capacitors. It is the first residue stage of a 7-bit pipeline ADC. It samples a 0.3 V peak-to-peak differential input around 0.6 V at 16 MS/s and holds twice that input, at a 0.70 V output common mode, 28 ns into every hold phase. It runs from 1.14 to 1.26 V and 0 to 85 C, and draws 0.35 mA at typical.
+incline-hold is a fully differential switched-capacitor sample-and-amplify stage with a gain of two, on IHP SG13G2 with sg13_lv devices and cap_cmim capacitors. It is the first residue stage of a 7-bit pipeline ADC. It samples a 0.3 V peak-to-peak differential input around 0.6 V at 16 MS/s and holds twice that input, at a 0.70 V output common mode, 28 ns into every hold phase. It runs from 1.14 to 1.26 V and 0 to 85 C, and draws 0.35 mA at typical (row supply_current, 0.352 mA in `signoff run signoff/incline_hold.toml`).
 
 Its amplifier is an NMOS-input folded-cascode OTA with regulated cascodes on both sides. The NMOS cascodes have single-device boosters. The PMOS cascodes have folded boosters that hold each folding node on vfold, the drain of a replica of the folding source in the bias block, so the sources can run close to triode and leave the headroom at the top of the swing to the cascodes. The output common mode is set by triode common-mode feedback: each output is sensed on an NMOS device in triode, the two sense devices together match a reference device of their combined width on vocm, and their common node is the source of both the input-pair tail (60 uA) and the two output sinks (30 uA each). The tail and the sinks carry their reference currents (icm, 60 uA, and half of it) when the output common mode equals vocm, and the loop steers all 120 uA.
 
