@@ -10,15 +10,15 @@ run=$(realpath -m "$runs")/$block/$corner
 
 # Pick corner settings
 case $corner in
-  tt)      mos=mos_tt cap=cap_typ vdd=1.2  temp=27 ;;
-  ss_cold) mos=mos_ss cap=cap_wcs vdd=1.14 temp=0 ;;
-  ss_hot)  mos=mos_ss cap=cap_wcs vdd=1.14 temp=85 ;;
-  ff_hot)  mos=mos_ff cap=cap_bcs vdd=1.26 temp=85 ;;
-  ff_hot_low) mos=mos_ff cap=cap_bcs vdd=1.14 temp=85 ;;
-  ss_cold_bcs) mos=mos_ss cap=cap_bcs vdd=1.14 temp=0 ;;
-  ff_hot_wcs) mos=mos_ff cap=cap_wcs vdd=1.26 temp=85 ;;
-  sf_cold) mos=mos_sf cap=cap_typ vdd=1.14 temp=0 ;;
-  fs_cold) mos=mos_fs cap=cap_typ vdd=1.14 temp=0 ;;
+  tt)      mos=mos_tt cap=cap_typ res=res_typ vdd=1.2  temp=27 ;;
+  ss_cold) mos=mos_ss cap=cap_wcs res=res_wcs vdd=1.14 temp=0 ;;
+  ss_hot)  mos=mos_ss cap=cap_wcs res=res_wcs vdd=1.14 temp=85 ;;
+  ff_hot)  mos=mos_ff cap=cap_bcs res=res_bcs vdd=1.26 temp=85 ;;
+  ff_hot_low) mos=mos_ff cap=cap_bcs res=res_bcs vdd=1.14 temp=85 ;;
+  ss_cold_bcs) mos=mos_ss cap=cap_bcs res=res_wcs vdd=1.14 temp=0 ;;
+  ff_hot_wcs) mos=mos_ff cap=cap_wcs res=res_bcs vdd=1.26 temp=85 ;;
+  sf_cold) mos=mos_sf cap=cap_typ res=res_typ vdd=1.14 temp=0 ;;
+  fs_cold) mos=mos_fs cap=cap_typ res=res_typ vdd=1.14 temp=0 ;;
   *) echo "run_block: unknown corner $corner" >&2; exit 2 ;;
 esac
 
@@ -34,9 +34,10 @@ elif [ -f "$root/benches/$block.sp" ]; then
   {
     echo ".lib cornerMOSlv.lib mos_tt"
     echo ".lib cornerCAP.lib cap_typ"
+    echo ".lib cornerRES.lib res_typ"
     echo ".temp 27"
     echo ".options reltol=1e-4"
-    for cell in ota cmfb bias sampling clockgen; do echo ".include $root/spice/$cell.spice"; done
+    for cell in ota cmfb bias sampling clockgen subadc; do echo ".include $root/spice/$cell.spice"; done
   } > "$header"
 else
   echo "run_block: no deck for $block" >&2
@@ -48,7 +49,7 @@ mkdir -p "$run"
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$run/.spiceinit"
 { head -n 1 "$deck"; cat "$header"; tail -n +2 "$deck"; } |
 sed -e "s|\$ROOT|$root|g" -e "s|\.\./spice/|$root/spice/|g" \
-    -e "s/\bmos_tt\b/$mos/g" -e "s/\bcap_typ\b/$cap/g" \
+    -e "s/\bmos_tt\b/$mos/g" -e "s/\bcap_typ\b/$cap/g" -e "s/\bres_typ\b/$res/g" \
     -e "s/^\.param vdd *= *[0-9.]*/.param vdd=$vdd/" \
     -e "s/^\.temp .*/.temp $temp/" > "$run/deck.sp"
 
