@@ -1,6 +1,7 @@
 incline-hold local loop gains in hold
 .param vdd=1.2
 .param sample_phase=0
+.param residue_state=0
 .include stage_loop.inc
 
 * copies of the core and the bias follower branch

@@ -1,6 +1,7 @@
 incline-hold common-mode loop gain in hold and in sampling
 .param vdd=1.2
 .param sample_phase=0
+.param residue_state=0
 .include ../spice/ota_core.spice
 .include stage_loop.inc
 
@@ -28,70 +29,88 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* find hold levels
-tran 0.1n 75n
-meas tran xp_hold find v(xp) at=70n
-meas tran xn_hold find v(xn) at=70n
-meas tran bottom_hold find v(xsample.bsp) at=70n
+* run the hold of D = 0, then of D = +1
+* The D = +1 figures carry a _plus suffix, so the D = 0 names keep their meaning.
+foreach state 0 1
+  alterparam residue_state=$state
+  reset
+  set suffix = ""
+  if $state = 1
+    set suffix = "_plus"
+  end
 
-* find the load's hold levels, late in the stage's sampling phase
-meas tran loadxp_hold find v(loadxp) at=40n
-meas tran loadxn_hold find v(loadxn) at=40n
-meas tran loadbottom_hold find v(xload.bsp) at=40n
-set hloadxp = "$&loadxp_hold"
-set hloadxn = "$&loadxn_hold"
-set hloadbottom = "$&loadbottom_hold"
+  * find hold levels
+  tran 0.1n 75n
+  meas tran xp_hold find v(xp) at=70n
+  meas tran xn_hold find v(xn) at=70n
+  meas tran bottom_hold find v(xsample.bsp) at=70n
 
-* feed the hold levels, corrected for leakage
-* Switch leakage through 1 GOhm pulls the fed nodes off their hold levels, by tens of mV
-* at 85 C. Each pass moves each feed by the error that the last operating point left.
-set hxp = "$&xp_hold"
-set hxn = "$&xn_hold"
-set hbottom = "$&bottom_hold"
-set fxp = "$&xp_hold"
-set fxn = "$&xn_hold"
-set fbottom = "$&bottom_hold"
-repeat 12
-  alter vfeedxp dc=$fxp
-  alter vfeedxn dc=$fxn
-  alter vfeedbottom dc=$fbottom
-  op
-  let fxp = $fxp + $hxp - v(xp)
-  let fxn = $fxn + $hxn - v(xn)
-  let fbottom = $fbottom + $hbottom - v(xsample.bsp)
-  set fxp = "$&fxp"
-  set fxn = "$&fxn"
-  set fbottom = "$&fbottom"
+  * find the load's hold levels, late in the stage's sampling phase
+  if $state = 0
+    meas tran loadxp_hold find v(loadxp) at=40n
+    meas tran loadxn_hold find v(loadxn) at=40n
+    meas tran loadbottom_hold find v(xload.bsp) at=40n
+    set hloadxp = "$&loadxp_hold"
+    set hloadxn = "$&loadxn_hold"
+    set hloadbottom = "$&loadbottom_hold"
+  end
+
+  * feed the hold levels, corrected for leakage
+  * Switch leakage through 1 GOhm pulls the fed nodes off their hold levels, by tens of mV
+  * at 85 C. Each pass moves each feed by the error that the last operating point left.
+  * The Cs plates' switches leak enough at ff_hot that each pass removes only a quarter
+  * of the error, so 24 passes are run to bring it under 0.1 mV.
+  set hxp = "$&xp_hold"
+  set hxn = "$&xn_hold"
+  set hbottom = "$&bottom_hold"
+  set fxp = "$&xp_hold"
+  set fxn = "$&xn_hold"
+  set fbottom = "$&bottom_hold"
+  repeat 24
+    alter vfeedxp dc=$fxp
+    alter vfeedxn dc=$fxn
+    alter vfeedbottom dc=$fbottom
+    op
+    let fxp = $fxp + $hxp - v(xp)
+    let fxn = $fxn + $hxn - v(xn)
+    let fbottom = $fbottom + $hbottom - v(xsample.bsp)
+    set fxp = "$&fxp"
+    set fxn = "$&fxn"
+    set fbottom = "$&fbottom"
+  end
+  let xp_error{$suffix}_mv = 1000*(v(xp) - $hxp)
+  let bottom_error{$suffix}_mv = 1000*(v(xsample.bsp) - $hbottom)
+  print xp_error{$suffix}_mv bottom_error{$suffix}_mv
+
+  * print hold operating point
+  let tail_hold{$suffix}_v = v(xcore.tail)
+  let xp_hold{$suffix}_v = v(xp)
+  print tail_hold{$suffix}_v xp_hold{$suffix}_v
+
+  * inject in hold
+  alter @ibreakp[acmag]=0
+  alter @ibreakn[acmag]=0
+  alter @vbreakp[acmag]=1
+  alter @vbreakn[acmag]=1
+  ac dec 40 10k 10G
+  set voltage_plot = $curplot
+  alter @vbreakp[acmag]=0
+  alter @vbreakn[acmag]=0
+  alter @ibreakp[acmag]=1
+  alter @ibreakn[acmag]=1
+  ac dec 40 10k 10G
+  set current_plot = $curplot
+  let voltage_gain = -({$voltage_plot}.v(outp)+{$voltage_plot}.v(outn))/({$voltage_plot}.v(sensep)+{$voltage_plot}.v(sensen))
+  let driver_current = -({$current_plot}.i(vbreakp)+{$current_plot}.i(vbreakn))
+  let current_gain = -driver_current/(2+driver_current)
+  let loop = (voltage_gain*current_gain-1)/(voltage_gain+current_gain+2)
+  let loop_re = real(loop)
+  let loop_im = imag(loop)
+  wrdata loop_cm_hold{$suffix}.txt loop_re loop_im
 end
-let xp_error_mv = 1000*(v(xp) - $hxp)
-let bottom_error_mv = 1000*(v(xsample.bsp) - $hbottom)
-print xp_error_mv bottom_error_mv
-
-* print hold operating point
-let tail_hold_v = v(xcore.tail)
-let xp_hold_v = v(xp)
-print tail_hold_v xp_hold_v
-
-* inject in hold
-alter @vbreakp[acmag]=1
-alter @vbreakn[acmag]=1
-ac dec 40 10k 10G
-set voltage_plot = $curplot
-alter @vbreakp[acmag]=0
-alter @vbreakn[acmag]=0
-alter @ibreakp[acmag]=1
-alter @ibreakn[acmag]=1
-ac dec 40 10k 10G
-set current_plot = $curplot
-let voltage_gain = -({$voltage_plot}.v(outp)+{$voltage_plot}.v(outn))/({$voltage_plot}.v(sensep)+{$voltage_plot}.v(sensen))
-let driver_current = -({$current_plot}.i(vbreakp)+{$current_plot}.i(vbreakn))
-let current_gain = -driver_current/(2+driver_current)
-let loop = (voltage_gain*current_gain-1)/(voltage_gain+current_gain+2)
-let loop_re = real(loop)
-let loop_im = imag(loop)
-wrdata loop_cm_hold.txt loop_re loop_im
 
 * switch to the sampling phase, outputs shorted and lightly loaded
+alterparam residue_state=0
 alterparam sample_phase=1
 reset
 alter @ibreakp[acmag]=0
@@ -101,7 +120,7 @@ alter @ibreakn[acmag]=0
 set floadxp = $hloadxp
 set floadxn = $hloadxn
 set floadbottom = $hloadbottom
-repeat 12
+repeat 24
   alter vfeedloadxp dc=$floadxp
   alter vfeedloadxn dc=$floadxn
   alter vfeedloadbottom dc=$floadbottom

@@ -5,11 +5,15 @@ incline-hold sampling and feedback capacitance for the model
 .param vdd=1.2
 .param input_common=0.72
 
-* supply and switch levels
+* supply, switch levels and references
 Vsupply vdd 0 {vdd}
 Von on 0 {vdd}
 Voff off 0 0
 Vvocm vocm 0 0.70
+Vvrefp vrefpsrc 0 0.675
+Rvrefp vrefpsrc vrefp 50
+Vvrefn vrefnsrc 0 0.525
+Rvrefn vrefnsrc vrefn 50
 
 * sampling copy in p1 with its top switches open
 * The top plate of the p side is driven, and Cs and Cf return their current through the
@@ -17,8 +21,9 @@ Vvocm vocm 0 0.70
 Irefsample irefsample 0 10u
 Rrefsample irefsample 0 1meg
 Xbiassample vdd 0 irefsample vbnsample vbpsample vbpcsample vfoldsample vcmisample icmsample bias
-Xsample vdd 0 inpsample innsample xpsample xnsample outpsample outnsample vcmisample
-+ on off off on off on sampling
+Xsample vdd 0 inpsample innsample xpsample xnsample outpsample outnsample vcmisample vrefp vrefn
++ on off off on off on
++ on off off on off on off on sampling
 Xcoresample vdd 0 xpsample xnsample outpsample outnsample outpsample outnsample vocm
 + vbpsample vbpcsample vfoldsample vbnsample icmsample ota_core
 Vinpsample inpsample 0 0.6
@@ -34,8 +39,9 @@ Rxnsample vcmisample xnsample 1G
 Irefhold irefhold 0 10u
 Rrefhold irefhold 0 1meg
 Xbiashold vdd 0 irefhold vbnhold vbphold vbpchold vfoldhold vcmihold icmhold bias
-Xhold vdd 0 inphold innhold xphold xnhold outphold outnhold vcmihold
-+ off on off on on off sampling
+Xhold vdd 0 inphold innhold xphold xnhold outphold outnhold vcmihold vrefp vrefn
++ off on off on on off
++ off on on off off on off on sampling
 Xcorehold vdd 0 xphold xnhold coreoutp coreoutn coreoutp coreoutn vocm
 + vbphold vbpchold vfoldhold vbnhold icmhold ota_core
 Vinphold inphold 0 0.6

@@ -10,6 +10,10 @@ Iref iref 0 10u
 Rref iref 0 1meg
 Vvocm vocmsrc 0 0.70
 Rvocm vocmsrc vocm 1k
+Vvrefp vrefpsrc 0 0.675
+Rvrefp vrefpsrc vrefp 50
+Vvrefn vrefnsrc 0 0.525
+Rvrefn vrefnsrc vrefn 50
 
 * clock held in hold after one sampling phase
 Vclk clksrc 0 pwl(0 0 10n 0 11n {vdd} 41.25n {vdd} 42.25n 0)
@@ -24,7 +28,9 @@ Rinp inpsrc inp 50
 Rinn innsrc inn 50
 
 * stage
-Xdut vdd 0 inp inn outp outn clk iref vocm incline_hold
+Xdut vdd 0 inp inn outp outn clk iref vocm 0 vrefp vrefn dhi dlo incline_hold
+Cdhi dhi 0 10f
+Cdlo dlo 0 10f
 
 * hold levels fed through 1 GOhm
 * 1 TOhm loses to device leakage; 1 GOhm puts its pole near 0.5 kHz, below the band.
@@ -44,7 +50,8 @@ Vloadcm loadcm 0 0.6
 Vloadout loadout 0 0.70
 Rloadoutp loadout loadoutp 1k
 Rloadoutn loadout loadoutn 1k
-Xload vddload 0 outp outn loadxp loadxn loadoutp loadoutn loadcm l1 l1b l1e l1eb l2 l2b sampling
+Xload vddload 0 outp outn loadxp loadxn loadoutp loadoutn loadcm vrefp vrefn l1 l1b l1e l1eb l2 l2b
++ l1 l1b l2 l2b 0 vddload 0 vddload sampling
 
 * sampling network frozen as its top switches open
 * A copy of the stage's blocks on its own supply, in p1 with p1e already low, gives the
@@ -56,8 +63,9 @@ Vprobeoff probe_off 0 0
 Iprobeiref probe_iref 0 10u
 Rprobeiref probe_iref 0 1meg
 Xprobebias probe_vdd 0 probe_iref probe_vbn probe_vbp probe_vbpc probe_vfold probe_vcmi probe_icm bias
-Xprobesample probe_vdd 0 probe_inp probe_inn probe_xp probe_xn probe_outp probe_outn probe_vcmi
-+ probe_on probe_off probe_off probe_on probe_off probe_on sampling
+Xprobesample probe_vdd 0 probe_inp probe_inn probe_xp probe_xn probe_outp probe_outn probe_vcmi vrefp vrefn
++ probe_on probe_off probe_off probe_on probe_off probe_on
++ probe_on probe_off probe_off probe_on probe_off probe_on probe_off probe_on sampling
 Xprobecore probe_vdd 0 probe_xp probe_xn probe_outp probe_outn probe_outp probe_outn vocm
 + probe_vbp probe_vbpc probe_vfold probe_vbn probe_icm ota_core
 Vprobeinp probe_inp 0 0.6
@@ -78,13 +86,15 @@ meas tran bottom_hold find v(xdut.xsample.bsp) at=70n
 * feed the hold levels, corrected for leakage
 * Switch leakage through 1 GOhm pulls the fed nodes off their hold levels, by tens of mV
 * at 85 C. Each pass moves each feed by the error that the last operating point left.
+* The Cs plates' switches leak enough at ff_hot that each pass removes only a quarter
+* of the error, so 24 passes are run to bring it under 0.1 mV.
 set hxp = "$&xp_hold"
 set hxn = "$&xn_hold"
 set hbottom = "$&bottom_hold"
 set fxp = "$&xp_hold"
 set fxn = "$&xn_hold"
 set fbottom = "$&bottom_hold"
-repeat 12
+repeat 24
   alter vfeedxp dc=$fxp
   alter vfeedxn dc=$fxn
   alter vfeedbottom dc=$fbottom

@@ -5,12 +5,17 @@ incline-hold supply ripple rejection
 .param level=0
 
 * supply with 20 mV peak at 1 MHz, and references
+* The references come from the ADC's own generator, so they stay clean.
 Vsupply supply 0 sin({vdd} 20m 1meg)
 Rsupply supply vdd 1
 Iref iref 0 10u
 Rref iref 0 1meg
 Vvocm vocmsrc 0 0.70
 Rvocm vocmsrc vocm 1k
+Vvrefp vrefpsrc 0 0.675
+Rvrefp vrefpsrc vrefp 50
+Vvrefn vrefnsrc 0 0.525
+Rvrefn vrefnsrc vrefn 50
 
 * clock, p1 while high
 * It starts in p1, where every plate is driven, so the operating point has no floating node.
@@ -26,7 +31,9 @@ Rinp inpsrc inp 50
 Rinn innsrc inn 50
 
 * stage
-Xdut vdd 0 inp inn outp outn clk iref vocm incline_hold
+Xdut vdd 0 inp inn outp outn clk iref vocm 0 vrefp vrefn dhi dlo incline_hold
+Cdhi dhi 0 10f
+Cdlo dlo 0 10f
 
 * next-stage load on the opposite phase, on the rippled stage supply
 Vclkload clkloadsrc 0 pulse({vdd} 0 10n 1n 1n 30.25n 62.5n)
@@ -36,7 +43,8 @@ Vloadcm loadcm 0 0.6
 Vloadout loadout 0 0.70
 Rloadoutp loadout loadoutp 1k
 Rloadoutn loadout loadoutn 1k
-Xload vdd 0 outp outn loadxp loadxn loadoutp loadoutn loadcm l1 l1b l1e l1eb l2 l2b sampling
+Xload vdd 0 outp outn loadxp loadxn loadoutp loadoutn loadcm vrefp vrefn l1 l1b l1e l1eb l2 l2b
++ l1 l1b l2 l2b 0 vdd 0 vdd sampling
 
 .options method=gear reltol=1e-4
 .control

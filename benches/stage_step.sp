@@ -5,6 +5,7 @@ incline-hold full-scale step settling
 .param vdd=1.2
 .param step_sign=1
 .param input_common=0.6
+.param residue_mode=0
 
 * supply and references
 Vsupply supply 0 {vdd}
@@ -13,6 +14,13 @@ Iref iref 0 10u
 Rref iref 0 1meg
 Vvocm vocmsrc 0 0.70
 Rvocm vocmsrc vocm 1k
+Vvrefp vrefpsrc 0 0.675
+Rvrefp vrefpsrc vrefp 50
+Vvrefn vrefnsrc 0 0.525
+Rvrefn vrefnsrc vrefn 50
+
+* mode, gain of two unless residue_mode=1
+Vmdac mdac 0 {vdd*residue_mode}
 
 * clock, three periods, then the last hold stretched to 500 ns
 * It starts in p1, where every plate is driven, so the operating point has no floating node.
@@ -30,14 +38,17 @@ Rinp inpsrc inp 50
 Rinn innsrc inn 50
 
 * stage
-Xdut vdd 0 inp inn outp outn clk iref vocm incline_hold
+Xdut vdd 0 inp inn outp outn clk iref vocm mdac vrefp vrefn dhi dlo incline_hold
+Cdhi dhi 0 10f
+Cdlo dlo 0 10f
 
 * next-stage load on the opposite phase
 Vsupplyload supplyload 0 {vdd}
 Rsupplyload supplyload vddload 1
 Xloadclock vddload 0 clkload l1 l1b l1e l1eb l2 l2b clockgen
 Vloadcm loadcm 0 0.6
-Xload vddload 0 outp outn loadxp loadxn loadoutp loadoutn loadcm l1 l1b l1e l1eb l2 l2b sampling
+Xload vddload 0 outp outn loadxp loadxn loadoutp loadoutn loadcm vrefp vrefn l1 l1b l1e l1eb l2 l2b
++ l1 l1b l2 l2b 0 vddload 0 vddload sampling
 
 * next-stage residue, seeded pseudo-random levels, new each time the load enters its hold
 * The levels stop before the stretched hold, where the load tracks the stage.
@@ -48,7 +59,7 @@ Rloadoutn residuen loadoutn 1k
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(inp) v(inn) v(outp) v(outn) v(xdut.p2)
+save v(inp) v(inn) v(outp) v(outn) v(xdut.p2) v(dhi) v(dlo)
 set wr_singlescale
 set wr_vecnames
 
@@ -72,5 +83,12 @@ alterparam input_common=0.65
 reset
 tran 0.05n 670n 0 0.1n
 wrdata stage_step_high.txt v(outp) v(outn) v(xdut.p2) v(inp) v(inn)
+
+* step up at 0.6 V in residue mode, from D = -1 to D = +1
+alterparam input_common=0.6
+alterparam residue_mode=1
+reset
+tran 0.05n 670n 0 0.1n
+wrdata stage_step_plus.txt v(outp) v(outn) v(xdut.p2) v(inp) v(inn) v(dhi) v(dlo)
 .endc
 .end

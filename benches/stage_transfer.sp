@@ -12,6 +12,10 @@ Iref iref 0 10u
 Rref iref 0 1meg
 Vvocm vocmsrc 0 0.70
 Rvocm vocmsrc vocm 1k
+Vvrefp vrefpsrc 0 0.675
+Rvrefp vrefpsrc vrefp 50
+Vvrefn vrefnsrc 0 0.525
+Rvrefn vrefnsrc vrefn 50
 
 * clock, p1 while high
 * It starts in p1, where every plate is driven, so the operating point has no floating node.
@@ -29,7 +33,9 @@ Rinp inpsrc inp 50
 Rinn innsrc inn 50
 
 * stage
-Xdut vdd 0 inp inn outp outn clk iref vocm incline_hold
+Xdut vdd 0 inp inn outp outn clk iref vocm 0 vrefp vrefn dhi dlo incline_hold
+Cdhi dhi 0 10f
+Cdlo dlo 0 10f
 
 * next-stage load on the opposite phase
 * It has its own supply and clock generator, so the stage's supply current stays its own.
@@ -45,7 +51,8 @@ Vloadcm loadcm 0 0.6
 Xresidue residuep residuen residue_transfer sign={residue_sign}
 Rloadoutp residuep loadoutp 1k
 Rloadoutn residuen loadoutn 1k
-Xload vddload 0 outp outn loadxp loadxn loadoutp loadoutn loadcm l1 l1b l1e l1eb l2 l2b sampling
+Xload vddload 0 outp outn loadxp loadxn loadoutp loadoutn loadcm vrefp vrefn l1 l1b l1e l1eb l2 l2b
++ l1 l1b l2 l2b 0 vddload 0 vddload sampling
 
 .options method=gear reltol=1e-4
 .control

@@ -14,6 +14,7 @@ def figures(folder, names):
     result = {}
     margins = []
     for name in names:
+        print(f"loop_gain: reading {name}", file=sys.stderr)
         phase, crossing = margin(os.path.join(folder, name))
         label = os.path.splitext(name)[0]
         result[f"{label}_margin_deg"] = phase

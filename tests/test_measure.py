@@ -220,26 +220,33 @@ def test_worst_in_both_orders():
 
 # Settling
 
-def step_case(folder, tau, taus=None, tails=None, tail_tau=10e-9, skip=(), input_shift=0.0, direction=1):
-    """The four steps; taus and tails (output common mode at hold start less its final value) per case."""
+def step_case(folder, tau, taus=None, tails=None, tail_tau=10e-9, skip=(), input_shift=0.0, direction=1,
+              finals=None, codes=None):
+    """The five steps; taus, tails (output common mode at hold start less its final value), finals and held codes per case."""
     time = np.arange(0, 670e-9, 0.05e-9)
     phase = hold_phase(time, length=30e-9)
     last = 167.5e-9
     phase = np.where(time >= last, 1.2, np.where(time < 135e-9, phase, 0.0))
     after = time >= last
-    for name, file, sign, input_common in stage_step.CASES:
+    for name, file, sign, input_common, code in stage_step.CASES:
         if name in skip:
             continue
         sign *= direction
+        final = (finals or {}).get(name, 0.3 if code is None else 0.15)
         output = np.zeros_like(time)
-        output[(time >= 104.75e-9) & (time < 135e-9)] = -0.3 * sign
-        output[after] = 0.3 * sign * (1 - np.exp(-(time[after] - last) / (taus or {}).get(name, tau)))
+        output[(time >= 104.75e-9) & (time < 135e-9)] = -final * sign
+        output[after] = final * sign * (1 - np.exp(-(time[after] - last) / (taus or {}).get(name, tau)))
         common = np.full_like(time, 0.7)
         common[after] += (tails or {}).get(name, 0.0) * np.exp(-(time[after] - last) / tail_tau)
         swing = np.where(time < 120e-9, -0.075, 0.075) * sign
         input_level = input_common + input_shift
-        write_table(os.path.join(folder, file), stage_step.COLUMNS,
-                    [time, common + output / 2, common - output / 2, phase, input_level + swing, input_level - swing])
+        data = [time, common + output / 2, common - output / 2, phase, input_level + swing, input_level - swing]
+        columns = stage_step.COLUMNS
+        if code is not None:
+            held = (codes or {}).get(name, code)
+            data += [np.where(after, 1.2 * (held > 0), 0.0), np.where(after, 1.2 * (held >= 0), 0.0)]
+            columns = columns + stage_step.CODE_COLUMNS
+        write_table(os.path.join(folder, file), columns, data)
 
 
 def test_step_known_settling(tmp_path):
@@ -255,7 +262,7 @@ def test_step_known_settling(tmp_path):
 
 def test_step_known_common_mode_tail(tmp_path):
     print("step: output common mode 24 mV low at hold start, 10 ns recovery")
-    step_case(tmp_path, 4e-9, tails={"up": -24e-3, "down": -24e-3, "low": -24e-3, "high": -24e-3})
+    step_case(tmp_path, 4e-9, tails={"up": -24e-3, "down": -24e-3, "low": -24e-3, "high": -24e-3, "plus": -24e-3})
     result = stage_step.figures(str(tmp_path))
     expected = 24 * math.exp(-28e-9 / 10e-9)
     assert result["cm_error_mv"] == pytest.approx(expected, rel=1e-2)
@@ -280,9 +287,65 @@ def test_step_worst_case_in_both_orders(tmp_path):
         assert result["step_final_v"] == pytest.approx(0.3, rel=1e-3)
 
 
+def test_step_residue_case_known_figures(tmp_path):
+    print("step: the D = +1 step settles with 6 ns and recovers 30 mV of common mode")
+    step_case(tmp_path, 4e-9, taus={"plus": 6e-9}, tails={"plus": -30e-3})
+    result = stage_step.figures(str(tmp_path))
+    expected = 100 * math.exp(-28e-9 / 6e-9)
+    assert result["settle_plus_pct"] == pytest.approx(expected, rel=2e-2)
+    assert result["settle_error_pct"] == pytest.approx(expected, rel=2e-2)
+    assert result["cm_plus_mv"] == pytest.approx(30 * math.exp(-2.8), rel=1e-2)
+    assert result["cm_error_mv"] == pytest.approx(30 * math.exp(-2.8), rel=1e-2)
+    assert result["settle_up_pct"] < expected / 10
+
+
+def test_step_residue_case_worst_in_both_orders(tmp_path):
+    print("step: the slower of the D = +1 step and the 0.6 V step, either way round")
+    tau = 4e-9
+    for slow, fast in [("plus", "up"), ("up", "plus")]:
+        step_case(tmp_path, tau, taus={slow: 1.5 * tau, fast: 1.2 * tau}, tails={slow: 4e-3, fast: 8e-3})
+        result = stage_step.figures(str(tmp_path))
+        assert result["settle_error_pct"] == pytest.approx(100 * math.exp(-28e-9 / (1.5 * tau)), rel=2e-2)
+        assert result[f"settle_{fast}_pct"] == pytest.approx(100 * math.exp(-28e-9 / (1.2 * tau)), rel=2e-2)
+        assert result["cm_error_mv"] == pytest.approx(8 * math.exp(-2.8), rel=1e-2)
+        assert result[f"cm_{slow}_mv"] == pytest.approx(4 * math.exp(-2.8), rel=1e-2)
+
+
 def test_step_missing_case_fails(tmp_path):
     print("step: the 0.65 V common-mode case was not written")
     step_case(tmp_path, 4e-9, skip=("high",))
+    with pytest.raises(waves.MeasureError):
+        stage_step.figures(str(tmp_path))
+    print("step: the D = +1 case was not written")
+    step_case(tmp_path, 4e-9)
+    os.remove(tmp_path / "stage_step_plus.txt")
+    with pytest.raises(waves.MeasureError):
+        stage_step.figures(str(tmp_path))
+
+
+def test_step_residue_case_without_code_fails(tmp_path):
+    print("step: the D = +1 case written without the code columns")
+    step_case(tmp_path, 4e-9)
+    time = np.arange(0, 670e-9, 0.05e-9)
+    write_table(tmp_path / "stage_step_plus.txt", stage_step.COLUMNS, [time] * 6)
+    with pytest.raises(waves.MeasureError):
+        stage_step.figures(str(tmp_path))
+
+
+def test_step_residue_case_wrong_code_fails(tmp_path):
+    print("step: the residue step holds D = 0")
+    step_case(tmp_path, 4e-9, codes={"plus": 0})
+    with pytest.raises(waves.MeasureError):
+        stage_step.figures(str(tmp_path))
+
+
+def test_step_wrong_final_level_fails(tmp_path):
+    print("step: the residue step ends at twice the input, as if no reference were subtracted")
+    step_case(tmp_path, 4e-9, finals={"plus": 0.3})
+    with pytest.raises(waves.MeasureError):
+        stage_step.figures(str(tmp_path))
+    print("step: a gain-of-two step ends at half its level")
+    step_case(tmp_path, 4e-9, finals={"low": 0.15})
     with pytest.raises(waves.MeasureError):
         stage_step.figures(str(tmp_path))
 
@@ -418,6 +481,25 @@ def test_phase_margin_lowest_in_both_orders(tmp_path):
     low, _ = analytic_margin(1000, [1e5, 80e6])
     assert loop_gain.figures(str(tmp_path), ["stiff.txt", "soft.txt"])["phase_margin_deg"] == pytest.approx(low, abs=0.3)
     assert loop_gain.figures(str(tmp_path), ["soft.txt", "stiff.txt"])["phase_margin_deg"] == pytest.approx(low, abs=0.3)
+
+
+def test_phase_margin_residue_state_in_both_orders(tmp_path):
+    print("loop: D = 0 and D = +1 hold tables, the lower margin wins")
+    low, _ = analytic_margin(1000, [1e5, 80e6])
+    high, _ = analytic_margin(1000, [1e5, 1e9])
+    for soft, stiff in [("loop_dm_plus.txt", "loop_dm.txt"), ("loop_dm.txt", "loop_dm_plus.txt")]:
+        loop_table(tmp_path / soft, 1000, [1e5, 80e6])
+        loop_table(tmp_path / stiff, 1000, [1e5, 1e9])
+        result = loop_gain.figures(str(tmp_path), ["loop_dm.txt", "loop_dm_plus.txt"])
+        assert result["phase_margin_deg"] == pytest.approx(low, abs=0.3)
+        assert result[f"{stiff[:-4]}_margin_deg"] == pytest.approx(high, abs=0.3)
+
+
+def test_phase_margin_missing_residue_state_fails(tmp_path):
+    print("loop: a D = +1 hold table that the run did not write")
+    loop_table(tmp_path / "loop_dm.txt", 1000, [1e5, 1e9])
+    with pytest.raises(waves.MeasureError):
+        loop_gain.figures(str(tmp_path), ["loop_dm.txt", "loop_dm_plus.txt"])
 
 
 def test_phase_margin_rejects_positive_feedback(tmp_path):

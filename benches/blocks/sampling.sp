@@ -17,6 +17,10 @@ vinn innsource 0 pwl(0 0.675 2n 0.675 3n 0.525)
 rinp inpsource inp 50
 rinn innsource inn 50
 vcmi vcmi 0 0.55
+vvrefp vrefpsource 0 0.675
+vvrefn vrefnsource 0 0.525
+rvrefp vrefpsource vrefp 50
+rvrefn vrefnsource vrefn 50
 
 * Phases
 * p1e falls 0.6 ns ahead of p1, and p2 follows p1 after 1 ns.
@@ -29,7 +33,8 @@ vp2 p2 0 pwl(0 0 {p1fall+1n} 0 {p1fall+1.3n} {vdd} 61.5n {vdd} 61.8n 0)
 vp2b p2b 0 pwl(0 {vdd} {p1fall+1n} {vdd} {p1fall+1.3n} 0 61.5n 0 61.8n {vdd})
 
 * Network under test
-Xsampling vdd vss inp inn xp xn outp outn vcmi p1 p1b p1e p1eb p2 p2b sampling
+Xsampling vdd vss inp inn xp xn outp outn vcmi vrefp vrefn p1 p1b p1e p1eb p2 p2b
++ p1 p1b p2 p2b vss vdd vss vdd sampling
 
 * OTA input estimate
 cotap xp vss 60f

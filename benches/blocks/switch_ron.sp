@@ -38,6 +38,18 @@ vholdlow holdlow hold -5m
 vholdsense holdhigh holdline 0
 Xhold holdline holdlow vdd vss vdd vss sampling_switch_hold
 
+* Reference switches at vrefn and vrefp
+vreflow reflow 0 0.525
+vreflowhigh reflowhigh reflow 5m
+vreflowlow reflowlow reflow -5m
+vreflowsense reflowhigh reflowline 0
+Xreflow reflowline reflowlow vdd vss vdd vss sampling_switch_reference
+vrefhigh refhigh 0 0.675
+vrefhighhigh refhighhigh refhigh 5m
+vrefhighlow refhighlow refhigh -5m
+vrefhighsense refhighhigh refhighline 0
+Xrefhigh refhighline refhighlow vdd vss vdd vss sampling_switch_reference
+
 * Reset switch at 0.70 V
 vresethigh resethigh 0 0.705
 vresetlow resetlow 0 0.695
@@ -55,6 +67,8 @@ let ron_top = 0.01 / i(vtopsense) / 1000
 let ron_series = ron_input + ron_top
 let ron_hold = 0.01 / i(vholdsense) / 1000
 let ron_reset = 0.01 / i(vresetsense) / 1000
+let ron_ref_low = 0.01 / i(vreflowsense) / 1000
+let ron_ref_high = 0.01 / i(vrefhighsense) / 1000
 if length(ron_series) <> 7
   echo "switch_ron: input sweep incomplete"
   quit 1
@@ -79,6 +93,12 @@ let ron_top_at_vcmi = dc1.ron_top[0]
 let vcmi_level = dc1.vcmi[0]
 let ron_hold_0p7 = dc1.ron_hold[0]
 let ron_reset_0p7 = dc1.ron_reset[0]
+let ron_ref_0p525 = dc1.ron_ref_low[0]
+let ron_ref_0p675 = dc1.ron_ref_high[0]
+let ron_ref_max = ron_ref_0p525
+if ron_ref_0p675 > ron_ref_max
+  let ron_ref_max = ron_ref_0p675
+end
 echo "switch_ron: input switch plus top-plate switch, top plate at vcmi"
 echo ron_series_0p525_kohm = $&ron_series_0p525
 echo ron_series_0p6_kohm = $&ron_series_0p6
@@ -89,6 +109,9 @@ echo vcmi_v = $&vcmi_level
 echo ron_hold_kohm = $&ron_hold_0p7
 echo ron_hold_max_kohm = $&ron_hold_max
 echo ron_reset_kohm = $&ron_reset_0p7
+echo ron_ref_0p525_kohm = $&ron_ref_0p525
+echo ron_ref_0p675_kohm = $&ron_ref_0p675
+echo ron_ref_max_kohm = $&ron_ref_max
 .endc
 
 .end
