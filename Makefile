@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/incline_hold.toml
-BLOCKS := clockgen sampling switch_ron bias ota_core
+BLOCKS := clockgen sampling switch_ron bias ota_core subadc
 CORNERS := tt ss_cold ss_hot ff_hot
 BLOCK ?= ota_core
 BENCH ?= stage_transfer
@@ -13,7 +13,7 @@ STEP_WAVES := $(foreach corner,$(CORNERS),$(RUNS)/stage_step/$(corner)/stage_ste
 LOOP_WAVES := $(RUNS)/loop_dm/tt/loop_dm.txt $(RUNS)/loop_cm/tt/loop_cm_hold.txt $(RUNS)/loop_cm/tt/loop_cm_sample.txt
 need_waves = for file in $(1); do test -f $$file || { echo "$@: no $$file, run signoff run $(CONFIG) first" >&2; exit 1; }; done
 
-.PHONY: all requirements test blocks block switch-ron sim plot plot-step plot-loops crossings spectra linearity budget signoff ci clean
+.PHONY: all requirements test blocks block switch-ron sim plot plot-residue plot-step plot-loops crossings spectra linearity budget converter signoff ci clean
 
 all: test signoff
 
@@ -46,6 +46,11 @@ plot: requirements layout
 	signoff sim $(CONFIG) stage_transfer --corner tt --samples 0 --out build/plot
 	PYTHONPATH=. $(PYTHON) scripts/plot_transfer.py $$(find build/plot -name stage_transfer.txt | head -1) doc/plots/stage_transfer_tt.png
 
+# Run the residue staircase at tt and plot its sawtooth
+plot-residue: requirements layout
+	signoff sim $(CONFIG) residue_transfer --corner tt --samples 0 --out build/plot-residue
+	PYTHONPATH=. $(PYTHON) scripts/plot_residue.py $$(find build/plot-residue -name residue_transfer.txt | head -1) doc/plots/residue_transfer_tt.png
+
 # Plot the step settling of the last signoff at every corner
 plot-step: requirements
 	@$(call need_waves,$(STEP_WAVES))
@@ -67,6 +72,11 @@ linearity: requirements
 # Print the model's error budget, from the last sign-off run
 budget: requirements
 	$(PYTHON) -m model.budget --runs $(RUNS)
+
+# Run the model's 7-bit converter with this stage's residue mode, from the last sign-off run
+# numpy stays on one thread, because its threads slow the settling integration several times over.
+converter: requirements
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m model.converter --runs $(RUNS)
 
 # Run the crossings of process, supply and temperature, two at a time
 crossings: layout

@@ -1,4 +1,4 @@
-"""Tests of the settling and loop-gain plot scripts"""
+"""Tests of the plot scripts"""
 import importlib.util
 import math
 import os
@@ -9,6 +9,7 @@ import pytest
 
 from measure import waves
 from test_measure import CASES, step_case, write_table
+from test_residue import staircase_levels, write_wave
 
 POLES = [1e4, 1e8, 1e9]
 SCRIPTS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "scripts")
@@ -107,3 +108,29 @@ def test_loops_garbled_file_fails(tmp_path):
     with pytest.raises(waves.MeasureError):
         plot_loops.loop(str(garbled))
     assert_fails(plot_loops.main, ["plot_loops.py", str(tmp_path / "loops.png"), str(path), str(garbled), str(path)])
+
+
+# Residue transfer
+
+plot_residue = load("plot_residue")
+
+
+def test_residue_plot_from_a_known_staircase(tmp_path):
+    print("plot_residue: exact sawtooth, 20 hold samples")
+    source = tmp_path / "residue_transfer.txt"
+    write_wave(str(source), staircase_levels())
+    target = tmp_path / "residue.png"
+    plot_residue.main(["plot_residue.py", str(source), str(target)])
+    assert target.stat().st_size > 1000
+
+
+def test_residue_plot_missing_file_fails(tmp_path):
+    print("plot_residue: no wave file")
+    assert_fails(plot_residue.main, ["plot_residue.py", str(tmp_path / "none.txt"), str(tmp_path / "out.png")])
+
+
+def test_residue_plot_swapped_logic_fails(tmp_path):
+    print("plot_residue: dhi and dlo swapped")
+    source = tmp_path / "residue_transfer.txt"
+    write_wave(str(source), staircase_levels(), swap=True)
+    assert_fails(plot_residue.main, ["plot_residue.py", str(source), str(tmp_path / "out.png")])

@@ -1,0 +1,62 @@
+incline-hold residue of a full-scale sine near Nyquist
+.include ../spice/ota_core.spice
+.include ../spice/incline_hold.spice
+.include residue_load.inc
+.param vdd=1.2
+
+* supply and references
+Vsupply supply 0 {vdd}
+Rsupply supply vdd 1
+Iref iref 0 10u
+Rref iref 0 1meg
+Vvocm vocmsrc 0 0.70
+Rvocm vocmsrc vocm 1k
+Vvrefp vrefpsrc 0 0.675
+Rvrefp vrefpsrc vrefp 50
+Vvrefn vrefnsrc 0 0.525
+Rvrefn vrefnsrc vrefn 50
+Vmdac mdac 0 {vdd}
+
+* clock, p1 while high
+Vclk clksrc 0 pulse({vdd} 0 41.25n 1n 1n 30.25n 62.5n)
+Rclk clksrc clk 50
+
+* input sine, 0.15 V peak differential at 19/40 of the clock
+* The top plates open near 42.25 ns and the plates lag the input by about 0.4 ns. The
+* phase puts every sample 4.5 degrees off the nearest peak, because a sample on a peak
+* holds a residue of exactly Vref.
+Vinp inpsrc 0 sin(0.6 0.075 7.6meg 0 0 -22.1)
+Vinn innsrc 0 sin(0.6 -0.075 7.6meg 0 0 -22.1)
+Rinp inpsrc inp 50
+Rinn innsrc inn 50
+
+* stage in residue mode
+Xdut vdd 0 inp inn outp outn clk iref vocm mdac vrefp vrefn dhi dlo incline_hold
+Cdhi dhi 0 10f
+Cdlo dlo 0 10f
+
+* next-stage load on the opposite phase
+Vsupplyload supplyload 0 {vdd}
+Rsupplyload supplyload vddload 1
+Vclkload clkloadsrc 0 pulse({vdd} 0 10n 1n 1n 30.25n 62.5n)
+Rclkload clkloadsrc clkload 50
+Xloadclock vddload 0 clkload l1 l1b l1e l1eb l2 l2b clockgen
+Vloadcm loadcm 0 0.6
+Xresidue residuep residuen residue_transfer
+Rloadoutp residuep loadoutp 1k
+Rloadoutn residuen loadoutn 1k
+Xload vddload 0 outp outn loadxp loadxn loadoutp loadoutn loadcm vrefp vrefn l1 l1b l1e l1eb l2 l2b
++ l1 l1b l2 l2b 0 vddload 0 vddload sampling
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(inp) v(inn) v(outp) v(outn) v(xdut.p2) i(vsupply) v(dhi) v(dlo)
+set wr_singlescale
+set wr_vecnames
+
+* run two warm-up periods and forty samples
+tran 0.1n 2640n 0 0.2n
+wrdata residue_sine.txt v(inp) v(inn) v(outp) v(outn) v(xdut.p2) i(vsupply) v(dhi) v(dlo)
+.endc
+.end

@@ -1,0 +1,341 @@
+"""Tests of the residue-mode measurements on waves with known answers"""
+import math
+import os
+
+import numpy as np
+import pytest
+
+from measure import residue_sine, residue_transfer, waves
+
+PERIOD = 62.5e-9
+STEP = 0.1e-9
+FIRST_RISE = 42e-9
+HIGH = 1.2
+VREF = 0.15
+FOUND_HIGH = 39.2e-3
+FOUND_LOW = -35.8e-3
+WARM_UP_HOLDS = 2
+
+
+def write_table(path, columns, data):
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        for row in zip(*data):
+            handle.write(" ".join(f"{value:.9g}" for value in row) + "\n")
+
+
+def staircase_levels(high=FOUND_HIGH, low=FOUND_LOW, offset=0.05e-3):
+    """Sixteen levels across the full scale, then one each side of each found threshold."""
+    return list(np.linspace(-VREF, VREF, 16)) + [high + offset, high - offset, low + offset, low - offset]
+
+
+def found_codes(levels, high=FOUND_HIGH, low=FOUND_LOW):
+    levels = np.asarray(levels)
+    return (levels > high).astype(int) + (levels > low).astype(int) - 1
+
+
+def write_wave(path, levels, codes=None, error=None, gain=2.0, reference=VREF, common=None, current=2.5e-4,
+               swap=False, columns=residue_transfer.COLUMNS, sine=None):
+    """A residue-mode run whose hold k shows the residue of levels[k] after two warm-up holds.
+
+    error adds to each hold's residue, common maps a code to its output common-mode error, and
+    sine, a function of time, replaces the staircase as the input.
+    """
+    levels = [0.0] * WARM_UP_HOLDS + list(levels)
+    codes = [0] * WARM_UP_HOLDS + list(found_codes(levels[WARM_UP_HOLDS:]) if codes is None else codes)
+    error = [0.0] * WARM_UP_HOLDS + list(np.zeros(len(levels) - WARM_UP_HOLDS) if error is None else error)
+    common = common or {}
+    rises = FIRST_RISE + PERIOD * np.arange(len(levels))
+    time = np.arange(0, rises[-1] + 40e-9, STEP)
+    phase = np.where((time >= FIRST_RISE) & (np.mod(time - FIRST_RISE, PERIOD) < 30e-9), HIGH, 0.0)
+
+    # Hold each level from the middle of the hold before it
+    hold = np.clip(np.searchsorted(rises + 15e-9, time, side="right"), 0, len(levels) - 1)
+    difference = np.asarray(levels)[hold] if sine is None else sine(time)
+
+    # Hold each residue and code from the sample that starts the hold
+    index = np.clip(np.searchsorted(rises - 1.5e-9, time, side="right") - 1, 0, len(levels) - 1)
+    sampled = np.interp(rises - 3e-9, time, difference)
+    residue = gain * sampled - np.asarray(codes) * reference + np.asarray(error)
+    output = np.where(phase > 0, residue[index], 0.0)
+    level = np.array([common.get(code, 0.0) for code in codes])[index]
+    code = np.asarray(codes)[index]
+    dhi = np.where(code > 0, HIGH, 0.0)
+    dlo = np.where(code >= 0, HIGH, 0.0)
+    if swap:
+        dhi, dlo = dlo, dhi
+    values = {"time": time, "v(inp)": 0.6 + difference / 2, "v(inn)": 0.6 - difference / 2,
+              "v(outp)": 0.7 + level + output / 2, "v(outn)": 0.7 + level - output / 2,
+              waves.PHASE_COLUMN: phase, "i(vsupply)": np.full_like(time, -current), "v(dhi)": dhi, "v(dlo)": dlo}
+    write_table(path, columns, [values[name] for name in columns])
+    return sampled[WARM_UP_HOLDS:]
+
+
+def write_log(folder, high=FOUND_HIGH, low=FOUND_LOW, lines=None):
+    text = lines if lines is not None else [f"threshold_high_mv = {1e3 * high:.4f}", f"threshold_low_mv = {1e3 * low:.4f}",
+                                            "threshold_edges = 0"]
+    with open(os.path.join(folder, residue_transfer.LOG), "w") as handle:
+        handle.write("\n".join(["Note: transient run"] + text) + "\n")
+
+
+def transfer_case(folder, levels=None, log=None, **options):
+    levels = staircase_levels() if levels is None else levels
+    write_log(str(folder), lines=log)
+    write_wave(os.path.join(folder, residue_transfer.WAVE), levels, **options)
+    return levels
+
+
+def errors_where(levels, chosen, value):
+    return [value if chosen(level) else 0.0 for level in levels]
+
+
+# Staircase
+
+def test_transfer_exact_residue(tmp_path):
+    print("residue transfer: exact 2 vin - D Vref, 0.25 mA")
+    transfer_case(tmp_path)
+    result = residue_transfer.figures(str(tmp_path))
+    assert result["residue_error_mv"] == pytest.approx(0, abs=1e-6)
+    assert result["code_errors"] == 0
+    assert result["residue_step_mv"] == pytest.approx(0, abs=1e-6)
+    for name in ("cm_plus_mv", "cm_zero_mv", "cm_minus_mv"):
+        assert result[name] == pytest.approx(0, abs=1e-6)
+    assert result["idd_ma"] == pytest.approx(0.25, rel=1e-6)
+    assert result["hold_samples"] == 20
+
+
+def test_transfer_reads_the_code_from_the_logic():
+    print("residue transfer: dhi and dlo to D at half the supply")
+    instants = np.arange(3)
+    assert list(residue_transfer.codes(np.array([1.2, 0.0, 0.0]), np.array([1.2, 1.2, 0.0]), 1.2, instants)) == [1, 0, -1]
+    assert list(residue_transfer.codes(np.array([0.61, 0.59, 0.0]), np.array([0.9, 0.61, 0.59]), 1.2, instants)) == [1, 0, -1]
+    with pytest.raises(waves.MeasureError, match="dhi high with dlo low"):
+        residue_transfer.codes(np.array([0.0, 1.2]), np.array([1.2, 0.0]), 1.2, instants[:2])
+
+
+@pytest.mark.parametrize("case, options, expected", [
+    ("residue doubled", {"gain": 4.0, "reference": 2 * VREF}, 150.0),
+    ("residue inverted", {"gain": -2.0, "reference": -VREF}, 300.0),
+    ("reference added, not taken off", {"reference": -VREF}, 300.0),
+    ("gain of one", {"gain": 1.0}, 150.0),
+])
+def test_transfer_catches_factor_two_and_sign(tmp_path, case, options, expected):
+    print(f"residue transfer: {case}")
+    transfer_case(tmp_path, **options)
+    assert residue_transfer.figures(str(tmp_path))["residue_error_mv"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_transfer_swapped_logic_fails(tmp_path):
+    print("residue transfer: dhi and dlo swapped")
+    transfer_case(tmp_path, swap=True)
+    with pytest.raises(waves.MeasureError, match="dhi high with dlo low"):
+        residue_transfer.figures(str(tmp_path))
+
+
+def test_transfer_counts_wrong_codes_away_from_thresholds(tmp_path):
+    print("residue transfer: D = 0 at 110 mV, and wrong codes only near the thresholds")
+    levels = staircase_levels()
+    codes = list(found_codes(levels))
+    wrong = int(np.argmin(np.abs(np.array(levels) - 0.11)))
+    near = int(np.argmin(np.abs(np.array(levels) - 0.01)))
+    codes[wrong] = 0
+    codes[near] = 1
+    transfer_case(tmp_path, codes=codes)
+    result = residue_transfer.figures(str(tmp_path))
+    assert result["code_errors"] == 1
+    assert result["residue_error_mv"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("high_step, low_step", [(1e-3, 2e-3), (2e-3, 1e-3), (-2e-3, 1e-3)])
+def test_transfer_step_worst_threshold_in_both_orders(tmp_path, high_step, low_step):
+    print(f"residue transfer: {1e3 * high_step:g} mV step at the high threshold, {1e3 * low_step:g} mV at the low")
+    levels = staircase_levels()
+    error = [(high_step if level > FOUND_HIGH else 0.0) + (low_step if level > FOUND_LOW else 0.0) for level in levels]
+    transfer_case(tmp_path, levels=levels, error=error)
+    result = residue_transfer.figures(str(tmp_path))
+    assert result["residue_step_high_mv"] == pytest.approx(1e3 * high_step, rel=1e-6)
+    assert result["residue_step_low_mv"] == pytest.approx(1e3 * low_step, rel=1e-6)
+    assert result["residue_step_mv"] == pytest.approx(1e3 * max(abs(high_step), abs(low_step)), rel=1e-6)
+    assert result["residue_error_mv"] == pytest.approx(1e3 * max(abs(high_step + low_step), abs(low_step)), rel=1e-6)
+
+
+def test_transfer_step_takes_the_closest_levels(tmp_path):
+    print("residue transfer: 3 mV on a full-scale level beside the high threshold, none on its neighbours")
+    levels = staircase_levels()
+    error = errors_where(levels, lambda level: abs(level - 0.05) < 1e-3, 3e-3)
+    transfer_case(tmp_path, levels=levels, error=error)
+    result = residue_transfer.figures(str(tmp_path))
+    assert result["residue_step_mv"] == pytest.approx(0, abs=1e-6)
+    assert result["residue_error_mv"] == pytest.approx(3, rel=1e-6)
+
+
+def test_transfer_step_when_the_closest_levels_decide_alike(tmp_path):
+    print("residue transfer: both levels beside the high threshold decide D = 0, 1 mV more error at D = +1")
+    levels = staircase_levels()
+    codes = [0 if abs(level - FOUND_HIGH) < 1e-3 else code for level, code in zip(levels, found_codes(levels))]
+    error = [1e-3 if code == 1 else 0.0 for code in codes]
+    transfer_case(tmp_path, levels=levels, codes=codes, error=error)
+    result = residue_transfer.figures(str(tmp_path))
+    assert result["residue_step_high_mv"] == pytest.approx(1, rel=1e-6)
+    assert result["residue_step_low_mv"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("plus, zero, minus", [(12e-3, 5e-3, -3e-3), (-3e-3, 5e-3, 12e-3), (2e-3, -9e-3, 4e-3)])
+def test_transfer_common_mode_by_code(tmp_path, plus, zero, minus):
+    print(f"residue transfer: common mode {1e3 * plus:g}, {1e3 * zero:g} and {1e3 * minus:g} mV off by code")
+    transfer_case(tmp_path, common={1: plus, 0: zero, -1: minus})
+    result = residue_transfer.figures(str(tmp_path))
+    assert result["cm_plus_mv"] == pytest.approx(1e3 * abs(plus), rel=1e-6)
+    assert result["cm_zero_mv"] == pytest.approx(1e3 * abs(zero), rel=1e-6)
+    assert result["cm_minus_mv"] == pytest.approx(1e3 * abs(minus), rel=1e-6)
+    assert result["residue_error_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_transfer_current(tmp_path):
+    print("residue transfer: 0.31 mA")
+    transfer_case(tmp_path, current=3.1e-4)
+    assert residue_transfer.figures(str(tmp_path))["idd_ma"] == pytest.approx(0.31, rel=1e-6)
+
+
+# Missing and garbled staircases
+
+def test_transfer_short_staircase_fails(tmp_path):
+    print("residue transfer: 19 levels")
+    transfer_case(tmp_path, levels=staircase_levels()[1:])
+    with pytest.raises(waves.MeasureError, match="only 19 hold samples"):
+        residue_transfer.figures(str(tmp_path))
+
+
+@pytest.mark.parametrize("offset", [0.2e-3, -0.05e-3], ids=["levels 0.2 mV away", "both levels below"])
+def test_transfer_no_level_beside_a_threshold_fails(tmp_path, offset):
+    print(f"residue transfer: the levels beside the thresholds {offset * 1e3:g} mV and 0.05 mV below")
+    levels = staircase_levels()
+    levels[16:] = [FOUND_HIGH + offset, FOUND_HIGH - 0.05e-3, FOUND_LOW + offset, FOUND_LOW - 0.05e-3]
+    transfer_case(tmp_path, levels=levels)
+    with pytest.raises(waves.MeasureError, match="closest levels lie|on both sides"):
+        residue_transfer.figures(str(tmp_path))
+
+
+def test_transfer_code_without_sample_fails(tmp_path):
+    print("residue transfer: no hold with D = -1")
+    levels = staircase_levels()
+    transfer_case(tmp_path, levels=levels, codes=np.maximum(found_codes(levels), 0))
+    with pytest.raises(waves.MeasureError, match="no hold sample with D = -1"):
+        residue_transfer.figures(str(tmp_path))
+
+
+@pytest.mark.parametrize("case, lines", [
+    ("no low threshold", ["threshold_high_mv = 39.2", "threshold_edges = 0"]),
+    ("garbled high threshold", ["threshold_high_mv = 3x.2", "threshold_low_mv = -35.8", "threshold_edges = 0"]),
+    ("nan low threshold", ["threshold_high_mv = 39.2", "threshold_low_mv = nan", "threshold_edges = 0"]),
+    ("thresholds swapped", ["threshold_high_mv = -35.8", "threshold_low_mv = 39.2", "threshold_edges = 0"]),
+    ("no edge count", ["threshold_high_mv = 39.2", "threshold_low_mv = -35.8"]),
+    ("a search on its edge", ["threshold_high_mv = 57.46", "threshold_low_mv = -35.8", "threshold_edges = 1"]),
+])
+def test_transfer_bad_log_fails(tmp_path, case, lines):
+    print(f"residue transfer: log with {case}")
+    transfer_case(tmp_path, log=lines)
+    with pytest.raises(waves.MeasureError):
+        residue_transfer.figures(str(tmp_path))
+
+
+def test_transfer_missing_files_fail(tmp_path):
+    print("residue transfer: no log, then no wave file")
+    transfer_case(tmp_path)
+    os.remove(tmp_path / residue_transfer.LOG)
+    with pytest.raises(waves.MeasureError, match="no such file"):
+        residue_transfer.figures(str(tmp_path))
+    transfer_case(tmp_path)
+    os.remove(tmp_path / residue_transfer.WAVE)
+    with pytest.raises(waves.MeasureError, match="no such file"):
+        residue_transfer.figures(str(tmp_path))
+
+
+def test_transfer_missing_logic_column_fails(tmp_path):
+    print("residue transfer: no dlo column")
+    transfer_case(tmp_path, columns=residue_transfer.COLUMNS[:-1])
+    with pytest.raises(waves.MeasureError, match="no column v\\(dlo\\)"):
+        residue_transfer.figures(str(tmp_path))
+
+
+def test_transfer_garbled_row_fails(tmp_path):
+    print("residue transfer: a row cut off mid-row")
+    transfer_case(tmp_path)
+    path = tmp_path / residue_transfer.WAVE
+    lines = path.read_text().splitlines()
+    lines[800] = lines[800].rsplit(" ", 1)[0]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(waves.MeasureError):
+        residue_transfer.figures(str(tmp_path))
+
+
+# Sine
+
+def sine_input(amplitude=VREF, phase=0.3):
+    return lambda time: amplitude * np.sin(2 * math.pi * 16e6 * 20 / 41 * time + phase)
+
+
+def sine_case(folder, holds=41, amplitude=VREF, gain=2.0, reference=VREF, **options):
+    """Holds of the ideal residue, the codes from the ideal thresholds, and the sampled inputs."""
+    rises = FIRST_RISE + PERIOD * np.arange(holds + WARM_UP_HOLDS)
+    sampled = sine_input(amplitude)(rises - 3e-9)[WARM_UP_HOLDS:]
+    codes = found_codes(sampled, 0.0375, -0.0375)
+    write_wave(os.path.join(folder, residue_sine.WAVE), sampled, codes=codes, gain=gain, reference=reference,
+               sine=sine_input(amplitude), **options)
+    return sampled, codes
+
+
+def test_sine_known_range(tmp_path):
+    print("residue sine: 41 holds of the ideal residue of a 0.15 V sine")
+    sampled, codes = sine_case(tmp_path)
+    residue = 2 * sampled - codes * VREF
+    result = residue_sine.figures(str(tmp_path))
+    assert result["residue_range_pct"] == pytest.approx(100 * np.max(np.abs(residue)) / VREF, rel=1e-6)
+    assert 50 < result["residue_range_pct"] < 100
+    assert result["input_peak_mv"] == pytest.approx(1e3 * np.max(np.abs(sampled)), rel=1e-4)
+    assert result["input_peak_mv"] > 0.99 * 150
+    assert result["residue_sine_samples"] == 41
+
+
+@pytest.mark.parametrize("case, options, scale", [
+    ("residue doubled", {"gain": 4.0, "reference": 2 * VREF}, 2.0),
+    ("residue inverted", {"gain": -2.0, "reference": -VREF}, 1.0),
+])
+def test_sine_catches_factor_two(tmp_path, case, options, scale):
+    print(f"residue sine: {case}")
+    sampled, codes = sine_case(tmp_path, **options)
+    expected = 100 * scale * np.max(np.abs(2 * sampled - codes * VREF)) / VREF
+    assert residue_sine.figures(str(tmp_path))["residue_range_pct"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_sine_reference_not_taken_off(tmp_path):
+    print("residue sine: the reference added instead of taken off")
+    sampled, codes = sine_case(tmp_path, reference=-VREF)
+    result = residue_sine.figures(str(tmp_path))
+    assert result["residue_range_pct"] == pytest.approx(100 * np.max(np.abs(2 * sampled + codes * VREF)) / VREF,
+                                                        rel=1e-6)
+    assert result["residue_range_pct"] > 150
+
+
+def test_sine_short_record_fails(tmp_path):
+    print("residue sine: 15 holds after the warm-up")
+    sine_case(tmp_path, holds=15)
+    with pytest.raises(waves.MeasureError, match="only 15 hold samples"):
+        residue_sine.figures(str(tmp_path))
+
+
+def test_sine_wrong_input_fails(tmp_path):
+    print("residue sine: a 75 mV input sine")
+    sine_case(tmp_path, amplitude=VREF / 2)
+    with pytest.raises(waves.MeasureError, match="largest sampled input"):
+        residue_sine.figures(str(tmp_path))
+
+
+def test_sine_missing_file_and_column_fail(tmp_path):
+    print("residue sine: no wave file, then no dhi column")
+    with pytest.raises(waves.MeasureError, match="no such file"):
+        residue_sine.figures(str(tmp_path))
+    columns = [name for name in residue_transfer.COLUMNS if name != "v(dhi)"]
+    sine_case(tmp_path, columns=columns)
+    with pytest.raises(waves.MeasureError, match="no column v\\(dhi\\)"):
+        residue_sine.figures(str(tmp_path))
