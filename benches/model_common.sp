@@ -4,6 +4,7 @@ incline-hold output common mode in hold and its conversion into differential out
 .param vdd=1.2
 .param level=0.15
 .param reference=0.70
+.param residue_mode=0
 
 * supply and references
 Vsupply supply 0 {vdd}
@@ -12,6 +13,10 @@ Iref iref 0 10u
 Rref iref 0 1meg
 Vvocm vocmsrc 0 {reference}
 Rvocm vocmsrc vocm 1k
+Vvrefp vrefpsrc 0 0.675
+Rvrefp vrefpsrc vrefp 50
+Vvrefn vrefnsrc 0 0.525
+Rvrefn vrefnsrc vrefn 50
 
 * clock, two periods, then the third hold stretched to 160 ns
 * It starts in p1, where every plate is driven, so the operating point has no floating node.
@@ -29,7 +34,10 @@ Rinp inpsrc inp 50
 Rinn innsrc inn 50
 
 * stage
-Xdut vdd 0 inp inn outp outn clk iref vocm incline_hold
+Vmdac mdac 0 {vdd*residue_mode}
+Xdut vdd 0 inp inn outp outn clk iref vocm mdac vrefp vrefn dhi dlo incline_hold
+Cdhi dhi 0 10f
+Cdlo dlo 0 10f
 
 * next-stage load on the opposite phase, its outputs returned to 0.70 V
 Vsupplyload supplyload 0 {vdd}
@@ -39,7 +47,8 @@ Vloadcm loadcm 0 0.6
 Vloadout loadout 0 0.70
 Rloadoutp loadout loadoutp 1k
 Rloadoutn loadout loadoutn 1k
-Xload vddload 0 outp outn loadxp loadxn loadoutp loadoutn loadcm l1 l1b l1e l1eb l2 l2b sampling
+Xload vddload 0 outp outn loadxp loadxn loadoutp loadoutn loadcm vrefp vrefn l1 l1b l1e l1eb l2 l2b
++ l1 l1b l2 l2b 0 vddload 0 vddload sampling
 
 .options method=gear reltol=1e-4
 .control
@@ -66,5 +75,17 @@ alterparam reference=0.69
 reset
 tran 0.05n 330n 0 0.1n
 wrdata model_common_bottom_shift.txt v(outp) v(outn) v(xdut.p2)
+
+* hold the top and bottom of the full scale in residue mode, D = +1 and D = -1
+alterparam residue_mode=1
+alterparam level=0.15
+alterparam reference=0.70
+reset
+tran 0.05n 330n 0 0.1n
+wrdata model_common_plus.txt v(outp) v(outn) v(xdut.p2)
+alterparam level=-0.15
+reset
+tran 0.05n 330n 0 0.1n
+wrdata model_common_minus.txt v(outp) v(outn) v(xdut.p2)
 .endc
 .end

@@ -17,6 +17,8 @@ COMMON_MODE_FINAL = 5e-9
 COMMON_MODE_SHIFT = 2e-3
 CAPACITANCE_NAMES = ("sample_top_ff", "sample_signal_ff", "hold_top_ff", "hold_feedback_ff", "hold_imbalance_ff",
                      "sample_level")
+CODE_ERRORS = ("common_mode_error_minus", "common_mode_error_zero", "common_mode_error_plus")
+RESIDUE_NAMES = ("threshold_high", "threshold_low") + CODE_ERRORS
 
 
 # Parameter file
@@ -64,6 +66,8 @@ def convert(name, value):
         if not isinstance(value, list) or not all(isinstance(item, (int, float)) for item in value):
             raise ModelError(f"{name} is not a list of numbers")
         return np.array(value, dtype=float)
+    if name in CODE_ERRORS and value is None:
+        return None
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise ModelError(f"{name} is not a number")
     return float(value)
@@ -85,10 +89,19 @@ def check(p):
                  "common_mode_share", "common_mode_conversion", "supply_coupling", "amplifier_noise"):
         if not math.isfinite(getattr(p, name)):
             raise ModelError(f"{name} is not finite")
+    for name in ("threshold_high", "threshold_low", "reference_voltage"):
+        if not math.isfinite(getattr(p, name)):
+            raise ModelError(f"{name} is not finite")
+    for name in CODE_ERRORS:
+        if getattr(p, name) is not None and not math.isfinite(getattr(p, name)):
+            raise ModelError(f"{name} is not finite")
     for name in ("sampling_capacitance", "feedback_capacitance", "hold_top_capacitance",
-                 "sample_top_capacitance", "crossover", "common_mode_time_constant"):
+                 "sample_top_capacitance", "crossover", "common_mode_time_constant", "reference_voltage"):
         if not getattr(p, name) > 0:
             raise ModelError(f"{name} is not positive")
+    if p.threshold_low > p.threshold_high:
+        raise ModelError(f"threshold_low of {1e3 * p.threshold_low:g} mV lies above threshold_high "
+                         f"of {1e3 * p.threshold_high:g} mV")
     signal = p.sampling_capacitance + p.feedback_capacitance
     if p.hold_top_capacitance < signal or p.sample_top_capacitance < signal:
         raise ModelError("a top plate holds less than its sampling and feedback capacitors")
@@ -222,11 +235,30 @@ def common_mode(folder):
     }
 
 
-def fit(folders, netlist, corner, temperature, kit_root, hold_level):
+def code_common_mode(folder, gain_of_two):
+    """Output common-mode error at the hold instant of each code of the residue mode.
+
+    D = +1 and D = -1 come from the residue-mode holds at the top and bottom of the full
+    scale. D = 0 switches exactly as the gain-of-two stage, so it takes that error.
+    """
+    found = {"common_mode_error_zero": gain_of_two}
+    for name, level in (("common_mode_error_plus", "plus"), ("common_mode_error_minus", "minus")):
+        into, common, _ = hold_wave(os.path.join(folder, f"model_common_{level}.txt"))
+        settled = float(np.interp(into[-1] - COMMON_MODE_FINAL, into, common))
+        found[name] = float(np.interp(HOLD_TIME, into, common)) - settled
+    return found
+
+
+def fit(folders, netlist, corner, temperature, kit_root, hold_level, residue=None):
     """Parameters from the folders of the OTA, capacitance and loop runs.
 
-    hold_level is the top-plate level in hold that the loop run found.
+    hold_level is the top-plate level in hold that the loop run found. residue maps any of
+    RESIDUE_NAMES to the value that the residue-mode runs found at the corner.
     """
+    residue = dict(residue or {})
+    unknown = sorted(set(residue) - set(RESIDUE_NAMES))
+    if unknown:
+        raise ModelError(f"no residue-mode parameter {', '.join(unknown)}")
     gain = read_columns(os.path.join(folders["model_ota"], "model_ota_gain.txt"), ["out_diff", "in_diff"])
     current = read_columns(os.path.join(folders["model_ota"], "model_ota_current.txt"), ["in_drive", "out_current"])
     capacitance = read_printed(os.path.join(folders["model_capacitance"], "model_capacitance.txt"), CAPACITANCE_NAMES)
@@ -256,4 +288,5 @@ def fit(folders, netlist, corner, temperature, kit_root, hold_level):
         common_mode_time_constant=common["time_constant"],
         common_mode_share=common["share"],
         common_mode_conversion=common["conversion"],
+        **residue,
     ))

@@ -1,6 +1,7 @@
-"""Error model of the gain-of-two stage"""
+"""Error model of the stage in both modes"""
 import math
 from dataclasses import dataclass
+from typing import Optional
 
 import numpy as np
 from scipy.integrate import solve_ivp
@@ -8,6 +9,7 @@ from scipy.integrate import solve_ivp
 from measure.stage_noise import sampled_noise
 
 HOLD_TIME = 28e-9
+CODES = (-1, 0, 1)
 
 
 class ModelError(Exception):
@@ -39,6 +41,14 @@ class Parameters:
     common_mode_conversion: float  # differential error per volt of common-mode error and of signal, 1/V
     supply_coupling: float = 0.0  # input-referred ripple per volt of supply ripple
     amplifier_noise: float = 0.0  # input-referred noise of the hold phase, V rms
+    threshold_high: float = 0.0375  # differential input above which dhi rises, V
+    threshold_low: float = -0.0375  # differential input above which dlo rises, V
+    reference_voltage: float = 0.15  # vrefp less vrefn, V
+    # Output common-mode error at the hold instant in residue mode for D = -1, 0 and +1, V
+    # None takes common_mode_error, the gain-of-two state, for that code.
+    common_mode_error_minus: Optional[float] = None
+    common_mode_error_zero: Optional[float] = None
+    common_mode_error_plus: Optional[float] = None
 
 
 # Capacitors
@@ -52,16 +62,27 @@ def feedback_factor(p):
     return p.feedback_capacitance / p.hold_top_capacitance
 
 
-def capacitor_mismatch(p, rng):
-    """Differential gain over its nominal value for one draw of the four capacitors.
+def reference_gain(p):
+    """Gain from the reference onto the output with an ideal amplifier, Cs over Cf."""
+    return p.sampling_capacitance / p.feedback_capacitance
 
-    Each side's gain is 1 + Cs/Cf, and the differential output takes the mean of the two sides.
+
+def capacitor_draw(p, rng):
+    """Signal and reference gains over their nominal values for one draw of the four capacitors.
+
+    Each side's signal gain is 1 + Cs/Cf and its reference gain Cs/Cf, and the differential
+    output takes the mean of the two sides.
     """
     sample_p, feedback_p, sample_n, feedback_n = 1 + p.capacitor_sigma * rng.standard_normal(4)
-    ratio = p.sampling_capacitance / p.feedback_capacitance
+    ratio = reference_gain(p)
     side_p = 1 + ratio * sample_p / feedback_p
     side_n = 1 + ratio * sample_n / feedback_n
-    return (side_p + side_n) / 2 / (1 + ratio)
+    return (side_p + side_n) / 2 / (1 + ratio), (sample_p / feedback_p + sample_n / feedback_n) / 2
+
+
+def capacitor_mismatch(p, rng):
+    """Differential gain over its nominal value for one draw of the four capacitors."""
+    return capacitor_draw(p, rng)[0]
 
 
 def top_plate_offset(p):
@@ -171,15 +192,25 @@ def two_pole_settling(p, start, target, time=HOLD_TIME):
 
 # Output common mode
 
-def common_mode_conversion(p, settled, time=HOLD_TIME):
+def common_mode_conversion(p, settled, time=HOLD_TIME, error=None):
     """Differential error from the output common mode that is still recovering in hold.
 
     The common mode starts each hold off its level and recovers with its own time constant,
     and a share of it, part fixed and part growing with the signal, appears between the outputs:
     verr = (s + k vout) vcm(t), vcm(t) = vcm(thold) exp(-(t - thold) / tcm).
+    error, when given, is vcm(thold) of each sample in place of the gain-of-two one.
     """
-    common = p.common_mode_error * math.exp(-(time - HOLD_TIME) / p.common_mode_time_constant)
+    error = p.common_mode_error if error is None else np.asarray(error, dtype=float)
+    common = error * math.exp(-(time - HOLD_TIME) / p.common_mode_time_constant)
     return (p.common_mode_share + p.common_mode_conversion * np.asarray(settled, dtype=float)) * common
+
+
+def code_common_mode(p, codes):
+    """Output common-mode error at the hold instant of each sample, from its code."""
+    codes = np.asarray(codes)
+    errors = [p.common_mode_error if value is None else value
+              for value in (p.common_mode_error_minus, p.common_mode_error_zero, p.common_mode_error_plus)]
+    return np.select([codes == code for code in CODES], errors, default=math.nan)
 
 
 # Noise and supply
@@ -200,12 +231,23 @@ def supply_coupling(p, ripple):
     return p.supply_coupling * np.asarray(ripple, dtype=float)
 
 
+# Sub-converter
+
+def sub_converter(p, sampled):
+    """Code D of each differential input, from the comparators' thresholds."""
+    sampled = np.asarray(sampled, dtype=float)
+    return (sampled > p.threshold_high).astype(int) + (sampled > p.threshold_low).astype(int) - 1
+
+
 # Whole stage
 
-def hold_output(p, sampled, time=HOLD_TIME, gain_factor=1.0, ripple=None, noise=None):
+def hold_output(p, sampled, time=HOLD_TIME, gain_factor=1.0, ripple=None, noise=None, codes=None,
+                reference_factor=1.0):
     """Differential output at the hold instant for each sampled differential input.
 
-    Every hold starts from the output reset of the sampling phase.
+    Every hold starts from the output reset of the sampling phase. Without codes this is the
+    gain-of-two mode. With codes, the residue mode, each hold also takes D Vref Cs/Cf off the
+    charge and carries the common-mode error of its code.
     """
     referred = np.asarray(sampled, dtype=float)
     if ripple is not None:
@@ -213,5 +255,22 @@ def hold_output(p, sampled, time=HOLD_TIME, gain_factor=1.0, ripple=None, noise=
     if noise is not None:
         referred = referred + noise
     charged = gain_factor * capacitor_ratio(p) * referred + top_plate_offset(p)
+    error = None
+    if codes is not None:
+        codes = np.broadcast_to(np.asarray(codes), charged.shape)
+        if not np.all(np.isin(codes, CODES)):
+            raise ModelError("a code outside -1, 0 and +1")
+        charged = charged - codes * p.reference_voltage * reference_factor * reference_gain(p)
+        error = code_common_mode(p, codes)
     settled = finite_gain(p, charged)
-    return two_pole_settling(p, np.zeros_like(settled), settled, time) + common_mode_conversion(p, settled, time)
+    return (two_pole_settling(p, np.zeros_like(settled), settled, time)
+            + common_mode_conversion(p, settled, time, error))
+
+
+def residue_output(p, sampled, decided=None, **options):
+    """Codes and residues of the residue mode for each sampled differential input.
+
+    decided is the input that the comparators see, when it differs from the sampled one.
+    """
+    codes = sub_converter(p, sampled if decided is None else decided)
+    return codes, hold_output(p, sampled, codes=codes, **options)

@@ -621,3 +621,184 @@ def test_compose_stage_transfer_keeps_stage(tmp_path):
     assert f".include {stage_cell}" in deck
     assert not any("ota_core.spice" in line for line in deck)
     assert not any("../spice" in line for line in deck)
+
+
+# Residue mode
+
+RESIDUE_LEVELS = np.array([-0.15, -0.1, -0.0376, -0.0374, 0.0, 0.0374, 0.0376, 0.1, 0.15])
+RESIDUE_CODES = np.array([-1, -1, -1, 0, 0, 0, 1, 1, 1])
+
+
+def test_sub_converter_thresholds():
+    print("residue: codes at the default thresholds, then with the high threshold at 50 mV")
+    assert np.array_equal(stage.sub_converter(corner(), RESIDUE_LEVELS), RESIDUE_CODES)
+    assert list(stage.sub_converter(corner(), [0.0375, -0.0375])) == [0, -1]
+    moved = corner(threshold_high=0.05)
+    assert list(stage.sub_converter(moved, [0.045, 0.0376, 0.051])) == [0, 0, 1]
+
+
+def test_residue_output_ideal():
+    print("residue: 2 vin - D Vref with an OTA gain of 10^7")
+    codes, residue = stage.residue_output(corner(), RESIDUE_LEVELS)
+    assert np.array_equal(codes, RESIDUE_CODES)
+    assert residue == pytest.approx(2 * RESIDUE_LEVELS - RESIDUE_CODES * 0.15, abs=1e-6)
+    assert np.max(np.abs(residue)) <= 0.15 + 1e-6
+
+
+def test_residue_output_decides_on_its_own_input():
+    print("residue: the comparators see 40 mV while the capacitors hold 30 mV")
+    codes, residue = stage.residue_output(corner(), [0.03], decided=[0.04])
+    assert list(codes) == [1]
+    assert residue[0] == pytest.approx(0.06 - 0.15, abs=1e-6)
+
+
+def test_residue_reference_gain_and_mismatch():
+    print("residue: Cs of twice Cf takes off 2 D Vref, and a reference 1 % high takes off 1 % more")
+    p = corner(sampling_capacitance=200e-15, feedback_capacitance=100e-15)
+    assert stage.reference_gain(p) == pytest.approx(2, rel=1e-12)
+    sampled = np.array([0.1, -0.1])
+    codes = np.array([1, -1])
+    assert stage.hold_output(p, sampled, codes=codes) == pytest.approx(3 * sampled - 2 * codes * 0.15, abs=1e-6)
+    shift = stage.hold_output(corner(), sampled, codes=codes, reference_factor=1.01) - stage.hold_output(
+        corner(), sampled, codes=codes)
+    assert shift == pytest.approx(-0.01 * 0.15 * codes, rel=1e-4)
+    lower = corner(reference_voltage=0.14)
+    assert stage.hold_output(lower, sampled, codes=codes) == pytest.approx(2 * sampled - 0.14 * codes, abs=1e-6)
+
+
+def test_residue_finite_gain_as_gain_of_two():
+    print("residue: A of 2000 takes the same share off the residue as off the gain-of-two output")
+    p = corner(gain=2000.0)
+    sampled = np.array([0.1, 0.02, -0.1])
+    codes = np.array([1, 0, -1])
+    beta = stage.feedback_factor(p)
+    expected = (2 * sampled - codes * 0.15) / (1 + 1 / (2000 * beta))
+    assert stage.hold_output(p, sampled, codes=codes) == pytest.approx(expected, rel=1e-6)
+
+
+def test_capacitor_draw_keeps_the_gain_draw():
+    print("capacitors: the signal gain of a draw is the one that capacitor_mismatch gives, 1% capacitors")
+    p = corner(capacitor_sigma=0.01)
+    first, second = np.random.default_rng(11), np.random.default_rng(11)
+    draws = [stage.capacitor_draw(p, first) for _ in range(20000)]
+    assert [signal for signal, _ in draws[:50]] == [stage.capacitor_mismatch(p, second) for _ in range(50)]
+
+    # Check the reference spread, the mean of two sides each off by sigma times root two
+    reference = np.array([value for _, value in draws])
+    assert np.std(reference) == pytest.approx(0.01, rel=0.03)
+    signal = np.array([value for value, _ in draws])
+    assert signal == pytest.approx((1 + reference) / 2, rel=1e-12)
+
+
+def test_code_common_mode_by_code():
+    print("residue: common-mode errors of -2, 0.5 and 3 mV by code, 0.07 per volt into the output")
+    p = corner(common_mode_error=0.5e-3, common_mode_error_minus=-2e-3, common_mode_error_plus=3e-3,
+               common_mode_conversion=0.07)
+    assert list(stage.code_common_mode(p, [-1, 0, 1])) == [-2e-3, 0.5e-3, 3e-3]
+    assert list(stage.code_common_mode(corner(common_mode_error=0.5e-3), [-1, 0, 1])) == [0.5e-3] * 3
+    sampled = np.array([-0.1, 0.02, 0.1])
+    codes = np.array([-1, 0, 1])
+    quiet = stage.hold_output(corner(), sampled, codes=codes)
+    shift = stage.hold_output(p, sampled, codes=codes) - quiet
+    assert shift == pytest.approx(0.07 * quiet * np.array([-2e-3, 0.5e-3, 3e-3]), rel=1e-4)
+
+
+def test_gain_of_two_mode_is_unchanged_by_codes():
+    print("residue: no codes gives the gain-of-two output, and D = 0 without code errors gives it too")
+    p = corner(gain=2000.0, common_mode_error=-4e-3, common_mode_conversion=0.07, top_plate_imbalance=3e-15,
+               top_plate_shift=0.05, threshold_high=0.01)
+    sampled = np.linspace(-0.15, 0.15, 7)
+    assert np.array_equal(stage.hold_output(p, sampled), stage.hold_output(p, sampled, codes=np.zeros(7, int)))
+
+
+def test_residue_bad_code_fails():
+    print("residue: a code of 2")
+    with pytest.raises(stage.ModelError, match="code outside"):
+        stage.hold_output(corner(), [0.1], codes=[2])
+
+
+def test_residue_parameter_file_round_trip(tmp_path):
+    print("parameter file: thresholds, reference and code errors saved and loaded, one code error left unset")
+    p = corner(threshold_high=0.0391, threshold_low=-0.0352, reference_voltage=0.1497,
+               common_mode_error_minus=-1.1e-3, common_mode_error_plus=-0.7e-3)
+    path = str(tmp_path / "model_parameters.json")
+    parameters.save(p, path)
+    loaded = parameters.load(path)
+    for name in ("threshold_high", "threshold_low", "reference_voltage", "common_mode_error_minus",
+                 "common_mode_error_zero", "common_mode_error_plus"):
+        assert getattr(loaded, name) == getattr(p, name), name
+    assert loaded.common_mode_error_zero is None
+
+
+RESIDUE_BROKEN = [
+    ("low threshold above the high one", assign("threshold_low", 0.05), "lies above threshold_high"),
+    ("threshold as a string", assign("threshold_high", "0.0375"), "threshold_high is not a number"),
+    ("threshold of nan", assign("threshold_low", math.nan), "threshold_low is not finite"),
+    ("reference of zero", assign("reference_voltage", 0.0), "reference_voltage is not positive"),
+    ("code error of infinity", assign("common_mode_error_plus", math.inf), "common_mode_error_plus is not finite"),
+    ("code error as a string", assign("common_mode_error_minus", "low"), "common_mode_error_minus is not a number"),
+]
+
+
+@pytest.mark.parametrize("case, change, message", RESIDUE_BROKEN, ids=[case[0] for case in RESIDUE_BROKEN])
+def test_residue_parameter_file_broken_field(tmp_path, case, change, message):
+    print(f"parameter file: {case}")
+    path = str(tmp_path / "model_parameters.json")
+    values = parameter_values(path)
+    change(values)
+    with open(path, "w") as handle:
+        json.dump(values, handle)
+    with pytest.raises(stage.ModelError, match=re.escape(message)):
+        parameters.load(path)
+
+
+# Residue agreement
+
+def residue_wave(folder, **options):
+    from test_residue import staircase_levels, write_wave
+    levels = staircase_levels()
+    write_wave(os.path.join(folder, "residue_transfer.txt"), levels, **options)
+    return np.array(levels)
+
+
+def test_residue_agreement_known_answer(tmp_path):
+    print("agreement: transistors at 2 vin - D Vref, then 1.2 mV off on one hold")
+    from test_residue import FOUND_HIGH, FOUND_LOW
+    path = str(tmp_path / "residue_transfer.txt")
+    residue_wave(str(tmp_path))
+    result = agreement.residue_figures(corner(), path, (FOUND_HIGH, FOUND_LOW))
+    assert result["residue_max_error_pct"] < 1e-4
+    assert result["residue_ideal_error_pct"] == pytest.approx(0, abs=1e-6)
+    assert result["residue_code_mismatches"] == 0
+    assert result["residue_hold_samples"] == 20
+    error = np.zeros(20)
+    error[13] = 1.2e-3
+    residue_wave(str(tmp_path), error=error)
+    result = agreement.residue_figures(corner(), path, (FOUND_HIGH, FOUND_LOW))
+    assert result["residue_max_error_pct"] == pytest.approx(100 * 1.2e-3 / FULL_SCALE, rel=1e-3)
+    assert result["residue_ideal_error_pct"] == pytest.approx(100 * 1.2e-3 / FULL_SCALE, rel=1e-6)
+
+
+def test_residue_agreement_codes_and_sign(tmp_path):
+    print("agreement: model thresholds 0.1 mV above the transistors', then a residue of the opposite sign")
+    from test_residue import FOUND_HIGH, FOUND_LOW
+    path = str(tmp_path / "residue_transfer.txt")
+    residue_wave(str(tmp_path))
+    result = agreement.residue_figures(corner(), path, (FOUND_HIGH + 0.1e-3, FOUND_LOW + 0.1e-3))
+    assert result["residue_code_mismatches"] == 2
+    assert result["residue_max_error_pct"] < 1e-4
+    residue_wave(str(tmp_path), gain=-2.0, reference=-0.15)
+    result = agreement.residue_figures(corner(), path, (FOUND_HIGH, FOUND_LOW))
+    assert result["residue_max_error_pct"] == pytest.approx(100 * 2 * 0.15 / FULL_SCALE, rel=1e-4)
+
+
+def test_residue_agreement_bad_inputs_fail(tmp_path):
+    print("agreement: no residue wave, then thresholds swapped")
+    from test_residue import FOUND_HIGH, FOUND_LOW
+    from measure import waves
+    path = str(tmp_path / "residue_transfer.txt")
+    with pytest.raises(waves.MeasureError, match="no such file"):
+        agreement.residue_figures(corner(), path, (FOUND_HIGH, FOUND_LOW))
+    residue_wave(str(tmp_path))
+    with pytest.raises(stage.ModelError, match="lies above threshold_high"):
+        agreement.residue_figures(corner(), path, (FOUND_LOW, FOUND_HIGH))

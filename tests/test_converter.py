@@ -1,0 +1,222 @@
+"""Tests of the model's 7-bit converter on known answers"""
+import json
+import math
+import os
+import shutil
+
+import numpy as np
+import pytest
+
+from model import converter, parameters, stage
+from test_model import corner
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "converter_runs")
+VREF = 0.15
+LSB = 2 * VREF / 128
+EDGE_CASES = [(0.0375, -0.0375)] + list(converter.EDGES)
+
+
+def ideal_code(sampled):
+    return np.clip(np.floor((np.asarray(sampled) + VREF) / LSB), 0, 127).astype(int)
+
+
+def quiet_corner(**values):
+    """A corner with a thousand times the capacitance, so kT/C is near 5 uV."""
+    return corner(sampling_capacitance=150e-12, feedback_capacitance=150e-12, hold_top_capacitance=375e-12,
+                  sample_top_capacitance=360e-12, **values)
+
+
+# Digital correction
+
+@pytest.mark.parametrize("high, low", EDGE_CASES)
+def test_correction_of_ideal_residues(high, low):
+    print(f"correction: ideal residues with thresholds at {1e3 * high:+g} and {1e3 * low:+g} mV")
+    sampled = np.linspace(-VREF, VREF, 12801)[1:-1] + 0.3 * LSB / 100
+    codes = (sampled > high).astype(int) + (sampled > low).astype(int) - 1
+    output = converter.correct(codes, converter.back_end(2 * sampled - codes * VREF, VREF))
+    assert np.array_equal(output, ideal_code(sampled))
+
+
+def test_correction_beyond_the_redundancy_fails():
+    print("correction: the high threshold 10 mV beyond the edge, at 85 mV")
+    sampled = np.linspace(-VREF, VREF, 12801)[1:-1] + 0.3 * LSB / 100
+    codes = (sampled > 0.085).astype(int) + (sampled > -0.0375).astype(int) - 1
+    output = converter.correct(codes, converter.back_end(2 * sampled - codes * VREF, VREF))
+    wrong = output != ideal_code(sampled)
+    assert np.all((sampled[wrong] > 0.075 - LSB) & (sampled[wrong] < 0.085))
+    assert np.count_nonzero(wrong) > 0
+
+
+def test_back_end_and_correction_clip():
+    print("correction: residues at and beyond plus and minus Vref, codes at both ends")
+    assert list(converter.back_end([-0.2, -VREF, -VREF + 1e-9, 0.0, VREF - 1e-9, VREF, 0.2], VREF)) == [
+        0, 0, 0, 32, 63, 63, 63]
+    assert list(converter.correct([-1, -1, 0, 0, 1, 1], [0, 63, 0, 63, 0, 63])) == [0, 63, 32, 95, 64, 127]
+
+
+# Code density
+
+@pytest.mark.parametrize("order", ["wide first", "missing first"])
+def test_code_density_known_widths(order):
+    print(f"code density: code 50 twice as wide and code 51 missing, {order}")
+    counts = np.full(128, 10)
+    wide, missing = (50, 51) if order == "wide first" else (51, 50)
+    counts[wide], counts[missing] = 20, 0
+    dnl, inl = converter.code_density(np.repeat(np.arange(128), counts))
+    assert dnl[wide - 1] == pytest.approx(1, abs=1e-12)
+    assert dnl[missing - 1] == pytest.approx(-1, abs=1e-12)
+    assert np.max(np.abs(np.delete(dnl, [wide - 1, missing - 1]))) < 1e-12
+    assert inl[min(wide, missing) - 1] == pytest.approx(1 if order == "wide first" else -1, abs=1e-12)
+    assert inl[-1] == pytest.approx(0, abs=1e-12)
+
+
+def test_code_density_bad_ramps_fail():
+    print("code density: a short ramp, a code of 128, and a ramp stuck on the end codes")
+    with pytest.raises(stage.ModelError):
+        converter.code_density(np.arange(100))
+    with pytest.raises(stage.ModelError):
+        converter.code_density(np.append(np.arange(128), 128))
+    with pytest.raises(stage.ModelError, match="never leaves the end codes"):
+        converter.code_density(np.repeat([0, 127], 100))
+
+
+# Sine
+
+def test_sine_of_an_ideal_quantizer():
+    print("sine: 7 and 6 bits of ideal quantization of a coherent full-scale sine")
+    sampled = converter.sine_input(quiet_corner())
+    seven = converter.sine_figures(ideal_code(sampled))
+    six = converter.sine_figures(ideal_code(sampled) // 2 * 2)
+    assert seven["sndr_db"] == pytest.approx(6.02 * 7 + 1.76, abs=0.5)
+    assert seven["enob"] == pytest.approx(7, abs=0.1)
+    assert six["sndr_db"] == pytest.approx(seven["sndr_db"] - 6.02, abs=0.6)
+
+
+def test_sine_bad_records_fail():
+    print("sine: a tone outside the band and a record of the tone alone")
+    with pytest.raises(stage.ModelError, match="outside the band"):
+        converter.sine_figures(ideal_code(converter.sine_input(quiet_corner())), tone_bin=2048)
+    tone = 1000 * np.sin(2 * math.pi * 1021 * np.arange(4096) / 4096)
+    with pytest.raises(stage.ModelError, match="nothing but the tone"):
+        converter.sine_figures(tone)
+
+
+# Whole converter from the model
+
+@pytest.mark.parametrize("thresholds", EDGE_CASES)
+def test_model_converter_at_every_edge(thresholds):
+    print(f"converter: the model's defaults with thresholds at {1e3 * thresholds[0]:+g}, {1e3 * thresholds[1]:+g} mV")
+    result = converter.run(quiet_corner(), thresholds, length=1024, tone_bin=251, steps=50)
+    assert result["sndr_db"] == pytest.approx(6.02 * 7 + 1.76, abs=0.5)
+    assert abs(result["dnl_lsb"]) < 0.025
+    assert abs(result["inl_lsb"]) < 0.025
+    assert result["missing_codes"] == 0
+    assert result["residue_pct"] == pytest.approx(100, abs=0.1)
+
+
+def test_model_converter_on_the_model_defaults():
+    print("converter: the model's own defaults, with the default corner's kT/C")
+    p = corner()
+    assert (p.threshold_high, p.threshold_low, p.reference_voltage) == (0.0375, -0.0375, 0.15)
+    result = converter.run(p, length=1024, tone_bin=251, steps=50)
+    noise = math.hypot(LSB / math.sqrt(12), stage.input_noise(p))
+    assert result["sndr_db"] == pytest.approx(20 * math.log10(VREF / math.sqrt(2) / noise), abs=0.5)
+    assert result["missing_codes"] == 0
+
+
+@pytest.mark.parametrize("factor", [1.01, 0.99])
+def test_model_converter_reference_error(factor):
+    print(f"converter: the reference gain {100 * (factor - 1):+g} %, 0.32 LSB at each threshold")
+    result = converter.run(quiet_corner(), reference_factor=factor, length=1024, tone_bin=251, steps=100)
+    assert abs(result["dnl_lsb"]) == pytest.approx(32 * abs(factor - 1), abs=0.03)
+    assert result["missing_codes"] == 0
+
+
+def test_model_converter_beyond_the_edge():
+    print("converter: the high threshold at 85 mV, 10 mV beyond the edge")
+    result = converter.run(quiet_corner(), (0.085, -0.0375), length=1024, tone_bin=251, steps=50)
+    assert result["missing_codes"] == 4
+    assert result["dnl_lsb"] > 3
+    assert result["residue_pct"] > 110
+
+
+# Parameters of a run
+
+def copy_cases(folder):
+    shutil.copytree(CASES, folder, dirs_exist_ok=True)
+    return str(folder)
+
+
+def edit_parameters(runs, corner_name, change):
+    path = os.path.join(runs, "model_agreement", corner_name, "model_parameters.json")
+    with open(path) as handle:
+        values = json.load(handle)
+    change(values)
+    with open(path, "w") as handle:
+        json.dump(values, handle)
+
+
+def test_case_parameters_carry_the_residue_mode():
+    print("runs: the test cases' thresholds and code common modes at every corner")
+    for name in ("tt", "ss_cold", "ss_hot", "ff_hot"):
+        p = converter.residue_parameters(CASES, name)
+        assert p.corner == name
+        assert -0.075 <= p.threshold_low < p.threshold_high <= 0.075
+        assert p.common_mode_error_plus is not None
+        assert p.amplifier_noise > 0
+
+
+@pytest.mark.parametrize("name", ["threshold_low", "common_mode_error_plus"])
+def test_missing_residue_parameter_fails(tmp_path, name):
+    print(f"runs: ss_hot without {name}, then with it null")
+    runs = copy_cases(tmp_path)
+    edit_parameters(runs, "ss_hot", lambda values: values.pop(name))
+    with pytest.raises(stage.ModelError, match=f"no {name}"):
+        converter.residue_parameters(runs, "ss_hot")
+    edit_parameters(runs, "ss_hot", lambda values: values.update({name: None}))
+    with pytest.raises(stage.ModelError, match=f"no {name}|{name} is not a number"):
+        converter.residue_parameters(runs, "ss_hot")
+
+
+def test_missing_corner_fails(tmp_path):
+    print("runs: no ff_hot parameters, then no ff_hot noise")
+    runs = copy_cases(tmp_path)
+    shutil.rmtree(os.path.join(runs, "model_agreement", "ff_hot"))
+    with pytest.raises(stage.ModelError, match="no such parameter file"):
+        converter.residue_parameters(runs, "ff_hot")
+    runs = copy_cases(tmp_path / "again")
+    shutil.rmtree(os.path.join(runs, "stage_noise", "ff_hot"))
+    with pytest.raises(stage.ModelError, match="no such file"):
+        converter.residue_parameters(runs, "ff_hot")
+
+
+def test_main_prints_every_corner_and_edge(tmp_path, capsys, monkeypatch):
+    print("main: five rows a corner from the test cases, on short records")
+    original = converter.run
+    monkeypatch.setattr(converter, "run", lambda p, thresholds: original(p, thresholds, length=256, tone_bin=101,
+                                                                         steps=8))
+    monkeypatch.setattr("sys.argv", ["converter", "--runs", CASES])
+    converter.main()
+    rows = [line for line in capsys.readouterr().out.splitlines() if line.startswith("| ") and "---" not in line][1:]
+    assert len(rows) == 20
+    assert sum("as found" in row for row in rows) == 4
+    assert "| tt | +38.6, -36.9 as found |" in rows[0]
+
+
+def test_main_without_thresholds_fails(tmp_path, capsys, monkeypatch):
+    print("main: tt parameters without threshold_high")
+    runs = copy_cases(tmp_path)
+    edit_parameters(runs, "tt", lambda values: values.pop("threshold_high"))
+    monkeypatch.setattr("sys.argv", ["converter", "--runs", runs])
+    with pytest.raises(SystemExit) as stop:
+        converter.main()
+    assert stop.value.code == 1
+    assert "no threshold_high" in capsys.readouterr().err
+
+
+def test_broken_thresholds_fail():
+    print("parameters: the low threshold above the high one")
+    with pytest.raises(stage.ModelError, match="lies above threshold_high"):
+        converter.run(quiet_corner(), (-0.01, 0.01), length=256, tone_bin=101, steps=8)
+    with pytest.raises(stage.ModelError, match="lies above threshold_high"):
+        parameters.check(corner(threshold_high=-0.04))
