@@ -11,7 +11,10 @@ R3 come from ``signoff run signoff/incline_hold.toml`` with the OTA core
 extracted from its layout and the other blocks on the schematic, unless a row
 names another run. Rows R5 are the findings of the review of the drawn core,
 and their figures come from the same command after the repairs that they
-describe; the figures of rows R3 are from before those repairs.
+describe; the figures of rows R3 are from before those repairs. Rows M2 to M4
+are the findings of the review of the residue mode's plan that the residue
+mode answers, and their figures come from the sign-off run of the stage with
+that mode built.
 
 .. list-table::
    :header-rows: 1
@@ -311,3 +314,60 @@ describe; the figures of rows R3 are from before those repairs.
        signoff) depends on ``make layout``.
      - ``make test`` and ``make plot`` in a fresh clone with an empty HOME;
        ``.ci/run`` in a clean clone.
+   * - M2
+     - A comparator that decides late, with its input near a threshold,
+       would leave the previous code on the reference switches at the start
+       of hold and change it by one Vref mid-hold. Without break before make
+       the short and a reference switch would join vrefp to vrefn, and a
+       metastable comparator would drive the decode to mid-rail. The window
+       from p1e falling to p2 rising is 1.25 ns at ff_hot.
+     - serious
+     - each comparator output passes a high-threshold inverter before it
+       may set or reset its latch, so the common fall of both outputs towards
+       mid-rail sets nothing; each decode term needs a qualified decision
+       from both comparators, so no ready node rises while either is
+       undecided, and each enable is p2 AND its ready node. The terms clear
+       when p1e resets the comparators, after p2 has fallen
+       (``spice/subadc.spice``, ``doc/failures/subadc-metastable-set.md``,
+       ``doc/failures/subadc-valid-delay.md``).
+     - subadc_thresholds prints decision_slack_ns, the time from the ready
+       node at 50 % to p2 rising at 1 mV beyond each threshold found (row
+       decision_slack, at least 0.3 ns at every corner), and the decision at
+       10 uV with overlap_count, the number of instants at which two enables
+       are on at once; residue_transfer holds a level within 0.1 mV of each
+       threshold that its own search found, on both sides, and judges each
+       hold against the code that dhi and dlo read (rows residue_error and
+       code_errors).
+   * - M3
+     - The 37.5 mV of redundancy was budgeted for static mismatch alone,
+       while sampling skew between the comparators on the pins and the
+       tracking capacitors, and an input common mode away from the ladder's,
+       take part of it.
+     - serious
+     - the budget is split into device mismatch 15 mV, sampling skew 10 mV,
+       common mode 5 mV, and kickback and noise 5 mV. Each comparator has
+       separate signal and reference pairs of 24/0.6 um, with their own
+       tails; the ladder taps hold a 1 pF capacitor between them against
+       kickback (``doc/failures/subadc-tap-kickback.md``). The tracking time
+       constant is at most 0.7 ns at ss_cold (switch table in
+       ``doc/design_notes.rst``).
+     - rows threshold_error (ten samples a corner, at most 15 mV),
+       threshold_error_nominal and threshold_cm_shift (at most 5 mV for
+       0.57 and 0.63 V of input common mode) from subadc_thresholds, which
+       searches each threshold from both sides at three input common modes;
+       row residue_range from residue_sine, a full-scale 7.6 MHz sine.
+   * - M4
+     - With D = +1 or -1 the Cs bottom plates are driven, the OTA input
+       common mode in hold moves, and each output delivers about three times
+       the charge at the start of hold, so the residue error could differ on
+       the two sides of a threshold.
+     - serious
+     - loop_dm and loop_cm run the D = +1 hold state (the reference-switch
+       enables tied to p2 as a +1 decision leaves them, the input at
+       0.1 V differential) beside the D = 0 state, and stage_step runs a
+       residue-mode step from -FS to +FS that ends in D = +1.
+     - rows dm_phase_margin and cm_phase_margin take the lower margin of
+       both states, settling and cm_settling the worst of five steps;
+       residue_transfer prints the error step across each threshold (row
+       residue_step, at most 2.34 mV) and the output common mode of each
+       code.
