@@ -13,7 +13,10 @@ from model import parameters, stage
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SAMPLE_LEAD = 3e-9
-FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|singular matrix|no such vector", re.IGNORECASE)
+# A singular matrix that ngspice only warns of during gmin stepping is recovered from, and the
+# analysis goes on; one that stops an analysis ends in "simulation(s) aborted".
+FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|^(?!\s*warning).*singular matrix|"
+                     r"no such vector", re.IGNORECASE)
 
 
 def environment(name):

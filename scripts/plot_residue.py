@@ -36,7 +36,7 @@ def main(argv):
                   label=f"hold samples, D = {code:+d}")
     axes.set_xlabel("differential input (mV)")
     axes.set_ylabel("differential output (mV)")
-    axes.set_title("Residue transfer, tt")
+    axes.set_title("Residue transfer at tt, OTA core extracted")
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="upper left", fontsize=8)
     figure.tight_layout()

@@ -802,3 +802,17 @@ def test_residue_agreement_bad_inputs_fail(tmp_path):
     residue_wave(str(tmp_path))
     with pytest.raises(stage.ModelError, match="lies above threshold_high"):
         agreement.residue_figures(corner(), path, (FOUND_LOW, FOUND_HIGH))
+
+
+@pytest.mark.parametrize("line, failed", [
+    ("Warning: singular matrix:  check nodes outn and vbreakn#branch", False),
+    ("Note: Dynamic gmin stepping completed", False),
+    ("Error: singular matrix", True),
+    ("singular matrix in op", True),
+    ("tran simulation(s) aborted", True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 2.3e-09", True),
+    ("Error: no such vector v(xp)", True),
+])
+def test_simulation_failure_lines(line, failed):
+    print(f"agreement: is '{line}' a failed simulation")
+    assert bool(agreement.FAILURE.search(line)) is failed

@@ -73,7 +73,6 @@ let total = 0
 let rdiff = 0
 let density = 0
 let expected = 0
-let nmeas = 0
 
 * take the ladder current and temperature from the operating point
 op
@@ -100,7 +99,8 @@ save v(p1) v(p1e) v(p2) v(dhi) v(dlo) v(ezero) v(ezerob) v(eplus) v(eplusb) v(em
 tran 1n 505n
 
 * check code, enables and decision in every hold
-* With mdac low readyzero stays high, so the last two periods are not timed.
+* The enable expected in each hold is 1 for eplus, 2 for ezero and 3 for eminus. With mdac
+* low readyzero stays high, so the last two periods are not timed.
 compose enable values 1 2 3 1 2 3 2 2
 compose highcode values 1 0 0 1 0 0 0 0
 compose lowcode values 1 1 0 1 1 0 1 1
