@@ -209,49 +209,63 @@ Every hold starts with the output common mode about 24 mV low, because each Cf
 bottom plate comes from the input common mode (0.6 V) onto an output at
 0.70 V. The plan asks for the common-mode loop in hold to cross over at half
 the differential crossover or more, with 60 degrees in both states, and for
-the common mode to come within 1 mV of its final value 28 ns into hold. The
-table gives loop_cm (both states) and loop_dm from ``signoff run
-signoff/incline_hold.toml`` on the extracted core, and cm_error_mv of
-stage_step, the worst of its four steps, from the same run. loop_cm and loop_dm
+the common mode to come within 1 mV of its final value 28 ns into hold, in the
+D = 0 hold state and in the D = +1 state of the residue mode, where the Cs
+bottom plates are driven from the references. The table gives loop_cm and
+loop_dm in both hold states and loop_cm in p1, and cm_error_mv of stage_step,
+the worst of its five steps (the fifth a residue-mode step that ends in
+D = +1), from the CI run of ``signoff run signoff/incline_hold.toml`` on the
+extracted core at the commit that added the residue mode. loop_cm and loop_dm
 are separate decks, so the ratio is taken here.
 
 .. list-table:: Common-mode and differential loops
    :header-rows: 1
 
    * - Corner
-     - CM in hold (MHz, deg)
+     - CM in hold, D = 0 (MHz, deg)
+     - CM in hold, D = +1 (MHz, deg)
      - CM in p1 (MHz, deg)
-     - DM in hold (MHz, deg)
-     - CM over DM crossover in hold
+     - DM in hold, D = 0 (MHz, deg)
+     - DM in hold, D = +1 (MHz, deg)
+     - CM over DM crossover, D = 0 / D = +1
      - CM error 28 ns into hold (mV), worst step
    * - tt
-     - 22.9, 79.8
+     - 22.2, 79.8
+     - 21.6, 78.8
      - 39.2, 68.0
-     - 60.9, 80.1
-     - 0.375
-     - 0.44, high common mode
+     - 59.6, 80.5
+     - 59.6, 81.2
+     - 0.373 / 0.363
+     - 0.38, high common mode
    * - ss_cold
-     - 30.4, 82.1
+     - 29.6, 82.2
+     - 28.4, 81.2
      - 50.7, 67.5
-     - 66.1, 85.2
-     - 0.460
+     - 64.7, 85.7
+     - 64.8, 86.8
+     - 0.457 / 0.439
      - 0.39, high common mode
    * - ss_hot
-     - 27.6, 80.0
+     - 26.8, 80.1
+     - 25.7, 79.4
      - 46.6, 66.0
-     - 50.8, 83.1
-     - 0.542
-     - 0.45, high common mode
+     - 49.7, 83.4
+     - 49.7, 84.4
+     - 0.538 / 0.517
+     - 0.43, high common mode
    * - ff_hot
-     - 18.3, 79.9
+     - 17.8, 79.9
+     - 17.4, 78.9
      - 31.8, 68.0
-     - 55.4, 78.3
-     - 0.330
-     - 0.49, low common mode
+     - 54.2, 78.7
+     - 54.1, 79.2
+     - 0.329 / 0.321
+     - 0.64, low common mode
 
-Both states keep more than 60 degrees at every corner, and the common-mode
-error is at most 0.49 mV, inside the 1 mV of row cm_settling. The crossover
-ratio reaches 0.5 at ss_hot only. The landed circuit crossed over at 8.0 to
+Every state keeps more than 60 degrees at every corner, and the common-mode
+error is at most 0.64 mV (0.48 mV in the D = +1 step), inside the 1 mV of row
+cm_settling. The crossover ratio reaches 0.5 at ss_hot only, in both hold
+states; D = +1 lowers it by 0.01 to 0.02. The landed circuit crossed over at 8.0 to
 12.7 MHz in hold, against 45.7 to 58.9 MHz for the differential loop; the CMFB now
 steers the output sinks as well as the tail, and the output capacitors act in
 p1 only. The candidates that were tried and the one that reached 0.52 at tt
@@ -377,6 +391,109 @@ gives the worse of the two periods.
 Every figure is inside the plan's range. The shortest non-overlap, 0.71 ns,
 and the shortest lead, 0.54 ns, are both at ff_hot, which leaves 0.24 ns above
 the 0.3 ns floor of the lead.
+
+Residue mode
+------------
+
+In the residue mode the sub-converter decides the code when p1e falls and
+the reference switches take D Vref off the output in hold. The plan splits
+the 37.5 mV of redundancy into device mismatch (15 mV), sampling skew
+(10 mV), input common mode (5 mV for +-30 mV) and kickback and noise (5 mV),
+and asks for the decision to reach its switch enable at least 0.3 ns before
+p2 rises at 1 mV of overdrive, and for the comparators and ladder to draw at
+most 20 uA. The reference switches are the size of the hold switches
+(5/0.4 um NMOS and 10/0.3 um PMOS). The switch testbench
+(``scripts/run_block.sh switch_ron CORNER``) measures them at the two
+reference levels.
+
+.. list-table:: Reference switch on-resistance in kOhm
+   :header-rows: 1
+
+   * - Corner
+     - At vrefn (0.525 V)
+     - At vrefp (0.675 V)
+   * - tt
+     - 0.705
+     - 0.924
+   * - ss_cold
+     - 1.189
+     - 1.783
+   * - ss_hot
+     - 1.229
+     - 1.510
+   * - ff_hot
+     - 0.572
+     - 0.633
+
+The sub-converter's own testbench (``scripts/run_block.sh subadc CORNER``)
+drives it from the clock generator, loads each enable with two switches of
+the sampling network, and runs it with mdac high. It prints the average
+current from vdd over whole clock periods, the ladder current from the
+references, the ratio of the ladder's .noise output to that of its own
+resistance (1 means the kit's poly resistors make their thermal noise), the
+longest time from p1e falling to a ready node at 50 % over six levels (+100,
++60, 0, -20, -60 and -100 mV, at least 17.5 mV from a threshold), the
+slowest enable edge, and the shortest gap between one enable falling and
+another rising. The decision at 1 mV of overdrive is judged by
+subadc_thresholds below.
+
+.. list-table:: Sub-converter block figures
+   :header-rows: 1
+
+   * - Corner
+     - Supply (uA)
+     - Ladder (uA)
+     - Ladder noise ratio
+     - Decision (ns)
+     - Enable edge (ns)
+     - Enable gap (ns)
+   * - tt
+     - 14.5
+     - 2.29
+     - 0.999
+     - 0.62
+     - 0.29
+     - 0.62
+   * - ss_cold
+     - 12.6
+     - 1.73
+     - 0.994
+     - 0.86
+     - 0.39
+     - 0.73
+   * - ss_hot
+     - 13.6
+     - 2.11
+     - 0.996
+     - 0.88
+     - 0.42
+     - 0.84
+   * - ff_hot
+     - 17.6
+     - 3.44
+     - 1.003
+     - 0.48
+     - 0.25
+     - 0.57
+
+Every figure is inside its target: at most 17.6 uA from vdd against 20 uA,
+and at most 3.4 uA from the references against 4 uA. No code was wrong and
+no two enables were on at once in any of these runs.
+
+The stage benches of the residue mode were run at tt on this circuit with
+``signoff sim signoff/incline_hold.toml BENCH --corner tt --samples 0``:
+residue_transfer gave a residue error of 0.30 mV, an error step of 0.28 mV
+across the thresholds, no code error, thresholds of +35.7 and -35.8 mV found
+by its own search, an output common mode 8.4, 6.5 and 8.4 mV off 0.70 V for
+D = +1, 0 and -1, and 0.364 mA from vdd with the sub-converter running;
+residue_sine gave a largest residue of 99.76 % of Vref (before the phase of
+its sine was moved 1.7 degrees to keep every sample 4.5 degrees off a peak);
+subadc_thresholds gave a threshold error of 1.75 mV, a common-mode move of
+1.75 mV and a decision slack of 0.62 ns. The other corners of these benches
+were not measured in a finished run yet. With mismatch, subadc_thresholds was
+run by hand on the sub-converter before its clock gate (ten samples at tt,
+threshold error 2.75 to 11 mV, decision slack 0.62 to 0.69 ns, common-mode
+move 1.25 to 1.75 mV), and the budget of 15 mV for mismatch holds there.
 
 Crossings of process, supply and temperature
 --------------------------------------------

@@ -1,6 +1,15 @@
 # incline-hold
 
-incline-hold is a fully differential switched-capacitor sample-and-amplify stage with a gain of two, on IHP SG13G2 with sg13_lv devices and cap_cmim capacitors. It is the first residue stage of a 7-bit pipeline ADC. It samples a 0.3 V peak-to-peak differential input around 0.6 V at 16 MS/s and holds twice that input, at a 0.70 V output common mode, 28 ns into every hold phase. It runs from 1.14 to 1.26 V and 0 to 85 C, and draws 0.35 mA at typical (row supply_current, 0.352 mA in `signoff run signoff/incline_hold.toml`).
+incline-hold is a fully differential switched-capacitor sample-and-amplify stage on IHP SG13G2 with sg13_lv devices and cap_cmim capacitors. It is the first residue stage of a 7-bit pipeline ADC. It samples a 0.3 V peak-to-peak differential input around 0.6 V at 16 MS/s and holds its output, at a 0.70 V output common mode, 28 ns into every hold phase. It runs from 1.14 to 1.26 V and 0 to 85 C.
+
+The stage has two modes, chosen by the mdac pin:
+
+| Mode | mdac | Held output | Code on dhi, dlo |
+|---|---|---|---|
+| gain of two | 0 | 2 vin | forced to D = 0 (dhi low, dlo high) |
+| residue (1.5-bit MDAC) | vdd | 2 vin - D Vref, within +-Vref | D = dhi + dlo - 1, valid through hold |
+
+Here vin is the differential input and Vref = vrefp - vrefn = 0.15 V. In the residue mode a 1.5-bit sub-converter resolves the input into D = +1 above +37.5 mV, D = -1 below -37.5 mV and D = 0 between, and the stage subtracts D Vref, so its output stays inside the next stage's 0.3 V peak-to-peak input range. Every row of the specification is judged in the gain-of-two mode, and the residue mode has rows of its own.
 
 Its amplifier is an NMOS-input folded-cascode OTA with regulated cascodes on both sides. The NMOS cascodes have single-device boosters. The PMOS cascodes have folded boosters that hold each folding node on vfold, the drain of a replica of the folding source in the bias block, so the sources can run close to triode and leave the headroom at the top of the swing to the cascodes. The output common mode is set by triode common-mode feedback: each output is sensed on an NMOS device in triode, the two sense devices together match a reference device of their combined width on vocm, and their common node is the source of both the input-pair tail (60 uA) and the two output sinks (30 uA each). The tail and the sinks carry their reference currents (icm, 60 uA, and half of it) when the output common mode equals vocm, and the loop steers all 120 uA.
 
@@ -11,8 +20,10 @@ Its amplifier is an NMOS-input folded-cascode OTA with regulated cascodes on bot
  inp --+--[TG]-- Cs+ bottom --||-- xp --+--[TG]-- vcmi
        +--[TG]-- Cf+ bottom --||--------+
                                         |
-   p2: Cs+ bottom --[TG]-- Cs- bottom   +--> ota_core (OTA + CMFB) --> outp --> next stage
-   p2: Cf+ bottom --[TG]-- outp               sensep <-- outp
+   ezero:  Cs+ bottom --[TG]-- Cs- bottom +--> ota_core (OTA + CMFB) --> outp --> next stage
+   eplus:  Cs+ bottom --[TG]-- vrefp       sensep <-- outp
+   eminus: Cs+ bottom --[TG]-- vrefn
+   p2:     Cf+ bottom --[TG]-- outp
                                               p1: outp --[TG]-- outn
                                               p1: outp --||-- 200 fF --[N]-- vss
 
@@ -21,21 +32,25 @@ Its amplifier is an NMOS-input folded-cascode OTA with regulated cascodes on bot
  clk  --> clockgen --> p1 p1b p1e p1eb p2 p2b
  iref --> bias     --> vbn vbp vbpc vfold vcmi icm
  vocm --> CMFB reference device
+ inp, inn, vrefp, vrefn, mdac, p1e, p2 --> subadc --> dhi dlo, ezero eplus eminus
 ```
 
-During p1 both capacitors of each side track the input while their top plates sit at vcmi. The top-plate switches open first, on p1e. During p2 each Cf is flipped around to its own output and the two Cs bottom plates are shorted, which gives (Cs + Cf) / Cf = 2. The outputs are shorted during p1, so every hold starts from zero differential output. In p1 each output also carries 200 fF to vss, which keeps the common-mode loop stable while Cf and the next stage are away, and which an NMOS switch drops in hold so that it does not slow either loop there.
+During p1 both capacitors of each side track the input while their top plates sit at vcmi. The top-plate switches open first, on p1e. During p2 each Cf is flipped around to its own output. In the gain-of-two mode, and for D = 0, the two Cs bottom plates are shorted, which gives (Cs + Cf) / Cf = 2. For D = +1 the Cs+ plate goes to vrefp and the Cs- plate to vrefn, and for D = -1 the reverse, which takes D Vref Cs / Cf off the output.
+
+The sub-converter's two comparators latch when p1e falls, at the instant the top plates open, so the code and the sampled charge see the same input. Each comparator compares the input pair with a pair of taps of a 3:2:3 poly-resistor ladder between vrefp and vrefn. A decision sets a latch only once one output has left the other clearly, and each enable is p2 AND a decode term that needs a qualified decision from both comparators. Until both have decided the Cs bottom plates float and keep their charge, so a late decision costs settling time but never a wrong code mid-hold, and the three enables never overlap. With mdac low the comparators are held in reset and only the short closes, on p2. The outputs are shorted during p1, so every hold starts from zero differential output. In p1 each output also carries 200 fF to vss, which keeps the common-mode loop stable while Cf and the next stage are away, and which an NMOS switch drops in hold so that it does not slow either loop there.
 
 | Block | File | Ports |
 |---|---|---|
-| Stage (top) | `spice/incline_hold.spice` | vdd vss inp inn outp outn clk iref vocm |
+| Stage (top) | `spice/incline_hold.spice` | vdd vss inp inn outp outn clk iref vocm mdac vrefp vrefn dhi dlo |
 | Core (OTA with CMFB, drawn) | `spice/ota_core.spice` | vdd vss xp xn outp outn sensep sensen vocm vbp vbpc vfold vbn icm |
 | OTA | `spice/ota.spice` | vdd vss xp xn outp outn tail sinkp sinkn vbp vbpc vfold vbn |
 | CMFB | `spice/cmfb.spice` | vdd vss sensep sensen vocm tail sinkp sinkn icm |
 | Bias | `spice/bias.spice` | vdd vss iref vbn vbp vbpc vfold vcmi icm |
-| Sampling network | `spice/sampling.spice` | vdd vss inp inn xp xn outp outn vcmi p1 p1b p1e p1eb p2 p2b |
+| Sampling network | `spice/sampling.spice` | vdd vss inp inn xp xn outp outn vcmi vrefp vrefn p1 p1b p1e p1eb p2 p2b rst rstb ezero ezerob eplus eplusb eminus eminusb |
+| Sub-converter | `spice/subadc.spice` | vdd vss inp inn vrefp vrefn mdac p1e p1eb p2 p2b dhi dlo ezero ezerob eplus eplusb eminus eminusb |
 | Clock generator | `spice/clockgen.spice` | vdd vss clk p1 p1b p1e p1eb p2 p2b |
 
-The core's sense ports are joined to its outputs in the top cell. They are separate ports so that a testbench can break the common-mode loop outside the drawn cell. You drive vocm with 0.70 V from the ADC's reference generator and sink 10 uA into iref.
+The core's sense ports are joined to its outputs in the top cell. They are separate ports so that a testbench can break the common-mode loop outside the drawn cell. You drive vocm with 0.70 V from the ADC's reference generator and sink 10 uA into iref. You drive vrefp with 0.675 V and vrefn with 0.525 V from the same reference generator (every testbench feeds each through 50 Ohm), and mdac with 0 or vdd. The sampling network's output reset switch has its own control (rst, rstb), which the top cell ties to p1. The sub-converter's p1eb and p2b ports reach no device inside it.
 
 ## Layout
 
@@ -47,48 +62,60 @@ The rows run from bottom to top: the CMFB sense devices interdigitated with thei
 
 ## Results
 
-The stage is judged by `signoff run signoff/incline_hold.toml`, the run that CI makes, with the OTA core extracted from its layout (capacitance only) and the bias, sampling network and clock generator as schematics. Every bench that simulates the stage loads it with a next stage whose outputs hold a seeded pseudo-random residue (within +-0.15 V differential, a new level at each of its holds), so that every hold starts from a load that held something. The typical column is tt without mismatch, except where the row is taken over mismatch samples. The worst is over the four corners (tt, ss_cold and ss_hot at 1.14 V, ff_hot at 1.26 V) and, where the row says so, over ten mismatch samples. The margin is the distance of the worst figure from the limit. signoff's own table labels each row "on the schematic" and names bias, sampling and clockgen as simulated without a layout; the netlists of that run hold the extracted core.
+The stage is judged by `signoff run signoff/incline_hold.toml`, the run that CI makes, with the OTA core extracted from its layout (capacitance only) and the bias, sampling network, clock generator and sub-converter as schematics. Every bench that simulates the stage loads it with a next stage whose outputs hold a seeded pseudo-random residue (within +-0.15 V differential, a new level at each of its holds), so that every hold starts from a load that held something. The benches of the specification's rows tie mdac low. The typical column is tt without mismatch, except where the row is taken over mismatch samples. The worst is over the four corners (tt, ss_cold and ss_hot at 1.14 V, ff_hot at 1.26 V) and, where the row says so, over ten mismatch samples. The margin is the distance of the worst figure from the limit. signoff's own table labels each row "on the schematic"; the netlists of the run hold the extracted core.
 
-The last CI run ended SIGNOFF OPEN for the stage: every locked row is met, and the three items that are not are listed in `signoff/pending` (rows unexplained_ratio and settling_ratio, which judge the model, and the common-mode crossover ratio). The drawn core ended SIGNOFF PASS. SIGNOFF OPEN is not a sign-off.
+The figures below come from the first whole run with the residue mode, `.ci/run` in a clean clone of commit 818f2bd with an empty HOME, read from its run folders. That run did not finish within the working session: it had run every bench of the specification's rows when its figures were taken, and the residue benches, the planted faults and the drawn core's configuration were still running. Its model_agreement stopped at ff_hot on a warning that ngspice recovers from, which the model's run check now passes (`model/agreement.py`); the ff_hot figures of model_agreement come from `signoff sim signoff/incline_hold.toml model_agreement --corner ff_hot --samples 0` after that change. Rows marked "tt run" were taken from a single `signoff sim` at tt and their other corners were not measured in a finished run. No run has yet ended SIGNOFF PASS or SIGNOFF OPEN with the residue mode, and SIGNOFF OPEN is not a sign-off in any case.
 
 | Row | Limit | Bench | Typical (tt) | Worst, where | Margin | Core |
 |---|---|---|---|---|---|---|
 | function_typical, hold-sample error | at most 0.39 % | stage_transfer | 0.024 % | 0.024 %, tt | 0.366 % | extracted |
-| function, hold-sample error | at most 0.39 % | stage_transfer | 0.024 % | 0.051 %, ff_hot | 0.339 % | extracted |
-| gain_error, with mismatch | at most 0.5 % | stage_transfer, 10 samples a corner | 0.084 % (worst of 10), 0.020 % without mismatch | 0.128 %, ff_hot sample 4 | 0.372 % | extracted |
-| settling, 28 ns into hold, worst of four steps | at most 0.39 % | stage_step | 0.0016 % | 0.034 %, ff_hot | 0.356 % | extracted |
-| supply_rejection, worst sample and level | at least 46 dB | stage_ripple, 10 samples at tt | 54.8 to 68.7 dB | 54.8 dB, tt sample 9, +150 mV | 8.8 dB | extracted |
-| dm_phase_margin | at least 60 deg | loop_dm | 80.1 deg | 78.3 deg, ff_hot | 18.3 deg | extracted |
-| cm_phase_margin, lower of hold and p1 | at least 50 deg | loop_cm | 68.0 deg | 66.0 deg, ss_hot (p1) | 16.0 deg | extracted |
-| output_cm | at most 40 mV | stage_transfer | 10.7 mV | 17.1 mV, ff_hot | 22.9 mV | extracted |
-| input_noise, .noise estimate plus kT/C | at most 0.5 mV | stage_noise | 0.276 mV | 0.326 mV, ff_hot | 0.174 mV | extracted |
+| function, hold-sample error | at most 0.39 % | stage_transfer | 0.024 % | 0.047 %, ff_hot | 0.343 % | extracted |
+| gain_error, with mismatch | at most 0.5 % | stage_transfer, 10 samples a corner | 0.138 % (worst of 10), 0.022 % without mismatch | 0.177 %, ff_hot sample 9 | 0.323 % | extracted |
+| settling, 28 ns into hold, worst of five steps | at most 0.39 % | stage_step | 0.0021 % | 0.035 %, ff_hot | 0.355 % | extracted |
+| supply_rejection, worst sample and level | at least 46 dB | stage_ripple, 10 samples at tt | 52.7 dB (worst of 10) | 52.7 dB, tt sample 9 | 6.7 dB | extracted |
+| dm_phase_margin, lower of D = 0 and D = +1 | at least 60 deg | loop_dm | 80.5 deg | 78.7 deg, ff_hot | 18.7 deg | extracted |
+| cm_phase_margin, lowest of hold (D = 0, D = +1) and p1 | at least 50 deg | loop_cm | 68.0 deg | 66.0 deg, ss_hot (p1) | 16.0 deg | extracted |
+| output_cm | at most 40 mV | stage_transfer | 10.8 mV | 17.2 mV, ff_hot | 22.8 mV | extracted |
+| input_noise, .noise estimate plus kT/C | at most 0.5 mV | stage_noise | 0.275 mV | 0.325 mV, ff_hot | 0.175 mV | extracted |
 | supply_current (tt only) | at most 0.6 mA | stage_transfer | 0.352 mA | 0.352 mA, tt | 0.248 mA | extracted |
 | cmfb_triode, sense-device triode margin | at least 0 mV | cmfb_triode | 179 mV | 123 mV, ss_cold | 123 mV | extracted |
 | startup, supply ramp to first good hold | at most 3 us | stage_startup | 0.82 us | 0.95 us, ss_hot | 2.05 us | extracted |
-| model_agreement, model against transistors | at most 0.1 % | model_agreement | 0.0025 % | 0.022 %, ff_hot | 0.078 % | model against extracted |
-| settling_stretch | at most 0.1 % | stage_step | 0.0016 % | 0.034 %, ff_hot | 0.066 % | extracted, met (stretch) |
-| supply_rejection_stretch | at least 60 dB | stage_ripple, 10 samples at tt | 54.8 to 68.7 dB | 54.8 dB, tt sample 9 | -5.2 dB | extracted, missed (stretch, gates nothing) |
+| model_agreement, model against transistors | at most 0.1 % | model_agreement | MODEL_TT | MODEL_WORST | MODEL_MARGIN | model against extracted |
+| settling_stretch | at most 0.1 % | stage_step | 0.0021 % | 0.035 %, ff_hot | 0.065 % | extracted, met (stretch) |
+| supply_rejection_stretch | at least 60 dB | stage_ripple, 10 samples at tt | 52.7 dB (worst of 10) | 52.7 dB, tt sample 9 | -7.3 dB | extracted, missed (stretch, gates nothing) |
 | local_loop_margin (own) | at least 60 deg | local_loops | 66.9 deg | 64.9 deg, ff_hot | 4.9 deg | schematic copies |
-| output_cm_mismatch (own) | at most 40 mV | stage_transfer, 10 samples a corner | 14.4 mV (worst of 10) | 21.1 mV, ff_hot sample 5 | 18.9 mV | extracted |
-| cm_settling (own) | at most 1 mV | stage_step, four steps | 0.44 mV | 0.49 mV, ff_hot | 0.51 mV | extracted |
-| supply_rejection_corners (own) | at least 46 dB | stage_ripple, 10 samples a corner | 54.8 dB (worst of 10) | 52.1 dB, ss_hot sample 9, +150 mV | 6.1 dB | extracted |
-| unexplained_ratio (own) | at most 0.25 | model_agreement | 0.103 | 0.526, ss_cold | -0.276 | model against extracted, missed, in `signoff/pending` |
-| settling_ratio (own) | 0.5 to 2 | model_agreement | 0.134 | 0.0128, ff_hot | -0.487 | model against extracted, missed, in `signoff/pending` |
-| coupling_symmetry (own, core) | at most 0.5 fF | coupling_symmetry | 0.206 fF | 0.206 fF, sensep and sensen to vocm | 0.294 fF | extracted, corners do not apply |
+| output_cm_mismatch (own) | at most 40 mV | stage_transfer, 10 samples a corner | 14.6 mV (worst of 10) | 19.9 mV, ff_hot sample 6 | 20.1 mV | extracted |
+| cm_settling (own), worst of five steps | at most 1 mV | stage_step | 0.38 mV | 0.64 mV, ff_hot | 0.36 mV | extracted |
+| supply_rejection_corners (own) | at least 46 dB | stage_ripple, 10 samples a corner | 52.7 dB (worst of 10) | 50.0 dB, ss_hot sample 9 | 4.0 dB | extracted (ff_hot: 3 of 10 samples when taken) |
+| unexplained_ratio (own) | at most 0.25 | model_agreement | UNEXPLAINED_TT | UNEXPLAINED_WORST | | model against extracted, in `signoff/pending` |
+| settling_ratio (own) | 0.5 to 2 | model_agreement | SETTLING_TT | SETTLING_WORST | | model against extracted, in `signoff/pending` |
+| residue_error (own), residue mode | at most 2.34 mV | residue_transfer | 0.30 mV | tt run | | extracted |
+| residue_step (own) | at most 2.34 mV | residue_transfer | 0.28 mV | tt run | | extracted |
+| code_errors (own) | 0 | residue_transfer | 0 | tt run | | extracted |
+| residue_range (own) | at most 100 % of Vref | residue_sine | 99.76 % (with the sine's earlier phase) | tt run | | extracted |
+| threshold_error (own), with mismatch | at most 15 mV | subadc_thresholds, 10 samples a corner | 11 mV (worst of 10, by hand, before the clock gate) | not measured on this commit | | schematic |
+| threshold_error_nominal (own) | at most 15 mV | subadc_thresholds | 1.75 mV | tt run | | schematic |
+| decision_slack (own) | at least 0.3 ns | subadc_thresholds | 0.62 ns | tt run | | schematic |
+| threshold_cm_shift (own) | at most 5 mV | subadc_thresholds, 10 samples a corner | 1.75 mV (worst of 10, by hand, before the clock gate) | not measured on this commit | | schematic |
+| coupling_symmetry (own, core) | at most 0.5 fF | coupling_symmetry | 0.206 fF | 0.206 fF, sensep and sensen to vocm | 0.294 fF | extracted, corners do not apply (last finished run, before the residue mode) |
 
 The rows marked own are the project's, added by its design reviews. The noise figure is an estimate from .noise in hold plus sampled kT/C at the corner's capacitance, because ngspice has no periodic noise analysis and its devices are silent in transient. local_loop_margin breaks each loop in device copies of the schematic, because the booster loops lie inside the drawn cell and cannot be broken in its extraction. stage_transfer also prints memory_pct, the largest change of a hold sample's error between two staircase runs whose next-stage residues are negatives of each other: 0.00011 % at tt and at most 0.00044 % at ff_hot, so the residue that the next stage holds moves a hold sample by under 3 uV. settling_ratio's figure at ss_hot is 0.503, inside its range; its worst is the one furthest outside.
 
 The drawn core alone is judged by `signoff run signoff/ota_core.toml` (kind analog): DRC, LVS (55 devices), extraction, the amplifier loop margin on the extracted core at every corner (80.1 deg at tt, 78.3 deg at worst at ff_hot, against 60 deg) and coupling_symmetry, which ended SIGNOFF PASS.
 
-Each configuration plants faults that its checks must catch. `tests/faults/cmfb_reference_width.patch` draws the CMFB reference device at 9.6 um, the combined width of the two sense devices, in both the schematic and the layout, so LVS still matches and the output common mode settles well above vocm. Row output_cm catches it. `tests/faults/feedback_capacitor_size.patch` draws both feedback capacitors at 140 fF, which moves the model's capacitor ratio from 2.00 to 2.07 (model_agreement at tt on the patched copy, run once by hand with `signoff sim`), and row function catches it. `tests/faults/input_finger_crossed.patch` wires one finger of the input cross-quad to the other side's drain, and LVS catches it.
+Each configuration plants faults that its checks must catch. `tests/faults/cmfb_reference_width.patch` draws the CMFB reference device at 9.6 um, the combined width of the two sense devices, in both the schematic and the layout, so LVS still matches and the output common mode settles well above vocm. Row output_cm catches it. `tests/faults/feedback_capacitor_size.patch` draws both feedback capacitors at 140 fF, which moves the model's capacitor ratio from 2.00 to 2.07 (model_agreement at tt on the patched copy, run once by hand with `signoff sim`), and row function catches it. `tests/faults/input_finger_crossed.patch` wires one finger of the input cross-quad to the other side's drain, and LVS catches it. `tests/faults/reference_enables_crossed.patch` crosses the D = +1 and D = -1 enables at the stage's top, so the stage adds Vref where it should take it off while every code stays right, and row residue_step catches it.
 
 ![Stage transfer at tt](doc/plots/stage_transfer_tt.png)
 
 The plot shows the differential output over the full-scale staircase at tt with its hold samples, made by `make plot`.
 
+![Residue transfer at tt](doc/plots/residue_transfer_tt.png)
+
+The residue plot shows the hold samples of residue_transfer at tt against the input, coloured by the code that dhi and dlo gave, over the ideal sawtooth. The four samples beside the thresholds sit within 0.1 mV of the thresholds that the bench's own search found (+35.7 and -35.8 mV), and decided either code. It was made by `make plot-residue` (`signoff sim signoff/incline_hold.toml residue_transfer --corner tt --samples 0`).
+
 ## Model
 
-A Python model of the stage (`model/`) gives the settled hold output from the finite gain of the OTA across its swing, two-pole settling with slewing, the output common mode that is still recovering at the hold instant, the top-plate offset, capacitor mismatch, kT/C and each corner's own supply coupling. The bench model_agreement fits its parameters at each corner from the OTA, capacitance, loop and common-mode runs on the extracted core and compares it with the stage's staircase and step transients. It explains most of the transistors' hold error at tt and ss_hot, but not at ss_cold and ff_hot, and it settles faster than the transistors (`doc/failures/model-unexplained-corners.md`, `doc/failures/model-settling-tail.md`). The datasheet, `doc/datasheet.md`, gives its parameters, the error budget, the coherent spectra with supply ripple (`make spectra`) and the integral nonlinearity (`make linearity`).
+A Python model of the stage (`model/`) gives the settled hold output from the finite gain of the OTA across its swing, two-pole settling with slewing, the output common mode that is still recovering at the hold instant, the top-plate offset, capacitor mismatch, kT/C and each corner's own supply coupling. In the residue mode it decides the code from the thresholds that subadc_thresholds finds at the corner, takes D Vref Cs / Cf off the charge, and takes the output common mode of each code from residue-mode holds of model_common. The bench model_agreement fits its parameters at each corner from the OTA, capacitance, loop, sub-converter and common-mode runs on the extracted core and compares it with the stage's staircase and step transients, and with the residue staircase of residue_transfer (printed, not a row). It explains most of the transistors' hold error at tt and ss_hot, but not at ss_cold and ff_hot, and it settles faster than the transistors (`doc/failures/model-unexplained-corners.md`, `doc/failures/model-settling-tail.md`). The datasheet, `doc/datasheet.md`, gives its parameters, the error budget, the coherent spectra with supply ripple (`make spectra`), the integral nonlinearity (`make linearity`) and the 7-bit converter that the stage feeds (`make converter`).
 
 ## Commands
 
@@ -112,6 +139,9 @@ make plot
 | `make block BLOCK=ota_core CORNER=tt` | runs a block testbench on the schematic |
 | `make switch-ron` | runs the switch on-resistance testbench at the four corners |
 | `make crossings` | runs the crossings of process, supply and temperature (not part of CI) |
+| `make plot-residue` | runs the residue staircase at tt and writes `doc/plots/residue_transfer_tt.png` |
+| `make block BLOCK=subadc CORNER=tt` | runs the sub-converter's own testbench on the schematic |
+| `make converter` | runs the 7-bit pipeline that the stage feeds, from the model and the last sign-off run (not part of CI) |
 | `make spectra` | runs the model's coherent spectra with supply ripple from the last sign-off run and writes `doc/plots/output_spectrum_tt.png` |
 | `make linearity` | runs the model's integral nonlinearity from the last sign-off run |
 | `make budget` | prints the model's parameters and error budget from the last sign-off run |

@@ -1,6 +1,8 @@
 # incline-hold datasheet
 
-incline-hold is a fully differential switched-capacitor stage with a gain of two, on IHP SG13G2. You place it as the first residue stage of a 7-bit pipeline ADC. It samples a 0.3 V peak-to-peak differential input at 16 MS/s with bottom-plate sampling onto 150 fF cap_cmim capacitors and, in the following hold phase, drives twice that input onto the next stage's sampling capacitors at a 0.70 V output common mode. The amplifier is an NMOS-input folded-cascode OTA with regulated cascodes, and its output common mode is held by triode common-mode feedback: each output is sensed on an NMOS device in triode, the two sense devices together match a reference device of their combined width on vocm, and their common node steers both the input-pair tail and the two output sinks.
+incline-hold is a fully differential switched-capacitor stage on IHP SG13G2 with two modes: a gain of two, and the residue mode of a 1.5-bit MDAC. You place it as the first residue stage of a 7-bit pipeline ADC. It samples a 0.3 V peak-to-peak differential input at 16 MS/s with bottom-plate sampling onto 150 fF cap_cmim capacitors and, in the following hold phase, drives twice that input onto the next stage's sampling capacitors at a 0.70 V output common mode. The amplifier is an NMOS-input folded-cascode OTA with regulated cascodes, and its output common mode is held by triode common-mode feedback: each output is sensed on an NMOS device in triode, the two sense devices together match a reference device of their combined width on vocm, and their common node steers both the input-pair tail and the two output sinks.
+
+In the residue mode (mdac at vdd) a 1.5-bit sub-converter resolves the sampled input vin into D = +1 above +37.5 mV, D = 0 between and D = -1 below -37.5 mV, the Cs bottom plates go to the references in hold for D = +-1, and the stage holds 2 vin - D Vref with Vref = 0.15 V, which stays within +-Vref for any threshold error up to 37.5 mV. Every row of the specification is judged in the gain-of-two mode.
 
 Every hold sample is valid 28 ns after the hold phase begins. The figures below hold from 1.14 to 1.26 V and from 0 to 85 C.
 
@@ -15,6 +17,9 @@ Every hold sample is valid 28 ns after the hold phase begins. The figures below 
 | clk | input | 0 V and vdd, 16 MHz | high for sampling (p1), low for hold (p2); 1 ns edges through 50 Ohm |
 | iref | bias | 10 uA | sink 10 uA into the pin from the ADC's bias generator |
 | vocm | input | 0.70 V | gate of the CMFB reference device only, so it draws no DC current |
+| mdac | input | 0 or vdd | vdd selects the residue mode; 0 keeps the gain-of-two stage with D forced to 0 and the comparators held in reset |
+| vrefp, vrefn | reference | 0.675 V and 0.525 V | from the ADC's reference generator, through 50 Ohm in every testbench; the ladder draws 2.3 uA and each Cs plate about 10 fC a hold |
+| dhi, dlo | output | 0 or vdd | thermometer code, valid from the decision through hold: dhi above +37.5 mV, dlo above -37.5 mV, D = dhi + dlo - 1; 10 fF load in every testbench |
 
 The outputs are shorted together during sampling, so every hold starts from zero differential output. During sampling each output also carries 200 fF to vss, which the stage drops in hold. The clock generator makes the two phases with 0.7 to 1.3 ns of non-overlap and lets the top-plate switches open 0.5 to 0.75 ns before the input switches (`doc/design_notes.rst`, clock generator table).
 
@@ -31,35 +36,46 @@ Mismatch is run at every corner with ten fixed seeds for supply rejection, gain 
 
 ## Performance
 
-Every figure in this table comes from one run of `signoff run signoff/incline_hold.toml` (the run that CI makes), unless the run column names another. In that run the OTA core is extracted from its drawn layout (capacitance only), and the bias generator, sampling network and clock generator are schematics with estimated junction areas and wire loads. The typical column is tt without mismatch unless the row is taken over mismatch samples. The worst figure is over the four corners and, where the row asks for it, over the mismatch samples.
+In the runs below the OTA core is extracted from its drawn layout (capacitance only), and the bias generator, sampling network, clock generator and sub-converter are schematics with estimated junction areas and wire loads. The typical column is tt without mismatch unless the row is taken over mismatch samples. The worst figure is over the four corners and, where the row asks for it, over the mismatch samples.
 
-| Row | Limit | Typical (tt) | Worst, where | Margin | Circuit | Run |
+The figures below come from the first whole run with the residue mode, `.ci/run` in a clean clone of commit 818f2bd with an empty HOME, read from its run folders. That run did not finish within the working session: it had run every bench of the specification's rows when its figures were taken, and the residue benches, the planted faults and the drawn core's configuration were still running. Its model_agreement stopped at ff_hot on a warning that ngspice recovers from, which the model's run check now passes (`model/agreement.py`); the ff_hot figures of model_agreement come from `signoff sim signoff/incline_hold.toml model_agreement --corner ff_hot --samples 0` after that change. Rows marked "tt run" were taken from a single `signoff sim` at tt and their other corners were not measured in a finished run. No run has yet ended SIGNOFF PASS or SIGNOFF OPEN with the residue mode, and SIGNOFF OPEN is not a sign-off in any case.
+
+| Row | Limit | Bench | Typical (tt) | Worst, where | Margin | Core |
 |---|---|---|---|---|---|---|
-| function_typical, hold-sample error | at most 0.39 % | 0.024 % | 0.024 %, tt | 0.366 % | extracted core | stage |
-| function, hold-sample error | at most 0.39 % | 0.024 % | 0.051 %, ff_hot | 0.339 % | extracted core | stage |
-| gain_error, with mismatch | at most 0.5 % | 0.084 % (worst of 10) | 0.128 %, ff_hot sample 4 | 0.372 % | extracted core | stage |
-| settling, 28 ns into hold, worst of four steps | at most 0.39 % | 0.0016 % | 0.034 %, ff_hot | 0.356 % | extracted core | stage |
-| supply_rejection, worst sample | at least 46 dB | 54.8 to 68.7 dB | 54.8 dB, tt sample 9 | 8.8 dB | extracted core | stage |
-| dm_phase_margin | at least 60 deg | 80.1 deg | 78.3 deg, ff_hot | 18.3 deg | extracted core | stage |
-| cm_phase_margin | at least 50 deg | 68.0 deg | 66.0 deg, ss_hot | 16.0 deg | extracted core | stage |
-| output_cm | at most 40 mV | 10.7 mV | 17.1 mV, ff_hot | 22.9 mV | extracted core | stage |
-| input_noise, estimate | at most 0.5 mV | 0.276 mV | 0.326 mV, ff_hot | 0.174 mV | extracted core | stage |
-| supply_current (tt only) | at most 0.6 mA | 0.352 mA | 0.352 mA, tt | 0.248 mA | extracted core | stage |
-| cmfb_triode, sense-device margin | at least 0 mV | 179 mV | 123 mV, ss_cold | 123 mV | extracted core | stage |
-| startup | at most 3 us | 0.82 us | 0.95 us, ss_hot | 2.05 us | extracted core | stage |
-| model_agreement | at most 0.1 % | 0.0025 % | 0.022 %, ff_hot | 0.078 % | model against the extracted core | stage |
-| local_loop_margin (own row) | at least 60 deg | 66.9 deg | 64.9 deg, ff_hot | 4.9 deg | schematic copies | stage |
-| output_cm_mismatch (own row) | at most 40 mV | 14.4 mV (worst of 10) | 21.1 mV, ff_hot sample 5 | 18.9 mV | extracted core | stage |
-| cm_settling (own row) | at most 1 mV | 0.44 mV | 0.49 mV, ff_hot | 0.51 mV | extracted core | stage |
-| supply_rejection_corners (own row) | at least 46 dB | 54.8 dB (worst of 10) | 52.1 dB, ss_hot sample 9 | 6.1 dB | extracted core | stage |
-| unexplained_ratio (own row) | at most 0.25 | 0.103 | 0.526, ss_cold | missed by 0.276, open | model against the extracted core | stage |
-| settling_ratio (own row) | 0.5 to 2 | 0.134 | 0.0128, ff_hot | missed, open | model against the extracted core | stage |
-| settling_stretch (stretch) | at most 0.1 % | 0.0016 % | 0.034 %, ff_hot | 0.066 % | extracted core | stage |
-| supply_rejection_stretch (stretch) | at least 60 dB | 54.8 to 68.7 dB | 54.8 dB, tt sample 9 | missed by 5.2 dB | extracted core | stage |
-| dm_phase_margin of the core alone | at least 60 deg | 80.1 deg | 78.3 deg, ff_hot | 18.3 deg | extracted core | core |
-| coupling_symmetry (own row) | at most 0.5 fF | 0.206 fF | 0.206 fF, sensep and sensen to vocm | 0.294 fF | extracted core | core |
+| function_typical, hold-sample error | at most 0.39 % | stage_transfer | 0.024 % | 0.024 %, tt | 0.366 % | extracted |
+| function, hold-sample error | at most 0.39 % | stage_transfer | 0.024 % | 0.047 %, ff_hot | 0.343 % | extracted |
+| gain_error, with mismatch | at most 0.5 % | stage_transfer, 10 samples a corner | 0.138 % (worst of 10), 0.022 % without mismatch | 0.177 %, ff_hot sample 9 | 0.323 % | extracted |
+| settling, 28 ns into hold, worst of five steps | at most 0.39 % | stage_step | 0.0021 % | 0.035 %, ff_hot | 0.355 % | extracted |
+| supply_rejection, worst sample and level | at least 46 dB | stage_ripple, 10 samples at tt | 52.7 dB (worst of 10) | 52.7 dB, tt sample 9 | 6.7 dB | extracted |
+| dm_phase_margin, lower of D = 0 and D = +1 | at least 60 deg | loop_dm | 80.5 deg | 78.7 deg, ff_hot | 18.7 deg | extracted |
+| cm_phase_margin, lowest of hold (D = 0, D = +1) and p1 | at least 50 deg | loop_cm | 68.0 deg | 66.0 deg, ss_hot (p1) | 16.0 deg | extracted |
+| output_cm | at most 40 mV | stage_transfer | 10.8 mV | 17.2 mV, ff_hot | 22.8 mV | extracted |
+| input_noise, .noise estimate plus kT/C | at most 0.5 mV | stage_noise | 0.275 mV | 0.325 mV, ff_hot | 0.175 mV | extracted |
+| supply_current (tt only) | at most 0.6 mA | stage_transfer | 0.352 mA | 0.352 mA, tt | 0.248 mA | extracted |
+| cmfb_triode, sense-device triode margin | at least 0 mV | cmfb_triode | 179 mV | 123 mV, ss_cold | 123 mV | extracted |
+| startup, supply ramp to first good hold | at most 3 us | stage_startup | 0.82 us | 0.95 us, ss_hot | 2.05 us | extracted |
+| model_agreement, model against transistors | at most 0.1 % | model_agreement | MODEL_TT | MODEL_WORST | MODEL_MARGIN | model against extracted |
+| settling_stretch | at most 0.1 % | stage_step | 0.0021 % | 0.035 %, ff_hot | 0.065 % | extracted, met (stretch) |
+| supply_rejection_stretch | at least 60 dB | stage_ripple, 10 samples at tt | 52.7 dB (worst of 10) | 52.7 dB, tt sample 9 | -7.3 dB | extracted, missed (stretch, gates nothing) |
+| local_loop_margin (own) | at least 60 deg | local_loops | 66.9 deg | 64.9 deg, ff_hot | 4.9 deg | schematic copies |
+| output_cm_mismatch (own) | at most 40 mV | stage_transfer, 10 samples a corner | 14.6 mV (worst of 10) | 19.9 mV, ff_hot sample 6 | 20.1 mV | extracted |
+| cm_settling (own), worst of five steps | at most 1 mV | stage_step | 0.38 mV | 0.64 mV, ff_hot | 0.36 mV | extracted |
+| supply_rejection_corners (own) | at least 46 dB | stage_ripple, 10 samples a corner | 52.7 dB (worst of 10) | 50.0 dB, ss_hot sample 9 | 4.0 dB | extracted (ff_hot: 3 of 10 samples when taken) |
+| unexplained_ratio (own) | at most 0.25 | model_agreement | UNEXPLAINED_TT | UNEXPLAINED_WORST | | model against extracted, in `signoff/pending` |
+| settling_ratio (own) | 0.5 to 2 | model_agreement | SETTLING_TT | SETTLING_WORST | | model against extracted, in `signoff/pending` |
+| residue_error (own), residue mode | at most 2.34 mV | residue_transfer | 0.30 mV | tt run | | extracted |
+| residue_step (own) | at most 2.34 mV | residue_transfer | 0.28 mV | tt run | | extracted |
+| code_errors (own) | 0 | residue_transfer | 0 | tt run | | extracted |
+| residue_range (own) | at most 100 % of Vref | residue_sine | 99.76 % (with the sine's earlier phase) | tt run | | extracted |
+| threshold_error (own), with mismatch | at most 15 mV | subadc_thresholds, 10 samples a corner | 11 mV (worst of 10, by hand, before the clock gate) | not measured on this commit | | schematic |
+| threshold_error_nominal (own) | at most 15 mV | subadc_thresholds | 1.75 mV | tt run | | schematic |
+| decision_slack (own) | at least 0.3 ns | subadc_thresholds | 0.62 ns | tt run | | schematic |
+| threshold_cm_shift (own) | at most 5 mV | subadc_thresholds, 10 samples a corner | 1.75 mV (worst of 10, by hand, before the clock gate) | not measured on this commit | | schematic |
+| coupling_symmetry (own, core) | at most 0.5 fF | coupling_symmetry | 0.206 fF | 0.206 fF, sensep and sensen to vocm | 0.294 fF | extracted, corners do not apply (last finished run, before the residue mode) |
+| dm_phase_margin of the core alone | at least 60 deg | | 80.1 deg | 78.3 deg, ff_hot | 18.3 deg | extracted core (last finished run, before the residue mode) |
 
-In the run column, "stage" is `signoff run signoff/incline_hold.toml` and "core" is `signoff run signoff/ota_core.toml`, which also checks the core's DRC and LVS. The stretch row supply_rejection_stretch is missed and gates nothing. Rows unexplained_ratio and settling_ratio judge the model and are missed; they stay open in `signoff/pending`, so the stage's run ends SIGNOFF OPEN, which is not a sign-off. Every locked row is met. The noise figure is an estimate: .noise of the stage in hold, plus the kT/C that the top plates sample at the corner's capacitance, because ngspice has no periodic noise analysis and its devices are silent in transient. local_loop_margin breaks the bias follower loop and the four cascode booster loops in device copies of the schematic, because the booster loops lie inside the drawn cell and cannot be broken in its extraction.
+
+The last two rows come from `signoff run signoff/ota_core.toml`, which also checks the core's DRC and LVS, in the last finished run before the residue mode; the core did not change since. The stretch row supply_rejection_stretch is missed and gates nothing. Rows unexplained_ratio and settling_ratio judge the model and are missed; they stay open in `signoff/pending`. Every locked row was met in the run folders that had finished. The noise figure is an estimate: .noise of the stage in hold, plus the kT/C that the top plates sample at the corner's capacitance, because ngspice has no periodic noise analysis and its devices are silent in transient. local_loop_margin breaks the bias follower loop and the four cascode booster loops in device copies of the schematic, because the booster loops lie inside the drawn cell and cannot be broken in its extraction.
 
 ## The model
 
@@ -114,6 +130,16 @@ The bench model_agreement then runs the full-scale staircase of stage_transfer a
 The staircase, step and ideal columns are in percent of the output full scale, and the two settling columns in percent of the final value, as row settling takes it. The figures are printed by model_agreement in the sign-off run.
 
 At tt and ss_hot the model explains about nine tenths of the transistors' hold error, which is the finite gain and the top-plate offset, so rows unexplained_ratio (at most 0.25) and model_agreement hold there. At ss_cold the transistors lose a gain of 1.4e-4 less than the OTA's DC transfer gives, and at ff_hot their hold samples carry a slow settling part that grows with the swing, about 40 uV at full scale 28 ns into hold, which decays over 60 to 80 ns and is absent from the small-signal loop at mid-scale (`doc/failures/model-unexplained-corners.md`). The model's settling is weaker everywhere: the transistors settle after each hold start more slowly than the two-pole loop, through the common-mode recovery at every corner and the slow part at ff_hot, and row settling_ratio is met only at ss_hot (`doc/failures/model-settling-tail.md`). Both rows stay open in `signoff/pending`. For settling, use rows settling and settling_stretch, which are measured on the transistors. The model takes its capacitors from the p side of the sampling network, and the difference between the sides enters only through the capacitor-mismatch term.
+
+### Residue mode in the model
+
+In the residue mode the model decides each code from the thresholds that subadc_thresholds finds at the corner (each the mean of its two search directions at 0.60 V input common mode), D = [vin > th] + [vin > tl] - 1, and takes D Vref Cs / Cf off the charge before the finite-gain and settling terms, with Cs and Cf drawn together for the signal and the reference term under mismatch:
+
+    vout = G vin - D Vref Cs / Cf + x(vout) / beta + dC dV / Cf.
+
+The output common mode at the hold instant is taken per code: D = +1 and D = -1 from residue-mode holds of model_common at the top and bottom of the full scale, and D = 0 from the gain-of-two holds, since it switches exactly as the gain-of-two stage. model_agreement also runs residue_transfer and prints residue_max_error_pct (the model against the transistors' residue staircase, each hold taken with the transistors' own code), residue_ideal_error_pct (2 vin - D Vref against the transistors) and residue_code_mismatches (holds whose code the model decides differently). The locked row model_agreement stays on the gain-of-two mode.
+
+MODEL_RESIDUE_TABLE
 
 ## Error budget
 
