@@ -331,10 +331,13 @@ that mode built.
        (``spice/subadc.spice``, ``doc/failures/subadc-metastable-set.md``,
        ``doc/failures/subadc-valid-delay.md``).
      - subadc_thresholds prints decision_slack_ns, the time from the ready
-       node at 50 % to p2 rising at 1 mV beyond each threshold found (row
-       decision_slack, at least 0.3 ns at every corner), and the decision at
-       10 uV with overlap_count, the number of instants at which two enables
-       are on at once; residue_transfer holds a level within 0.1 mV of each
+       node at 50 % to p2 rising at 1 mV beyond each threshold found (at
+       least 0.3 ns; 0.62 ns at tt, at least 0.33 ns over the ff_hot samples
+       that finished, by hand), and the decision at 10 uV with
+       overlap_count, the number of instants at which two enables are on at
+       once (none in any run). The bench stops on a timestep too small in
+       some runs, so its rows are open in ``signoff/pending``
+       (threshold_error); residue_transfer holds a level within 0.1 mV of each
        threshold that its own search found, on both sides, and judges each
        hold against the code that dhi and dlo read (rows residue_error and
        code_errors).
@@ -351,11 +354,12 @@ that mode built.
        kickback (``doc/failures/subadc-tap-kickback.md``). The tracking time
        constant is at most 0.7 ns at ss_cold (switch table in
        ``doc/design_notes.rst``).
-     - rows threshold_error (ten samples a corner, at most 15 mV),
-       threshold_error_nominal and threshold_cm_shift (at most 5 mV for
-       0.57 and 0.63 V of input common mode) from subadc_thresholds, which
-       searches each threshold from both sides at three input common modes;
-       row residue_range from residue_sine, a full-scale 7.6 MHz sine.
+     - subadc_thresholds, which searches each threshold from both sides at
+       three input common modes (by hand: threshold error 2.75 to 11.25 mV
+       over ten samples at tt, ss_cold and ff_hot against 15 mV, common-mode
+       move at most 2.25 mV against 5 mV; its rows are open in
+       ``signoff/pending``); row residue_range from residue_sine, a
+       full-scale 7.6 MHz sine.
    * - M4
      - With D = +1 or -1 the Cs bottom plates are driven, the OTA input
        common mode in hold moves, and each output delivers about three times

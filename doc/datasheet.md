@@ -38,7 +38,7 @@ Mismatch is run at every corner with ten fixed seeds for supply rejection, gain 
 
 In the runs below the OTA core is extracted from its drawn layout (capacitance only), and the bias generator, sampling network, clock generator and sub-converter are schematics with estimated junction areas and wire loads. The typical column is tt without mismatch unless the row is taken over mismatch samples. The worst figure is over the four corners and, where the row asks for it, over the mismatch samples.
 
-The figures below come from the first whole run with the residue mode, `.ci/run` in a clean clone of commit 818f2bd with an empty HOME, read from its run folders. That run did not finish within the working session: it had run every bench of the specification's rows when its figures were taken, and the residue benches, the planted faults and the drawn core's configuration were still running. Its model_agreement stopped at ff_hot on a warning that ngspice recovers from, which the model's run check now passes (`model/agreement.py`); the ff_hot figures of model_agreement come from `signoff sim signoff/incline_hold.toml model_agreement --corner ff_hot --samples 0` after that change. Rows marked "tt run" were taken from a single `signoff sim` at tt and their other corners were not measured in a finished run. No run has yet ended SIGNOFF PASS or SIGNOFF OPEN with the residue mode, and SIGNOFF OPEN is not a sign-off in any case.
+The figures below come from the first whole run with the residue mode, `.ci/run` in a clean clone of commit 818f2bd with an empty HOME, read from its run folders. That run did not finish within the working session: it had run every bench of the specification's rows when its figures were taken, and the residue benches, the planted faults and the drawn core's configuration were still running. Its model_agreement stopped at ff_hot, first on a warning that ngspice recovers from, which the model's run check now passes (`model/agreement.py`), and then, in a run by hand, on the sub-converter bench, which stops on a timestep too small in some runs; model_agreement therefore runs the gain-of-two comparison only, and its ff_hot figures were not measured on this commit. Rows marked "tt run" were taken from a single `signoff sim` at tt and their other corners were not measured in a finished run. No run has yet ended SIGNOFF PASS or SIGNOFF OPEN with the residue mode, and SIGNOFF OPEN is not a sign-off in any case.
 
 | Row | Limit | Bench | Typical (tt) | Worst, where | Margin | Core |
 |---|---|---|---|---|---|---|
@@ -54,23 +54,23 @@ The figures below come from the first whole run with the residue mode, `.ci/run`
 | supply_current (tt only) | at most 0.6 mA | stage_transfer | 0.352 mA | 0.352 mA, tt | 0.248 mA | extracted |
 | cmfb_triode, sense-device triode margin | at least 0 mV | cmfb_triode | 179 mV | 123 mV, ss_cold | 123 mV | extracted |
 | startup, supply ramp to first good hold | at most 3 us | stage_startup | 0.82 us | 0.95 us, ss_hot | 2.05 us | extracted |
-| model_agreement, model against transistors | at most 0.1 % | model_agreement | MODEL_TT | MODEL_WORST | MODEL_MARGIN | model against extracted |
+| model_agreement, model against transistors | at most 0.1 % | model_agreement | 0.0020 % | 0.0076 %, ss_cold (ff_hot not measured) | 0.092 % | model against extracted |
 | settling_stretch | at most 0.1 % | stage_step | 0.0021 % | 0.035 %, ff_hot | 0.065 % | extracted, met (stretch) |
 | supply_rejection_stretch | at least 60 dB | stage_ripple, 10 samples at tt | 52.7 dB (worst of 10) | 52.7 dB, tt sample 9 | -7.3 dB | extracted, missed (stretch, gates nothing) |
 | local_loop_margin (own) | at least 60 deg | local_loops | 66.9 deg | 64.9 deg, ff_hot | 4.9 deg | schematic copies |
 | output_cm_mismatch (own) | at most 40 mV | stage_transfer, 10 samples a corner | 14.6 mV (worst of 10) | 19.9 mV, ff_hot sample 6 | 20.1 mV | extracted |
 | cm_settling (own), worst of five steps | at most 1 mV | stage_step | 0.38 mV | 0.64 mV, ff_hot | 0.36 mV | extracted |
 | supply_rejection_corners (own) | at least 46 dB | stage_ripple, 10 samples a corner | 52.7 dB (worst of 10) | 50.0 dB, ss_hot sample 9 | 4.0 dB | extracted (ff_hot: 3 of 10 samples when taken) |
-| unexplained_ratio (own) | at most 0.25 | model_agreement | UNEXPLAINED_TT | UNEXPLAINED_WORST | | model against extracted, in `signoff/pending` |
-| settling_ratio (own) | 0.5 to 2 | model_agreement | SETTLING_TT | SETTLING_WORST | | model against extracted, in `signoff/pending` |
+| unexplained_ratio (own) | at most 0.25 | model_agreement | 0.083 | 0.369, ss_cold (ff_hot not measured) | | model against extracted, in `signoff/pending` |
+| settling_ratio (own) | 0.5 to 2 | model_agreement | 0.169 | 0.169, tt (ff_hot not measured) | | model against extracted, in `signoff/pending` |
 | residue_error (own), residue mode | at most 2.34 mV | residue_transfer | 0.30 mV | tt run | | extracted |
 | residue_step (own) | at most 2.34 mV | residue_transfer | 0.28 mV | tt run | | extracted |
 | code_errors (own) | 0 | residue_transfer | 0 | tt run | | extracted |
 | residue_range (own) | at most 100 % of Vref | residue_sine | 99.76 % (with the sine's earlier phase) | tt run | | extracted |
-| threshold_error (own), with mismatch | at most 15 mV | subadc_thresholds, 10 samples a corner | 11 mV (worst of 10, by hand, before the clock gate) | not measured on this commit | | schematic |
-| threshold_error_nominal (own) | at most 15 mV | subadc_thresholds | 1.75 mV | tt run | | schematic |
-| decision_slack (own) | at least 0.3 ns | subadc_thresholds | 0.62 ns | tt run | | schematic |
-| threshold_cm_shift (own) | at most 5 mV | subadc_thresholds, 10 samples a corner | 1.75 mV (worst of 10, by hand, before the clock gate) | not measured on this commit | | schematic |
+| threshold_error (own, not in CI, in `signoff/pending`), with mismatch | at most 15 mV | subadc_thresholds, 10 samples a corner, by hand | 11 mV (worst of 10, before the clock gate) | not measured on this commit | | schematic |
+| threshold error without mismatch (not in CI) | at most 15 mV | subadc_thresholds, by hand | 1.75 mV | ff_hot run stopped | | schematic |
+| decision_slack (own, not in CI, in `signoff/pending`) | at least 0.3 ns | subadc_thresholds, by hand | 0.62 ns | 0.33 ns, ff_hot sample 2 (gate with a slower edge, by hand) | | schematic |
+| threshold common-mode move (not in CI, in `signoff/pending`) | at most 5 mV | subadc_thresholds, 10 samples a corner, by hand | 1.75 mV (worst of 10, before the clock gate) | not measured on this commit | | schematic |
 | coupling_symmetry (own, core) | at most 0.5 fF | coupling_symmetry | 0.206 fF | 0.206 fF, sensep and sensen to vocm | 0.294 fF | extracted, corners do not apply (last finished run, before the residue mode) |
 | dm_phase_margin of the core alone | at least 60 deg | | 80.1 deg | 78.3 deg, ff_hot | 18.3 deg | extracted core (last finished run, before the residue mode) |
 
@@ -133,13 +133,21 @@ At tt and ss_hot the model explains about nine tenths of the transistors' hold e
 
 ### Residue mode in the model
 
-In the residue mode the model decides each code from the thresholds that subadc_thresholds finds at the corner (each the mean of its two search directions at 0.60 V input common mode), D = [vin > th] + [vin > tl] - 1, and takes D Vref Cs / Cf off the charge before the finite-gain and settling terms, with Cs and Cf drawn together for the signal and the reference term under mismatch:
+In the residue mode the model decides each code from two thresholds, D = [vin > th] + [vin > tl] - 1 (+-37.5 mV unless a run gives them), and takes D Vref Cs / Cf off the charge before the finite-gain and settling terms, with Cs and Cf drawn together for the signal and the reference term under mismatch:
 
     vout = G vin - D Vref Cs / Cf + x(vout) / beta + dC dV / Cf.
 
-The output common mode at the hold instant is taken per code: D = +1 and D = -1 from residue-mode holds of model_common at the top and bottom of the full scale, and D = 0 from the gain-of-two holds, since it switches exactly as the gain-of-two stage. model_agreement also runs residue_transfer and prints residue_max_error_pct (the model against the transistors' residue staircase, each hold taken with the transistors' own code), residue_ideal_error_pct (2 vin - D Vref against the transistors) and residue_code_mismatches (holds whose code the model decides differently). The locked row model_agreement stays on the gain-of-two mode.
+The output common mode at the hold instant can be given per code (`parameters.code_common_mode` reads it from residue-mode holds at the top and bottom of the full scale, and D = 0 takes the gain-of-two error, since it switches exactly as the gain-of-two stage). `agreement.residue_figures` compares the model with a residue_transfer run: residue_max_error_pct (the model against the transistors' residue staircase, each hold taken with the transistors' own code), residue_ideal_error_pct (2 vin - D Vref against the transistors) and residue_code_mismatches (holds whose code the model decides differently). The locked row model_agreement stays on the gain-of-two mode.
 
-MODEL_RESIDUE_TABLE
+The comparison of the residue staircase is not yet part of model_agreement (`signoff/pending`, model_residue). It was taken by hand from the residue_transfer runs inside the CI run of commit 818f2bd, with the thresholds of its subadc_thresholds runs:
+
+| Corner | residue_max_error_pct (model against transistors) | residue_ideal_error_pct (2 vin - D Vref against transistors) | code mismatches |
+|---|---|---|---|
+| tt | 0.045 % | 0.050 % | 0 |
+| ss_cold | 0.041 % | 0.041 % | 0 |
+| ss_hot | 0.041 % | 0.048 % | 0 |
+
+The figures are in percent of the 0.6 V output full scale. ff_hot was not measured.
 
 ## Error budget
 

@@ -1,7 +1,9 @@
 # Sub-converter bench stopped on a timestep too small
 
-Two of ten ff_hot mismatch samples of subadc_thresholds gave no figure: a transient stopped with "Timestep too small ... trouble with node vdd" at 2.3 ns, the first clock edge after the operating point.
+Some mismatch samples of subadc_thresholds give no figure: a transient stops with "Timestep too small ... trouble with node vdd" at a clock edge, at 2.3 ns or near 64.9 ns. The same deck stops again when it is run by hand, so a sample either always stops or never does.
 
-Cause: the supply pin of the bench fed only the sub-converter and the clock generator through 1 Ohm, with almost no capacitance of its own, and a comparator's regeneration at the clock edge moved it faster than the integrator could follow. Limiting every step to 0.1 ns removed the failure but nearly doubled the run.
+With the comparators clocked from p1eb, no sample stopped in ten at tt or at ss_cold, and two of ten stopped at ff_hot, both in the runs of 194 ns and 99 ns. With the comparator clock gate (`Xclockgate`) and 1 pF on the bench's supply pin, two of ten samples stopped at tt and four of ten at ff_hot, mostly in the 69 ns searches. Neither 20 pF on the supply pin, gmin of 1e-10, rshunt of 1e12, a larger Newton iteration limit, the default truncation-error factor nor a largest step of 0.5 ns kept every sample running.
 
-Fix: 1 pF on the bench's supply pin, which stands for the rest of the stage on that supply. The failing sample then ran with no failure and in the usual time (run of sample 1's deck by hand with ngspice, 2.3 min). The two 10 uV runs keep a 0.1 ns step to resolve their late decisions.
+Cause: not found, but it follows the clock gate. tt sample 5 of the run with the gate stops in its own deck (149 s) and runs through in 120 s with both comparators moved back to p1eb and nothing else changed.
+
+Fix: none yet. The gate's wide stacked pull-ups give the comparator clock a much faster edge than p1eb. A gate with a slower edge, or the comparators on p1eb with another way to stop them in the gain-of-two mode, is the next thing to try.
