@@ -64,7 +64,7 @@ The rows run from bottom to top: the CMFB sense devices interdigitated with thei
 
 The stage is judged by `signoff run signoff/incline_hold.toml`, the run that CI makes, with the OTA core extracted from its layout (capacitance only) and the bias, sampling network, clock generator and sub-converter as schematics. Every bench that simulates the stage loads it with a next stage whose outputs hold a seeded pseudo-random residue (within +-0.15 V differential, a new level at each of its holds), so that every hold starts from a load that held something. The benches of the specification's rows tie mdac low. The typical column is tt without mismatch, except where the row is taken over mismatch samples. The worst is over the four corners (tt, ss_cold and ss_hot at 1.14 V, ff_hot at 1.26 V) and, where the row says so, over ten mismatch samples. The margin is the distance of the worst figure from the limit. signoff's own table labels each row "on the schematic"; the netlists of the run hold the extracted core.
 
-The figures below come from the first whole run with the residue mode, `.ci/run` in a clean clone of commit 818f2bd with an empty HOME, read from its run folders. That run did not finish within the working session: it had run every bench of the specification's rows when its figures were taken, and the residue benches, the planted faults and the drawn core's configuration were still running. Its model_agreement stopped at ff_hot, first on a warning that ngspice recovers from, which the model's run check now passes (`model/agreement.py`), and then, in a run by hand, on the sub-converter bench, which stops on a timestep too small in some runs; model_agreement therefore runs the gain-of-two comparison only, and its ff_hot figures were not measured on this commit. Rows marked "tt run" were taken from a single `signoff sim` at tt and their other corners were not measured in a finished run. No run has yet ended SIGNOFF PASS or SIGNOFF OPEN with the residue mode, and SIGNOFF OPEN is not a sign-off in any case.
+The figures below come from the first whole run with the residue mode, `.ci/run` in a clean clone of commit 818f2bd with an empty HOME, read from its run folders. That run did not finish within the working session: it had run every bench of the specification's rows when its figures were taken, and the residue benches, the planted faults and the drawn core's configuration were still running. Its model_agreement stopped at ff_hot, first on a warning that ngspice recovers from, which the model's run check now passes (`model/agreement.py`), and then, in a run by hand, on the sub-converter bench, which stops on a timestep too small in some runs; model_agreement therefore runs the gain-of-two comparison only, and its ff_hot figures were not measured on this commit. The residue_transfer rows come from `signoff sim signoff/incline_hold.toml residue_transfer --corner C --samples 0` at each corner on commit 4825d71, and rows marked "tt run" from a single such run at tt, with their other corners not measured in a finished run. No run has yet ended SIGNOFF PASS or SIGNOFF OPEN with the residue mode, and SIGNOFF OPEN is not a sign-off in any case.
 
 | Row | Limit | Bench | Typical (tt) | Worst, where | Margin | Core |
 |---|---|---|---|---|---|---|
@@ -89,9 +89,9 @@ The figures below come from the first whole run with the residue mode, `.ci/run`
 | supply_rejection_corners (own) | at least 46 dB | stage_ripple, 10 samples a corner | 52.7 dB (worst of 10) | 50.0 dB, ss_hot sample 9 | 4.0 dB | extracted (ff_hot: 3 of 10 samples when taken) |
 | unexplained_ratio (own) | at most 0.25 | model_agreement | 0.083 | 0.369, ss_cold (ff_hot not measured) | | model against extracted, in `signoff/pending` |
 | settling_ratio (own) | 0.5 to 2 | model_agreement | 0.169 | 0.169, tt (ff_hot not measured) | | model against extracted, in `signoff/pending` |
-| residue_error (own), residue mode | at most 2.34 mV | residue_transfer | 0.30 mV | tt run | | extracted |
-| residue_step (own) | at most 2.34 mV | residue_transfer | 0.28 mV | tt run | | extracted |
-| code_errors (own) | 0 | residue_transfer | 0 | tt run | | extracted |
+| residue_error (own), residue mode | at most 2.34 mV | residue_transfer | 0.30 mV | 0.43 mV, ff_hot | 1.91 mV | extracted |
+| residue_step (own) | at most 2.34 mV | residue_transfer | 0.28 mV | 0.43 mV, ff_hot | 1.91 mV | extracted |
+| code_errors (own) | 0 | residue_transfer | 0 | 0 at every corner | | extracted |
 | residue_range (own) | at most 100 % of Vref | residue_sine | 99.76 % (with the sine's earlier phase) | tt run | | extracted |
 | threshold_error (own, not in CI, in `signoff/pending`), with mismatch | at most 15 mV | subadc_thresholds, 10 samples a corner, by hand | 11 mV (worst of 10, before the clock gate) | not measured on this commit | | schematic |
 | threshold error without mismatch (not in CI) | at most 15 mV | subadc_thresholds, by hand | 1.75 mV | ff_hot run stopped | | schematic |

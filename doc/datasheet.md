@@ -38,7 +38,7 @@ Mismatch is run at every corner with ten fixed seeds for supply rejection, gain 
 
 In the runs below the OTA core is extracted from its drawn layout (capacitance only), and the bias generator, sampling network, clock generator and sub-converter are schematics with estimated junction areas and wire loads. The typical column is tt without mismatch unless the row is taken over mismatch samples. The worst figure is over the four corners and, where the row asks for it, over the mismatch samples.
 
-The figures below come from the first whole run with the residue mode, `.ci/run` in a clean clone of commit 818f2bd with an empty HOME, read from its run folders. That run did not finish within the working session: it had run every bench of the specification's rows when its figures were taken, and the residue benches, the planted faults and the drawn core's configuration were still running. Its model_agreement stopped at ff_hot, first on a warning that ngspice recovers from, which the model's run check now passes (`model/agreement.py`), and then, in a run by hand, on the sub-converter bench, which stops on a timestep too small in some runs; model_agreement therefore runs the gain-of-two comparison only, and its ff_hot figures were not measured on this commit. Rows marked "tt run" were taken from a single `signoff sim` at tt and their other corners were not measured in a finished run. No run has yet ended SIGNOFF PASS or SIGNOFF OPEN with the residue mode, and SIGNOFF OPEN is not a sign-off in any case.
+The figures below come from the first whole run with the residue mode, `.ci/run` in a clean clone of commit 818f2bd with an empty HOME, read from its run folders. That run did not finish within the working session: it had run every bench of the specification's rows when its figures were taken, and the residue benches, the planted faults and the drawn core's configuration were still running. Its model_agreement stopped at ff_hot, first on a warning that ngspice recovers from, which the model's run check now passes (`model/agreement.py`), and then, in a run by hand, on the sub-converter bench, which stops on a timestep too small in some runs; model_agreement therefore runs the gain-of-two comparison only, and its ff_hot figures were not measured on this commit. The residue_transfer rows come from `signoff sim signoff/incline_hold.toml residue_transfer --corner C --samples 0` at each corner on commit 4825d71, and rows marked "tt run" from a single such run at tt, with their other corners not measured in a finished run. No run has yet ended SIGNOFF PASS or SIGNOFF OPEN with the residue mode, and SIGNOFF OPEN is not a sign-off in any case.
 
 | Row | Limit | Bench | Typical (tt) | Worst, where | Margin | Core |
 |---|---|---|---|---|---|---|
@@ -63,9 +63,9 @@ The figures below come from the first whole run with the residue mode, `.ci/run`
 | supply_rejection_corners (own) | at least 46 dB | stage_ripple, 10 samples a corner | 52.7 dB (worst of 10) | 50.0 dB, ss_hot sample 9 | 4.0 dB | extracted (ff_hot: 3 of 10 samples when taken) |
 | unexplained_ratio (own) | at most 0.25 | model_agreement | 0.083 | 0.369, ss_cold (ff_hot not measured) | | model against extracted, in `signoff/pending` |
 | settling_ratio (own) | 0.5 to 2 | model_agreement | 0.169 | 0.169, tt (ff_hot not measured) | | model against extracted, in `signoff/pending` |
-| residue_error (own), residue mode | at most 2.34 mV | residue_transfer | 0.30 mV | tt run | | extracted |
-| residue_step (own) | at most 2.34 mV | residue_transfer | 0.28 mV | tt run | | extracted |
-| code_errors (own) | 0 | residue_transfer | 0 | tt run | | extracted |
+| residue_error (own), residue mode | at most 2.34 mV | residue_transfer | 0.30 mV | 0.43 mV, ff_hot | 1.91 mV | extracted |
+| residue_step (own) | at most 2.34 mV | residue_transfer | 0.28 mV | 0.43 mV, ff_hot | 1.91 mV | extracted |
+| code_errors (own) | 0 | residue_transfer | 0 | 0 at every corner | | extracted |
 | residue_range (own) | at most 100 % of Vref | residue_sine | 99.76 % (with the sine's earlier phase) | tt run | | extracted |
 | threshold_error (own, not in CI, in `signoff/pending`), with mismatch | at most 15 mV | subadc_thresholds, 10 samples a corner, by hand | 11 mV (worst of 10, before the clock gate) | not measured on this commit | | schematic |
 | threshold error without mismatch (not in CI) | at most 15 mV | subadc_thresholds, by hand | 1.75 mV | ff_hot run stopped | | schematic |
@@ -207,6 +207,21 @@ The table is the output of `make spectra` on the sign-off run that the performan
 | ff_hot | 0.0003 | 89.9 | -0.031 |
 
 The table is the output of `make linearity` on the same run. The OTA's gain falls by at most 1.8 dB from rest to the edge of the swing (ss_hot), so the stage is linear far below an LSB of 7 bits, and its end-point gain error is that of the finite gain.
+
+## The converter that the stage feeds
+
+`make converter` runs a 7-bit pipeline from the model: this stage in the residue mode, an ideal 6-bit back end over the next stage's +-Vref input range, and the digital correction that adds the codes with their overlap (output code 32 (D + 1) + b, clipped to 0 to 127, with b the back end's code). It runs a coherent full-scale sine of 4096 samples at bin 1021 with each corner's kT/C and hold-phase noise for SNDR and ENOB, and the code density of a slow noiseless ramp (100 points an LSB) for DNL and INL against the end-point line. It runs once with the thresholds as found and once with them moved to the edges of the 37.5 mV redundancy. It reads the model parameters of a sign-off run; the table is its output for the model parameters of the CI run of commit 818f2bd (`OPENBLAS_NUM_THREADS=1 python3 -m model.converter --runs` on a folder holding that run's model_agreement parameters and stage_noise logs), whose thresholds came from subadc_thresholds. ff_hot was not run, because that run's model_agreement stopped there.
+
+| Corner | Thresholds (mV) | SNDR (dB) | ENOB | DNL (LSB) | INL (LSB) | Missing codes |
+|---|---|---|---|---|---|---|
+| tt | +37.6, -37.6 as found | 43.14 | 6.87 | -0.010 | +0.008 | 0 |
+| tt | worst of the four edge settings | 43.14 | 6.87 | -0.030 | +0.025 | 0 |
+| ss_cold | +37.9, -37.9 as found | 43.17 | 6.88 | -0.010 | -0.013 | 0 |
+| ss_cold | worst of the four edge settings | 43.15 | 6.87 | -0.030 | +0.020 | 0 |
+| ss_hot | +37.9, -37.9 as found | 43.02 | 6.85 | -0.020 | -0.014 | 0 |
+| ss_hot | worst of the four edge settings | 43.03 | 6.85 | -0.030 | +0.020 | 0 |
+
+The four edge settings put the high threshold at 0 or +75 mV and the low one at 0 or -75 mV. SNDR moves by at most 0.02 dB between them, so the digital correction holds the code across the whole redundancy. An ideal 7-bit converter gives 43.9 dB, and the 0.8 dB less comes from the stage's noise. The largest residue of the sine is 100.9 to 101.0 % of Vref, because a full-scale sample plus noise can pass Vref; the back end clips it by one code.
 
 ## Area, power and energy
 
