@@ -92,7 +92,7 @@ The figures below come from the first whole run with the residue mode, `.ci/run`
 | residue_error (own), residue mode | at most 2.34 mV | residue_transfer | 0.30 mV | 0.43 mV, ff_hot | 1.91 mV | extracted |
 | residue_step (own) | at most 2.34 mV | residue_transfer | 0.28 mV | 0.43 mV, ff_hot | 1.91 mV | extracted |
 | code_errors (own) | 0 | residue_transfer | 0 | 0 at every corner | | extracted |
-| residue_range (own) | at most 100 % of Vref | residue_sine | 99.76 % (with the sine's earlier phase) | tt run | | extracted |
+| residue_range (own) | at most 100 % of Vref | residue_sine | 99.76 % (with the sine's earlier phase) | 100.07 %, ff_hot | -0.07 %, missed, in `signoff/pending` | extracted |
 | threshold_error (own, not in CI, in `signoff/pending`), with mismatch | at most 15 mV | subadc_thresholds, 10 samples a corner, by hand | 11 mV (worst of 10, before the clock gate) | not measured on this commit | | schematic |
 | threshold error without mismatch (not in CI) | at most 15 mV | subadc_thresholds, by hand | 1.75 mV | ff_hot run stopped | | schematic |
 | decision_slack (own, not in CI, in `signoff/pending`) | at least 0.3 ns | subadc_thresholds, by hand | 0.62 ns | 0.33 ns, ff_hot sample 2 (gate with a slower edge, by hand) | | schematic |

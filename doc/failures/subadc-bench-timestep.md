@@ -7,3 +7,5 @@ With the comparators clocked from p1eb, no sample stopped in ten at tt or at ss_
 Cause: not found, but it follows the clock gate. tt sample 5 of the run with the gate stops in its own deck (149 s) and runs through in 120 s with both comparators moved back to p1eb and nothing else changed.
 
 Fix: none yet. The gate's wide stacked pull-ups give the comparator clock a much faster edge than p1eb. A gate with a slower edge, or the comparators on p1eb with another way to stop them in the gain-of-two mode, is the next thing to try.
+
+A later attempt gave the clock gate pull-ups of 1.6 um, near the strength of the clock generator's p1eb driver, for a slower edge. It made things no better: subadc_thresholds at tt without mismatch then stopped too (`signoff sim signoff/incline_hold.toml subadc_thresholds --corner tt --samples 0`), and two of ten ff_hot samples stopped. The gate went back to its wide pull-ups, and the bench's rows are out of CI and open in `signoff/pending` (threshold_error).
