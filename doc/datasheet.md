@@ -137,7 +137,7 @@ In the residue mode the model decides each code from two thresholds, D = [vin > 
 
     vout = G vin - D Vref Cs / Cf + x(vout) / beta + dC dV / Cf.
 
-The output common mode at the hold instant can be given per code (`parameters.code_common_mode` reads it from residue-mode holds at the top and bottom of the full scale, and D = 0 takes the gain-of-two error, since it switches exactly as the gain-of-two stage). `agreement.residue_figures` compares the model with a residue_transfer run: residue_max_error_pct (the model against the transistors' residue staircase, each hold taken with the transistors' own code), residue_ideal_error_pct (2 vin - D Vref against the transistors) and residue_code_mismatches (holds whose code the model decides differently). The locked row model_agreement stays on the gain-of-two mode.
+The output common mode at the hold instant can be given per code as a parameter; no bench fits it yet, and each code then takes the gain-of-two error. `agreement.residue_figures` compares the model with a residue_transfer run: residue_max_error_pct (the model against the transistors' residue staircase, each hold taken with the transistors' own code), residue_ideal_error_pct (2 vin - D Vref against the transistors) and residue_code_mismatches (holds whose code the model decides differently). The locked row model_agreement stays on the gain-of-two mode.
 
 The comparison of the residue staircase is not yet part of model_agreement (`signoff/pending`, model_residue). It was taken by hand from the residue_transfer runs inside the CI run of commit 818f2bd, with the thresholds of its subadc_thresholds runs:
 
