@@ -213,7 +213,6 @@ def main():
             runs[bench] = simulate(bench, folder, header, netlist, kit_root)
 
         # Fit the model and keep its parameters
-        common = parameters.common_mode(runs["model_common"])
         p = parameters.fit(runs, netlist, corner, temperature, kit_root, level)
         parameters.save(p, os.path.join(folder, "model_parameters.json"))
 
@@ -224,6 +223,7 @@ def main():
         result.update(step)
         result["max_error_pct"] = largest_error(result)
 
+        common = parameters.common_mode(runs["model_common"])
         for index, name in enumerate(("top", "bottom")):
             result[f"common_mode_error_{name}_mv"] = 1000 * common["errors"][index]
             result[f"common_mode_share_{name}"] = common["shares"][index]
@@ -232,7 +232,6 @@ def main():
         result["unexplained_ratio"] = unexplained_ratio(
             np.append(sampled, step_sampled), np.append(transistor, step_transistor),
             np.append(stage.hold_output(p, sampled), step_modelled))
-
         waves.report(result)
     except (stage.ModelError, waves.MeasureError) as error:
         print(f"model_agreement: {error}", file=sys.stderr)
