@@ -3,11 +3,9 @@ incline-hold sub-converter thresholds and decision time
 .csparam vdd={vdd}
 
 * feed supply and references
-* The 1 pF stands for the rest of the stage on the supply pin. With the sub-converter
-* alone on it, two ff_hot mismatch samples stopped on a timestep too small at a clock edge.
-Vsupply supply 0 {vdd}
-Rsupply supply vdd 1
-Csupply vdd 0 1p
+* The supply comes straight from the source. Through 1 Ohm onto 1 pF, a node of 1 ps,
+* some runs stopped on a timestep too small at a clock edge.
+Vsupply vdd 0 {vdd}
 Vvrefp vrefpsrc 0 0.675
 Rvrefp vrefpsrc vrefp 50
 Vvrefn vrefnsrc 0 0.525
@@ -44,6 +42,15 @@ Binn innsrc 0 V = v(common) - 0.5*(v(level0)*v(period0) + v(level1)*v(period1) +
 Rinp inpsrc inp 50
 Rinn innsrc inn 50
 
+* load the pins as the stage does
+* Cs and Cf track each input through their switches in p1, and the reference switches and
+* their wiring sit on each reference. Without a load, the 50 Ohm feeds left nodes of a few
+* picoseconds, and decisions near a threshold stopped on a timestep too small.
+Cinp inp 0 300f
+Cinn inn 0 300f
+Cvrefp vrefp 0 50f
+Cvrefn vrefn 0 50f
+
 * place block
 Xsubadc vdd 0 inp inn vrefp vrefn mdac p1e p1eb p2 p2b dhi dlo ezero ezerob eplus eplusb eminus eminusb subadc
 
@@ -69,6 +76,11 @@ set wr_vecnames
 * Loosen the truncation-error factor from 7 to 20. It saves a fifth of the run
 * and moved no threshold by more than 0.05 mV at tt and ss_hot.
 option trtol=20
+
+* go straight to gmin stepping for each operating point
+* The direct Newton start fails on the latches every time and costs a second a trial;
+* the thresholds found at tt sample 1 stay the same to the 0.25 mV step.
+option noopiter
 
 * create every vector before the first analysis
 * A vector made later belongs to that analysis's plot and is lost at the next one.

@@ -1,11 +1,9 @@
 # Sub-converter bench stopped on a timestep too small
 
-Some mismatch samples of subadc_thresholds give no figure: a transient stops with "Timestep too small ... trouble with node vdd" at a clock edge, at 2.3 ns or near 64.9 ns. The same deck stops again when it is run by hand, so a sample either always stops or never does.
+Some runs of subadc_thresholds gave no figure: a transient stopped with "Timestep too small ... trouble with node vdd" (or vrefp) at a clock edge, about 0.3 ns after the comparator clock rose. A sample either always stops or never does.
 
-With the comparators clocked from p1eb, no sample stopped in ten at tt or at ss_cold, and two of ten stopped at ff_hot, both in the runs of 194 ns and 99 ns. With the comparator clock gate (`Xclockgate`) and 1 pF on the bench's supply pin, two of ten samples stopped at tt and four of ten at ff_hot, mostly in the 69 ns searches. Neither 20 pF on the supply pin, gmin of 1e-10, rshunt of 1e12, a larger Newton iteration limit, the default truncation-error factor nor a largest step of 0.5 ns kept every sample running.
+With the comparators clocked from p1eb, no sample stopped in ten at tt or at ss_cold, and two of ten stopped at ff_hot. With the comparator clock gate (`Xclockgate`) and 1 pF on the bench's supply pin, two of ten samples stopped at tt and four of ten at ff_hot, and the ff_hot run without mismatch stopped too. Neither 20 pF on the supply pin, gmin of 1e-10, rshunt of 1e12, a larger Newton iteration limit, the default truncation-error factor, a largest step of 0.5 ns nor a clock gate with a slower edge kept every run going, and the bench and its rows were taken out of CI for a while.
 
-Cause: not found, but it follows the clock gate. tt sample 5 of the run with the gate stops in its own deck (149 s) and runs through in 120 s with both comparators moved back to p1eb and nothing else changed.
+Cause, as far as the runs show: every trial that stopped decided within 0.25 mV of its threshold, so the latch regenerated slowly, and the bench fed the pins with no load. inp and inn came through 50 Ohm onto the comparators' gates alone, vrefp and vrefn through 50 Ohm onto the ladder, and vdd through 1 Ohm onto 1 pF: nodes of a few picoseconds, which the comparators' kickback hits at the decision. One such trial (ff_hot sample 6, 32.25 mV against a threshold of 32.5 mV) stops in a deck of its own in 4 s. In that deck trapezoidal integration ran through, but the whole bench with it still stopped in one of ten ff_hot samples, now on node vrefp; taking the supply's 1 Ohm out moved the stop from vdd to vrefp in one of ten samples as well.
 
-Fix: none yet. The gate's wide stacked pull-ups give the comparator clock a much faster edge than p1eb. A gate with a slower edge, or the comparators on p1eb with another way to stop them in the gain-of-two mode, is the next thing to try.
-
-A later attempt gave the clock gate pull-ups of 1.6 um, near the strength of the clock generator's p1eb driver, for a slower edge. It made things no better: subadc_thresholds at tt without mismatch then stopped too (`signoff sim signoff/incline_hold.toml subadc_thresholds --corner tt --samples 0`), and two of ten ff_hot samples stopped. The gate went back to its wide pull-ups, and the bench's rows are out of CI and open in `signoff/pending` (threshold_error).
+Fix: the bench loads the pins as the stage does. Each input carries 300 fF (Cs and Cf track it through their switches in p1), each reference 50 fF (the reference switches and their wiring), and the supply comes straight from its source. All twenty mismatch samples at tt and ff_hot then ran to the end (`signoff sim signoff/incline_hold.toml subadc_thresholds --corner C --samples 10`), with threshold errors of 3.25 to 10.25 mV against 15 mV. The bench and its rows are back in CI.
