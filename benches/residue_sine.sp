@@ -22,11 +22,12 @@ Vclk clksrc 0 pulse({vdd} 0 41.25n 1n 1n 30.25n 62.5n)
 Rclk clksrc clk 50
 
 * input sine, 0.15 V peak differential at 19/40 of the clock
-* The top plates open near 42.25 ns and the plates lag the input by about 0.4 ns. The
-* phase puts every sample 4.5 degrees off the nearest peak, because a sample on a peak
-* holds a residue of exactly Vref.
-Vinp inpsrc 0 sin(0.6 0.075 7.6meg 0 0 -22.1)
-Vinn innsrc 0 sin(0.6 -0.075 7.6meg 0 0 -22.1)
+* A sample on a peak holds a residue of exactly Vref, so no sample may sit on one. The
+* samples fall 9 degrees apart on the sine, and the sampling instant moves by 2.9 degrees
+* between the corners (fitted from the held residues). This phase keeps the nearest sample
+* at least 3 degrees off every peak at every corner, where the ideal residue is 99.73 % of Vref.
+Vinp inpsrc 0 sin(0.6 0.075 7.6meg 0 0 -19.6)
+Vinn innsrc 0 sin(0.6 -0.075 7.6meg 0 0 -19.6)
 Rinp inpsrc inp 50
 Rinn innsrc inn 50
 
