@@ -4,6 +4,7 @@ incline-hold output common mode in hold and its conversion into differential out
 .param vdd=1.2
 .param level=0.15
 .param reference=0.70
+.param residue_mode=0
 
 * supply and references
 Vsupply supply 0 {vdd}
@@ -33,7 +34,7 @@ Rinp inpsrc inp 50
 Rinn innsrc inn 50
 
 * stage
-Vmdac mdac 0 0
+Vmdac mdac 0 {vdd*residue_mode}
 Xdut vdd 0 inp inn outp outn clk iref vocm mdac vrefp vrefn dhi dlo incline_hold
 Cdhi dhi 0 10f
 Cdlo dlo 0 10f
@@ -75,5 +76,16 @@ reset
 tran 0.05n 330n 0 0.1n
 wrdata model_common_bottom_shift.txt v(outp) v(outn) v(xdut.p2)
 
+* hold the top and bottom of the full scale in residue mode, D = +1 and D = -1
+alterparam residue_mode=1
+alterparam level=0.15
+alterparam reference=0.70
+reset
+tran 0.05n 330n 0 0.1n
+wrdata model_common_plus.txt v(outp) v(outn) v(xdut.p2)
+alterparam level=-0.15
+reset
+tran 0.05n 330n 0 0.1n
+wrdata model_common_minus.txt v(outp) v(outn) v(xdut.p2)
 .endc
 .end

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from measure import residue_transfer, stage_step, stage_transfer, waves
+from measure import residue_transfer, stage_step, stage_transfer, subadc_thresholds, waves
 from model import parameters, stage
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -188,6 +188,13 @@ def residue_figures(p, path, thresholds):
     }
 
 
+def found_thresholds(folder):
+    """High and low thresholds at 0.60 V input common mode, each the mean of its two searches."""
+    found, _ = subadc_thresholds.thresholds(os.path.join(folder, "thresholds.txt"))
+    common = subadc_thresholds.REFERENCE_COMMON
+    return tuple((found[(kind, 0, common)] + found[(kind, 1, common)]) / 2 for kind in (0, 1))
+
+
 def largest_error(result):
     """The row's figure: the larger of the staircase and step differences."""
     return max(result["staircase_error_pct"], result["step_error_pct"])
@@ -208,12 +215,17 @@ def main():
         for bench in ("model_ota", "model_capacitance"):
             runs[bench] = simulate(bench, folder, header, netlist, kit_root, {"input_common": level})
 
-        # Run the stage transients
-        for bench in ("model_common", "stage_transfer", "stage_step"):
+        # Run the sub-converter and the stage transients of both modes
+        for bench in ("subadc_thresholds", "model_common", "stage_transfer", "stage_step", "residue_transfer"):
             runs[bench] = simulate(bench, folder, header, netlist, kit_root)
 
+        # Take the residue mode's thresholds and common mode by code
+        common = parameters.common_mode(runs["model_common"])
+        residue = dict(zip(("threshold_high", "threshold_low"), found_thresholds(runs["subadc_thresholds"])))
+        residue.update(parameters.code_common_mode(runs["model_common"], common["error"]))
+
         # Fit the model and keep its parameters
-        p = parameters.fit(runs, netlist, corner, temperature, kit_root, level)
+        p = parameters.fit(runs, netlist, corner, temperature, kit_root, level, residue=residue)
         parameters.save(p, os.path.join(folder, "model_parameters.json"))
 
         # Compare the settled hold outputs
@@ -223,7 +235,6 @@ def main():
         result.update(step)
         result["max_error_pct"] = largest_error(result)
 
-        common = parameters.common_mode(runs["model_common"])
         for index, name in enumerate(("top", "bottom")):
             result[f"common_mode_error_{name}_mv"] = 1000 * common["errors"][index]
             result[f"common_mode_share_{name}"] = common["shares"][index]
@@ -232,6 +243,10 @@ def main():
         result["unexplained_ratio"] = unexplained_ratio(
             np.append(sampled, step_sampled), np.append(transistor, step_transistor),
             np.append(stage.hold_output(p, sampled), step_modelled))
+
+        # Compare the residue staircase at the sub-converter's own thresholds
+        result.update(residue_figures(p, os.path.join(runs["residue_transfer"], residue_transfer.WAVE),
+                                      (p.threshold_high, p.threshold_low)))
         waves.report(result)
     except (stage.ModelError, waves.MeasureError) as error:
         print(f"model_agreement: {error}", file=sys.stderr)

@@ -235,6 +235,20 @@ def common_mode(folder):
     }
 
 
+def code_common_mode(folder, gain_of_two):
+    """Output common-mode error at the hold instant of each code of the residue mode.
+
+    D = +1 and D = -1 come from the residue-mode holds at the top and bottom of the full
+    scale. D = 0 switches exactly as the gain-of-two stage, so it takes that error.
+    """
+    found = {"common_mode_error_zero": gain_of_two}
+    for name, level in (("common_mode_error_plus", "plus"), ("common_mode_error_minus", "minus")):
+        into, common, _ = hold_wave(os.path.join(folder, f"model_common_{level}.txt"))
+        settled = float(np.interp(into[-1] - COMMON_MODE_FINAL, into, common))
+        found[name] = float(np.interp(HOLD_TIME, into, common)) - settled
+    return found
+
+
 def fit(folders, netlist, corner, temperature, kit_root, hold_level, residue=None):
     """Parameters from the folders of the OTA, capacitance and loop runs.
 

@@ -325,6 +325,20 @@ def test_common_mode_fit_garbled_run_fails(tmp_path):
         parameters.common_mode(folder)
 
 
+def test_code_common_mode_known_answer(tmp_path):
+    print("common mode by code: D = +1 2.1 mV low and D = -1 1.4 mV high at 28 ns, D = 0 takes the gain-of-two error")
+    folder = str(tmp_path)
+    common_mode_wave(os.path.join(folder, "model_common_plus.txt"), 0.15, -2.1e-3, 10e-9, 0.072, 0.003)
+    common_mode_wave(os.path.join(folder, "model_common_minus.txt"), -0.15, 1.4e-3, 10e-9, 0.072, 0.003)
+    found = parameters.code_common_mode(folder, -3.8e-3)
+    assert found["common_mode_error_zero"] == -3.8e-3
+    assert found["common_mode_error_plus"] == pytest.approx(-2.1e-3, rel=1e-3)
+    assert found["common_mode_error_minus"] == pytest.approx(1.4e-3, rel=1e-3)
+    os.remove(os.path.join(folder, "model_common_minus.txt"))
+    with pytest.raises(stage.ModelError, match="no such file"):
+        parameters.code_common_mode(folder, -3.8e-3)
+
+
 # Agreement figures
 
 @pytest.mark.parametrize("order", ["first", "last"])
