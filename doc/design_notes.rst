@@ -480,20 +480,40 @@ Every figure is inside its target: at most 17.6 uA from vdd against 20 uA,
 and at most 3.4 uA from the references against 4 uA. No code was wrong and
 no two enables were on at once in any of these runs.
 
-The stage benches of the residue mode were run at tt on this circuit with
-``signoff sim signoff/incline_hold.toml BENCH --corner tt --samples 0``:
-residue_transfer gave a residue error of 0.30 mV, an error step of 0.28 mV
-across the thresholds, no code error, thresholds of +35.7 and -35.8 mV found
-by its own search, an output common mode 8.4, 6.5 and 8.4 mV off 0.70 V for
-D = +1, 0 and -1, and 0.364 mA from vdd with the sub-converter running;
-residue_sine gave a largest residue of 99.76 % of Vref (before the phase of
-its sine was moved 1.7 degrees to keep every sample 4.5 degrees off a peak);
-subadc_thresholds gave a threshold error of 1.75 mV, a common-mode move of
-1.75 mV and a decision slack of 0.62 ns. The other corners of these benches
-were not measured in a finished run yet. With mismatch, subadc_thresholds was
-run by hand on the sub-converter before its clock gate (ten samples at tt,
-threshold error 2.75 to 11 mV, decision slack 0.62 to 0.69 ns, common-mode
-move 1.25 to 1.75 mV), and the budget of 15 mV for mismatch holds there.
+The residue-mode figures of the CI run of commit 6d23cf0 (``.ci/run`` in a
+clean clone): residue_transfer gave a residue error of 0.25 to 0.43 mV and an
+error step of 0.23 to 0.43 mV across the thresholds over the four corners, no
+code error, and 0.364 mA from vdd at tt with the sub-converter running;
+residue_sine gave a largest residue of 99.58 to 99.67 % of Vref
+(``doc/failures/residue-range-peak.md`` for the sine's phase);
+subadc_thresholds gave a threshold error of 1.25 to 2.75 mV without mismatch
+and at most 12.0 mV over ten mismatch samples a corner (ss_hot sample 2), a
+common-mode move of at most 2.75 mV, and a decision slack of 0.51 to 0.82 ns.
+
+subadc_thresholds drives the sub-converter alone through the same 50 Ohm as
+the stage benches, but loads its pins as the stage does: 300 fF on each input
+(Cs and Cf track it through their switches in p1) and 50 fF on each reference.
+Without those loads the 50 Ohm feeds left nodes of a few picoseconds, and
+decisions within 0.25 mV of a threshold stopped on a timestep too small
+(``doc/failures/subadc-bench-timestep.md``).
+
+Offset under mismatch
+~~~~~~~~~~~~~~~~~~~~~
+
+Row residue_error is judged without mismatch. Under mismatch the residue
+carries the stage's output offset, which is common to every code: the
+intercept of the gain-of-two staircase of each stage_transfer mismatch sample
+in the same CI run lies between -10.5 and +8.5 mV at tt (sigma 6.0 mV over
+ten samples) and reaches 11.0 mV at ff_hot. No specification row bounds it:
+function is judged without mismatch, and gain_error fits a slope. Against the
+2.34 mV that the plan asks of residue_error with mismatch, the offset would
+need a sigma near 1.2 mV, five times lower, which takes offset cancellation
+in the sampling phase or about 25 times the input pair's area if the pair
+sets the offset (no run has split it by device). The ten mismatch samples a
+corner of residue_transfer are not run, and the row stays open in
+``signoff/pending`` (residue_error_mismatch). For the converter the offset is
+a shift of the whole transfer, and the next stage sees it as part of its
+residue range.
 
 Crossings of process, supply and temperature
 --------------------------------------------

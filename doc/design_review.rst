@@ -289,10 +289,10 @@ that mode built.
        corner (benches/model_common.sp: the error at the hold instant, its
        recovery, and its static conversion into differential output from a
        10 mV vocm shift).
-     - own rows unexplained_ratio (at most 0.25), met at tt (0.103) and
-       ss_hot (0.101) and missed at ss_cold (0.526) and ff_hot (0.431), and
-       settling_ratio (0.5 to 2), met at ss_hot only (0.503) and 0.0128 at
-       worst at ff_hot. Both stay open in ``signoff/pending`` after three
+     - own rows unexplained_ratio (at most 0.25), met at tt (0.083) and
+       ss_hot (0.116) and missed at ss_cold (0.369) and ff_hot (0.409), and
+       settling_ratio (0.5 to 2), met at ss_hot only (0.531) and 0.0199 at
+       worst at ff_hot (CI run of 6d23cf0). Both stay open in ``signoff/pending`` after three
        attempts each (``doc/failures/model-unexplained-corners.md``,
        ``doc/failures/model-settling-tail.md``); ``tests/test_model.py``.
    * - R5.5
@@ -331,13 +331,13 @@ that mode built.
        (``spice/subadc.spice``, ``doc/failures/subadc-metastable-set.md``,
        ``doc/failures/subadc-valid-delay.md``).
      - subadc_thresholds prints decision_slack_ns, the time from the ready
-       node at 50 % to p2 rising at 1 mV beyond each threshold found (at
-       least 0.3 ns; 0.62 ns at tt, at least 0.33 ns over the ff_hot samples
-       that finished, by hand), and the decision at 10 uV with
-       overlap_count, the number of instants at which two enables are on at
-       once (none in any run). The bench stops on a timestep too small in
-       some runs, so its rows are open in ``signoff/pending``
-       (threshold_error); residue_transfer holds a level within 0.1 mV of each
+       node at 50 % to p2 rising at 1 mV beyond each threshold found (row
+       decision_slack, at least 0.3 ns at every corner; 0.51 ns at worst, ff_hot, in the CI run of 6d23cf0), and the
+       decision at 10 uV with overlap_count, the number of instants at which
+       two enables are on at once (none in any run). The bench loads its
+       pins as the stage does, since without a load some decisions near a
+       threshold stopped on a timestep too small
+       (``doc/failures/subadc-bench-timestep.md``). residue_transfer holds a level within 0.1 mV of each
        threshold that its own search found, on both sides, and judges each
        hold against the code that dhi and dlo read (rows residue_error and
        code_errors).
@@ -355,11 +355,11 @@ that mode built.
        constant is at most 0.7 ns at ss_cold (switch table in
        ``doc/design_notes.rst``).
      - subadc_thresholds, which searches each threshold from both sides at
-       three input common modes (by hand: threshold error 2.75 to 11.25 mV
-       over ten samples at tt, ss_cold and ff_hot against 15 mV, common-mode
-       move at most 2.25 mV against 5 mV; its rows are open in
-       ``signoff/pending``); row residue_range from residue_sine, a
-       full-scale 7.6 MHz sine.
+       three input common modes: row threshold_error (at most 15 mV, ten
+       mismatch samples a corner; 12.0 mV at worst, ss_hot sample 2) and row threshold_cm_shift (at
+       most 5 mV; 2.75 mV at worst); row residue_range from residue_sine, a full-scale
+       7.6 MHz sine whose samples stay at least 3 degrees off its peaks
+       (99.67 % at worst, ff_hot, ``doc/failures/residue-range-peak.md``).
    * - M4
      - With D = +1 or -1 the Cs bottom plates are driven, the OTA input
        common mode in hold moves, and each output delivers about three times

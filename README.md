@@ -64,7 +64,7 @@ The rows run from bottom to top: the CMFB sense devices interdigitated with thei
 
 The stage is judged by `signoff run signoff/incline_hold.toml`, the run that CI makes, with the OTA core extracted from its layout (capacitance only) and the bias, sampling network, clock generator and sub-converter as schematics. Every bench that simulates the stage loads it with a next stage whose outputs hold a seeded pseudo-random residue (within +-0.15 V differential, a new level at each of its holds), so that every hold starts from a load that held something. The benches of the specification's rows tie mdac low. The typical column is tt without mismatch, except where the row is taken over mismatch samples. The worst is over the four corners (tt, ss_cold and ss_hot at 1.14 V, ff_hot at 1.26 V) and, where the row says so, over ten mismatch samples. The margin is the distance of the worst figure from the limit. signoff's own table labels each row "on the schematic"; the netlists of the run hold the extracted core.
 
-The figures below come from the first whole run with the residue mode, `.ci/run` in a clean clone of commit 818f2bd with an empty HOME, read from its run folders. That run did not finish within the working session: it had run every bench of the specification's rows when its figures were taken, and the residue benches, the planted faults and the drawn core's configuration were still running. Its model_agreement stopped at ff_hot, first on a warning that ngspice recovers from, which the model's run check now passes (`model/agreement.py`), and then, in a run by hand, on the sub-converter bench, which stops on a timestep too small in some runs; model_agreement therefore runs the gain-of-two comparison only, and its ff_hot figures were not measured on this commit. The residue_transfer rows come from `signoff sim signoff/incline_hold.toml residue_transfer --corner C --samples 0` at each corner on commit 4825d71, and rows marked "tt run" from a single such run at tt, with their other corners not measured in a finished run. No run has yet ended SIGNOFF PASS or SIGNOFF OPEN with the residue mode, and SIGNOFF OPEN is not a sign-off in any case.
+The figures below come from `.ci/run` in a clean clone of commit 6d23cf0 with an empty HOME, read from its table and run folders. signoff's run of the stage ended with every row met except the two model rows that stand open in `signoff/pending` (unexplained_ratio and settling_ratio), so its verdict is SIGNOFF OPEN, which is not a sign-off.
 
 | Row | Limit | Bench | Typical (tt) | Worst, where | Margin | Core |
 |---|---|---|---|---|---|---|
@@ -80,28 +80,28 @@ The figures below come from the first whole run with the residue mode, `.ci/run`
 | supply_current (tt only) | at most 0.6 mA | stage_transfer | 0.352 mA | 0.352 mA, tt | 0.248 mA | extracted |
 | cmfb_triode, sense-device triode margin | at least 0 mV | cmfb_triode | 179 mV | 123 mV, ss_cold | 123 mV | extracted |
 | startup, supply ramp to first good hold | at most 3 us | stage_startup | 0.82 us | 0.95 us, ss_hot | 2.05 us | extracted |
-| model_agreement, model against transistors | at most 0.1 % | model_agreement | 0.0020 % | 0.0076 %, ss_cold (ff_hot not measured) | 0.092 % | model against extracted |
+| model_agreement, model against transistors | at most 0.1 % | model_agreement | 0.0020 % | 0.0193 %, ff_hot | 0.081 % | model against extracted |
 | settling_stretch | at most 0.1 % | stage_step | 0.0021 % | 0.035 %, ff_hot | 0.065 % | extracted, met (stretch) |
 | supply_rejection_stretch | at least 60 dB | stage_ripple, 10 samples at tt | 52.7 dB (worst of 10) | 52.7 dB, tt sample 9 | -7.3 dB | extracted, missed (stretch, gates nothing) |
 | local_loop_margin (own) | at least 60 deg | local_loops | 66.9 deg | 64.9 deg, ff_hot | 4.9 deg | schematic copies |
 | output_cm_mismatch (own) | at most 40 mV | stage_transfer, 10 samples a corner | 14.6 mV (worst of 10) | 19.9 mV, ff_hot sample 6 | 20.1 mV | extracted |
 | cm_settling (own), worst of five steps | at most 1 mV | stage_step | 0.38 mV | 0.64 mV, ff_hot | 0.36 mV | extracted |
-| supply_rejection_corners (own) | at least 46 dB | stage_ripple, 10 samples a corner | 52.7 dB (worst of 10) | 50.0 dB, ss_hot sample 9 | 4.0 dB | extracted (ff_hot: 3 of 10 samples when taken) |
-| unexplained_ratio (own) | at most 0.25 | model_agreement | 0.083 | 0.369, ss_cold (ff_hot not measured) | | model against extracted, in `signoff/pending` |
-| settling_ratio (own) | 0.5 to 2 | model_agreement | 0.169 | 0.169, tt (ff_hot not measured) | | model against extracted, in `signoff/pending` |
-| residue_error (own), residue mode | at most 2.34 mV | residue_transfer | 0.30 mV | 0.43 mV, ff_hot | 1.91 mV | extracted |
+| supply_rejection_corners (own) | at least 46 dB | stage_ripple, 10 samples a corner | 52.7 dB (worst of 10) | 50.0 dB, ss_hot sample 9 | 4.0 dB | extracted |
+| unexplained_ratio (own) | at most 0.25 | model_agreement | 0.083 | 0.409, ff_hot (0.369 at ss_cold) | -0.159, missed | model against extracted, in `signoff/pending` |
+| settling_ratio (own) | 0.5 to 2 | model_agreement | 0.169 | 0.0199, ff_hot (met only at ss_hot, 0.531) | missed | model against extracted, in `signoff/pending` |
+| residue_error (own), residue mode, without mismatch | at most 2.34 mV | residue_transfer | 0.30 mV | 0.43 mV, ff_hot | 1.91 mV | extracted; its ten mismatch samples are not run, in `signoff/pending` |
 | residue_step (own) | at most 2.34 mV | residue_transfer | 0.28 mV | 0.43 mV, ff_hot | 1.91 mV | extracted |
 | code_errors (own) | 0 | residue_transfer | 0 | 0 at every corner | | extracted |
-| residue_range (own) | at most 100 % of Vref | residue_sine | 99.76 % (with the sine's earlier phase) | 100.07 %, ff_hot | -0.07 %, missed, in `signoff/pending` | extracted |
-| threshold_error (own, not in CI, in `signoff/pending`), with mismatch | at most 15 mV | subadc_thresholds, 10 samples a corner, by hand | 11 mV (worst of 10, before the clock gate) | not measured on this commit | | schematic |
-| threshold error without mismatch (not in CI) | at most 15 mV | subadc_thresholds, by hand | 1.75 mV | ff_hot run stopped | | schematic |
-| decision_slack (own, not in CI, in `signoff/pending`) | at least 0.3 ns | subadc_thresholds, by hand | 0.62 ns | 0.33 ns, ff_hot sample 2 (gate with a slower edge, by hand) | | schematic |
-| threshold common-mode move (not in CI, in `signoff/pending`) | at most 5 mV | subadc_thresholds, 10 samples a corner, by hand | 1.75 mV (worst of 10, before the clock gate) | not measured on this commit | | schematic |
-| coupling_symmetry (own, core) | at most 0.5 fF | coupling_symmetry | 0.206 fF | 0.206 fF, sensep and sensen to vocm | 0.294 fF | extracted, corners do not apply (last finished run, before the residue mode) |
+| residue_range (own) | at most 100 % of Vref | residue_sine | 99.58 % | 99.67 %, ff_hot | 0.33 % | extracted |
+| threshold_error (own), with mismatch | at most 15 mV | subadc_thresholds, 10 samples a corner | 10.25 mV (worst of 10) | 12.0 mV, ss_hot sample 2 | 3.0 mV | schematic |
+| threshold_error_nominal (own) | at most 15 mV | subadc_thresholds | 2.0 mV | 2.75 mV, ss_cold | 12.25 mV | schematic |
+| decision_slack (own) | at least 0.3 ns | subadc_thresholds | 0.61 ns | 0.51 ns, ff_hot | 0.21 ns | schematic |
+| threshold_cm_shift (own), with mismatch | at most 5 mV | subadc_thresholds, 10 samples a corner | 1.75 mV (worst of 10) | 2.75 mV, ss_cold sample 3 | 2.25 mV | schematic |
+| coupling_symmetry (own, core) | at most 0.5 fF | coupling_symmetry | 0.206 fF | 0.206 fF, sensep and sensen to vocm | 0.294 fF | extracted, corners do not apply |
 
 The rows marked own are the project's, added by its design reviews. The noise figure is an estimate from .noise in hold plus sampled kT/C at the corner's capacitance, because ngspice has no periodic noise analysis and its devices are silent in transient. local_loop_margin breaks each loop in device copies of the schematic, because the booster loops lie inside the drawn cell and cannot be broken in its extraction. stage_transfer also prints memory_pct, the largest change of a hold sample's error between two staircase runs whose next-stage residues are negatives of each other: 0.00011 % at tt and at most 0.00044 % at ff_hot, so the residue that the next stage holds moves a hold sample by under 3 uV. settling_ratio's figure at ss_hot is 0.503, inside its range; its worst is the one furthest outside.
 
-The drawn core alone is judged by `signoff run signoff/ota_core.toml` (kind analog): DRC, LVS (55 devices), extraction, the amplifier loop margin on the extracted core at every corner (80.1 deg at tt, 78.3 deg at worst at ff_hot, against 60 deg) and coupling_symmetry, which ended SIGNOFF PASS.
+The drawn core alone is judged by `signoff run signoff/ota_core.toml` (kind analog): DRC, LVS (55 devices), extraction, the amplifier loop margin on the extracted core at every corner (80.5 deg at tt, 78.7 deg at worst at ff_hot, against 60 deg) and coupling_symmetry, which ended SIGNOFF PASS in the CI run of commit 6d23cf0.
 
 Each configuration plants faults that its checks must catch. `tests/faults/cmfb_reference_width.patch` draws the CMFB reference device at 9.6 um, the combined width of the two sense devices, in both the schematic and the layout, so LVS still matches and the output common mode settles well above vocm. Row output_cm catches it. `tests/faults/feedback_capacitor_size.patch` draws both feedback capacitors at 140 fF, which moves the model's capacitor ratio from 2.00 to 2.07 (model_agreement at tt on the patched copy, run once by hand with `signoff sim`), and row function catches it. `tests/faults/input_finger_crossed.patch` wires one finger of the input cross-quad to the other side's drain, and LVS catches it. `tests/faults/reference_enables_crossed.patch` crosses the D = +1 and D = -1 enables at the stage's top, so the stage adds Vref where it should take it off while every code stays right, and row residue_step catches it.
 
@@ -115,7 +115,7 @@ The residue plot shows the hold samples of residue_transfer at tt against the in
 
 ## Model
 
-A Python model of the stage (`model/`) gives the settled hold output from the finite gain of the OTA across its swing, two-pole settling with slewing, the output common mode that is still recovering at the hold instant, the top-plate offset, capacitor mismatch, kT/C and each corner's own supply coupling. In the residue mode it decides the code from two thresholds, takes D Vref Cs / Cf off the charge, and can take the output common mode of each code. The bench model_agreement fits its parameters at each corner from the OTA, capacitance, loop and common-mode runs on the extracted core and compares it with the stage's staircase and step transients in the gain-of-two mode; its comparison with the residue staircase is open in `signoff/pending` (model_residue). It explains most of the transistors' hold error at tt and ss_hot, but not at ss_cold and ff_hot, and it settles faster than the transistors (`doc/failures/model-unexplained-corners.md`, `doc/failures/model-settling-tail.md`). The datasheet, `doc/datasheet.md`, gives its parameters, the error budget, the coherent spectra with supply ripple (`make spectra`), the integral nonlinearity (`make linearity`) and the 7-bit converter that the stage feeds (`make converter`).
+A Python model of the stage (`model/`) gives the settled hold output from the finite gain of the OTA across its swing, two-pole settling with slewing, the output common mode that is still recovering at the hold instant, the top-plate offset, capacitor mismatch, kT/C and each corner's own supply coupling. In the residue mode it decides the code from two thresholds, takes D Vref Cs / Cf off the charge, and takes the output common mode of each code. The bench model_agreement fits its parameters at each corner from the OTA, capacitance, loop and common-mode runs on the extracted core and the thresholds that subadc_thresholds finds, compares it with the stage's staircase and step transients in the gain-of-two mode (the locked row), and prints its comparison with the residue staircase beside them (at most 0.065 % of full scale at ff_hot, no code decided differently). It explains most of the transistors' hold error at tt and ss_hot, but not at ss_cold and ff_hot, and it settles faster than the transistors (`doc/failures/model-unexplained-corners.md`, `doc/failures/model-settling-tail.md`). The datasheet, `doc/datasheet.md`, gives its parameters, the error budget, the coherent spectra with supply ripple (`make spectra`), the integral nonlinearity (`make linearity`) and the 7-bit converter that the stage feeds (`make converter`).
 
 ## Commands
 
@@ -148,7 +148,7 @@ make plot
 | `make plot-step`, `make plot-loops` | plot the step settling and the loop gains of the last sign-off run |
 | `make signoff` | runs the whole sign-off of the stage |
 
-`.ci/run` installs `requirements.txt`, runs `make test`, draws the core with `make layout`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
+`.ci/run` installs `requirements.txt`, runs `make test`, draws the core with `make layout`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. In a clean clone of commit 6d23cf0 it took 88 minutes on 8 cores, most of it in the mismatch samples of stage_ripple and stage_transfer.
 
 ## Tools
 

@@ -38,7 +38,7 @@ Mismatch is run at every corner with ten fixed seeds for supply rejection, gain 
 
 In the runs below the OTA core is extracted from its drawn layout (capacitance only), and the bias generator, sampling network, clock generator and sub-converter are schematics with estimated junction areas and wire loads. The typical column is tt without mismatch unless the row is taken over mismatch samples. The worst figure is over the four corners and, where the row asks for it, over the mismatch samples.
 
-The figures below come from the first whole run with the residue mode, `.ci/run` in a clean clone of commit 818f2bd with an empty HOME, read from its run folders. That run did not finish within the working session: it had run every bench of the specification's rows when its figures were taken, and the residue benches, the planted faults and the drawn core's configuration were still running. Its model_agreement stopped at ff_hot, first on a warning that ngspice recovers from, which the model's run check now passes (`model/agreement.py`), and then, in a run by hand, on the sub-converter bench, which stops on a timestep too small in some runs; model_agreement therefore runs the gain-of-two comparison only, and its ff_hot figures were not measured on this commit. The residue_transfer rows come from `signoff sim signoff/incline_hold.toml residue_transfer --corner C --samples 0` at each corner on commit 4825d71, and rows marked "tt run" from a single such run at tt, with their other corners not measured in a finished run. No run has yet ended SIGNOFF PASS or SIGNOFF OPEN with the residue mode, and SIGNOFF OPEN is not a sign-off in any case.
+The figures below come from `.ci/run` in a clean clone of commit 6d23cf0 with an empty HOME, read from its table and run folders. signoff's run of the stage ended with every row met except the two model rows that stand open in `signoff/pending` (unexplained_ratio and settling_ratio), so its verdict is SIGNOFF OPEN, which is not a sign-off.
 
 | Row | Limit | Bench | Typical (tt) | Worst, where | Margin | Core |
 |---|---|---|---|---|---|---|
@@ -54,28 +54,28 @@ The figures below come from the first whole run with the residue mode, `.ci/run`
 | supply_current (tt only) | at most 0.6 mA | stage_transfer | 0.352 mA | 0.352 mA, tt | 0.248 mA | extracted |
 | cmfb_triode, sense-device triode margin | at least 0 mV | cmfb_triode | 179 mV | 123 mV, ss_cold | 123 mV | extracted |
 | startup, supply ramp to first good hold | at most 3 us | stage_startup | 0.82 us | 0.95 us, ss_hot | 2.05 us | extracted |
-| model_agreement, model against transistors | at most 0.1 % | model_agreement | 0.0020 % | 0.0076 %, ss_cold (ff_hot not measured) | 0.092 % | model against extracted |
+| model_agreement, model against transistors | at most 0.1 % | model_agreement | 0.0020 % | 0.0193 %, ff_hot | 0.081 % | model against extracted |
 | settling_stretch | at most 0.1 % | stage_step | 0.0021 % | 0.035 %, ff_hot | 0.065 % | extracted, met (stretch) |
 | supply_rejection_stretch | at least 60 dB | stage_ripple, 10 samples at tt | 52.7 dB (worst of 10) | 52.7 dB, tt sample 9 | -7.3 dB | extracted, missed (stretch, gates nothing) |
 | local_loop_margin (own) | at least 60 deg | local_loops | 66.9 deg | 64.9 deg, ff_hot | 4.9 deg | schematic copies |
 | output_cm_mismatch (own) | at most 40 mV | stage_transfer, 10 samples a corner | 14.6 mV (worst of 10) | 19.9 mV, ff_hot sample 6 | 20.1 mV | extracted |
 | cm_settling (own), worst of five steps | at most 1 mV | stage_step | 0.38 mV | 0.64 mV, ff_hot | 0.36 mV | extracted |
-| supply_rejection_corners (own) | at least 46 dB | stage_ripple, 10 samples a corner | 52.7 dB (worst of 10) | 50.0 dB, ss_hot sample 9 | 4.0 dB | extracted (ff_hot: 3 of 10 samples when taken) |
-| unexplained_ratio (own) | at most 0.25 | model_agreement | 0.083 | 0.369, ss_cold (ff_hot not measured) | | model against extracted, in `signoff/pending` |
-| settling_ratio (own) | 0.5 to 2 | model_agreement | 0.169 | 0.169, tt (ff_hot not measured) | | model against extracted, in `signoff/pending` |
-| residue_error (own), residue mode | at most 2.34 mV | residue_transfer | 0.30 mV | 0.43 mV, ff_hot | 1.91 mV | extracted |
+| supply_rejection_corners (own) | at least 46 dB | stage_ripple, 10 samples a corner | 52.7 dB (worst of 10) | 50.0 dB, ss_hot sample 9 | 4.0 dB | extracted |
+| unexplained_ratio (own) | at most 0.25 | model_agreement | 0.083 | 0.409, ff_hot (0.369 at ss_cold) | -0.159, missed | model against extracted, in `signoff/pending` |
+| settling_ratio (own) | 0.5 to 2 | model_agreement | 0.169 | 0.0199, ff_hot (met only at ss_hot, 0.531) | missed | model against extracted, in `signoff/pending` |
+| residue_error (own), residue mode, without mismatch | at most 2.34 mV | residue_transfer | 0.30 mV | 0.43 mV, ff_hot | 1.91 mV | extracted; its ten mismatch samples are not run, in `signoff/pending` |
 | residue_step (own) | at most 2.34 mV | residue_transfer | 0.28 mV | 0.43 mV, ff_hot | 1.91 mV | extracted |
 | code_errors (own) | 0 | residue_transfer | 0 | 0 at every corner | | extracted |
-| residue_range (own) | at most 100 % of Vref | residue_sine | 99.76 % (with the sine's earlier phase) | 100.07 %, ff_hot | -0.07 %, missed, in `signoff/pending` | extracted |
-| threshold_error (own, not in CI, in `signoff/pending`), with mismatch | at most 15 mV | subadc_thresholds, 10 samples a corner, by hand | 11 mV (worst of 10, before the clock gate) | not measured on this commit | | schematic |
-| threshold error without mismatch (not in CI) | at most 15 mV | subadc_thresholds, by hand | 1.75 mV | ff_hot run stopped | | schematic |
-| decision_slack (own, not in CI, in `signoff/pending`) | at least 0.3 ns | subadc_thresholds, by hand | 0.62 ns | 0.33 ns, ff_hot sample 2 (gate with a slower edge, by hand) | | schematic |
-| threshold common-mode move (not in CI, in `signoff/pending`) | at most 5 mV | subadc_thresholds, 10 samples a corner, by hand | 1.75 mV (worst of 10, before the clock gate) | not measured on this commit | | schematic |
-| coupling_symmetry (own, core) | at most 0.5 fF | coupling_symmetry | 0.206 fF | 0.206 fF, sensep and sensen to vocm | 0.294 fF | extracted, corners do not apply (last finished run, before the residue mode) |
-| dm_phase_margin of the core alone | at least 60 deg | | 80.1 deg | 78.3 deg, ff_hot | 18.3 deg | extracted core (last finished run, before the residue mode) |
+| residue_range (own) | at most 100 % of Vref | residue_sine | 99.58 % | 99.67 %, ff_hot | 0.33 % | extracted |
+| threshold_error (own), with mismatch | at most 15 mV | subadc_thresholds, 10 samples a corner | 10.25 mV (worst of 10) | 12.0 mV, ss_hot sample 2 | 3.0 mV | schematic |
+| threshold_error_nominal (own) | at most 15 mV | subadc_thresholds | 2.0 mV | 2.75 mV, ss_cold | 12.25 mV | schematic |
+| decision_slack (own) | at least 0.3 ns | subadc_thresholds | 0.61 ns | 0.51 ns, ff_hot | 0.21 ns | schematic |
+| threshold_cm_shift (own), with mismatch | at most 5 mV | subadc_thresholds, 10 samples a corner | 1.75 mV (worst of 10) | 2.75 mV, ss_cold sample 3 | 2.25 mV | schematic |
+| coupling_symmetry (own, core) | at most 0.5 fF | coupling_symmetry | 0.206 fF | 0.206 fF, sensep and sensen to vocm | 0.294 fF | extracted, corners do not apply |
+| dm_phase_margin of the core alone | at least 60 deg | | 80.5 deg | 78.7 deg, ff_hot | 18.7 deg | extracted core |
 
 
-The last two rows come from `signoff run signoff/ota_core.toml`, which also checks the core's DRC and LVS, in the last finished run before the residue mode; the core did not change since. The stretch row supply_rejection_stretch is missed and gates nothing. Rows unexplained_ratio and settling_ratio judge the model and are missed; they stay open in `signoff/pending`. Every locked row was met in the run folders that had finished. The noise figure is an estimate: .noise of the stage in hold, plus the kT/C that the top plates sample at the corner's capacitance, because ngspice has no periodic noise analysis and its devices are silent in transient. local_loop_margin breaks the bias follower loop and the four cascode booster loops in device copies of the schematic, because the booster loops lie inside the drawn cell and cannot be broken in its extraction.
+The last two rows come from `signoff run signoff/ota_core.toml`, which also checks the core's DRC and LVS, in the CI run of commit 6d23cf0, where it ended SIGNOFF PASS. The stretch row supply_rejection_stretch is missed and gates nothing. Rows unexplained_ratio and settling_ratio judge the model and are missed; they stay open in `signoff/pending`. Every locked row was met at every corner in that run. The noise figure is an estimate: .noise of the stage in hold, plus the kT/C that the top plates sample at the corner's capacitance, because ngspice has no periodic noise analysis and its devices are silent in transient. local_loop_margin breaks the bias follower loop and the four cascode booster loops in device copies of the schematic, because the booster loops lie inside the drawn cell and cannot be broken in its extraction.
 
 ## The model
 
@@ -106,26 +106,26 @@ where x(vout) is the OTA input that holds vout, read from the OTA's DC transfer 
 | Parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | Cs, Cf (fF) | 150.1, 150.1 | 164.9, 164.9 | 165.0, 165.0 | 135.3, 135.3 |
-| Ctop in hold (fF) | 357.9 | 388.7 | 387.3 | 327.5 |
+| Ctop in hold (fF) | 357.9 | 388.6 | 387.3 | 327.5 |
 | OTA gain at rest, at 0.3 V (dB) | 80.6, 80.2 | 79.3, 78.5 | 76.2, 74.4 | 78.1, 77.8 |
-| OTA peak current, transconductance (uA, uS) | 32.1, 337 | 31.7, 357 | 31.5, 287 | 32.4, 300 |
-| crossover, phase margin (MHz, deg) | 60.9, 80.1 | 66.1, 85.2 | 50.8, 83.1 | 55.4, 78.3 |
-| non-dominant pole, slew rate (MHz, V/us) | 348, 86.8 | 794, 87.0 | 420, 82.2 | 268, 91.1 |
-| output common mode at 28 ns, recovery (mV, ns) | 0.03, 3.6 | 0.06, 3.1 | -0.08, 4.4 | -0.55, 5.8 |
-| common mode into differential, fixed and per volt (1, 1/V) | 0.0008, -0.0004 | 0.0008, -0.0007 | 0.0007, -0.0022 | 0.0008, 0.0003 |
-| top-plate imbalance, move (fF, mV) | 0.176, 73.4 | 0.176, 77.4 | 0.176, 75.3 | 0.176, 64.2 |
+| OTA peak current, transconductance (uA, uS) | 32.1, 337 | 31.7, 356 | 31.5, 287 | 32.4, 300 |
+| crossover, phase margin (MHz, deg) | 59.6, 80.5 | 64.7, 85.7 | 49.7, 83.4 | 54.2, 78.7 |
+| non-dominant pole, slew rate (MHz, V/us) | 355, 84.9 | 850, 85.1 | 433, 80.4 | 271, 89.0 |
+| output common mode at 28 ns, recovery (mV, ns) | -0.01, 3.8 | 0.06, 3.1 | -0.08, 4.4 | -0.65, 6.1 |
+| common mode into differential, fixed and per volt (1, 1/V) | 0.0008, -0.0004 | 0.0007, -0.0008 | 0.0007, -0.0022 | 0.0008, 0.0007 |
+| top-plate imbalance, move (fF, mV) | 0.176, 70.8 | 0.176, 74.9 | 0.176, 72.2 | 0.176, 61.4 |
 | capacitor sigma (%) | 0.101 | 0.101 | 0.101 | 0.101 |
-| hold-phase noise (mV rms) | 0.211 | 0.219 | 0.246 | 0.252 |
-| supply coupling (dB) | -54.8 | -54.3 | -52.1 | -56.7 |
+| hold-phase noise (mV rms) | 0.209 | 0.218 | 0.244 | 0.250 |
+| supply coupling (dB) | -52.7 | -52.4 | -50.0 | -54.3 |
 
 The bench model_agreement then runs the full-scale staircase of stage_transfer and the stretched full-scale step of stage_step on the transistors, feeds the sampled inputs to the model and prints max_error_pct, the largest difference between the model's and the transistors' hold samples in percent of the 0.6 V output full scale. It also prints unexplained_ratio, that difference over the largest difference between the transistors and an ideal gain of two, staircase and step together, and settling_ratio, the model's settling error 28 ns into hold over the transistors', for the -FS to +FS step.
 
 | Corner | max_error_pct | staircase | step | ideal gain of two | unexplained_ratio | model settling at 28 ns | stage_step settling at 28 ns | settling_ratio |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.0025 % | 0.0025 % | 0.0001 % | 0.0242 % | 0.103 | 0.00019 % | 0.0014 % | 0.134 |
-| ss_cold | 0.0098 % | 0.0098 % | 0.0041 % | 0.0186 % | 0.526 | 0.00039 % | 0.00086 % | 0.456 |
-| ss_hot | 0.0038 % | 0.0021 % | 0.0038 % | 0.0381 % | 0.101 | 0.0045 % | 0.0089 % | 0.503 |
-| ff_hot | 0.0221 % | 0.0221 % | 0.0202 % | 0.0512 % | 0.431 | 0.00040 % | 0.0311 % | 0.0128 |
+| tt | 0.0020 % | 0.0020 % | 0.0005 % | 0.0244 % | 0.083 | 0.00032 % | 0.0019 % | 0.169 |
+| ss_cold | 0.0076 % | 0.0076 % | 0.0028 % | 0.0205 % | 0.369 | 0.00058 % | 0.0017 % | 0.348 |
+| ss_hot | 0.0045 % | 0.0021 % | 0.0045 % | 0.0388 % | 0.116 | 0.0061 % | 0.012 % | 0.531 |
+| ff_hot | 0.0193 % | 0.0185 % | 0.0193 % | 0.0471 % | 0.409 | 0.00064 % | 0.032 % | 0.0199 |
 
 The staircase, step and ideal columns are in percent of the output full scale, and the two settling columns in percent of the final value, as row settling takes it. The figures are printed by model_agreement in the sign-off run.
 
@@ -137,17 +137,16 @@ In the residue mode the model decides each code from two thresholds, D = [vin > 
 
     vout = G vin - D Vref Cs / Cf + x(vout) / beta + dC dV / Cf.
 
-The output common mode at the hold instant can be given per code as a parameter; no bench fits it yet, and each code then takes the gain-of-two error. `agreement.residue_figures` compares the model with a residue_transfer run: residue_max_error_pct (the model against the transistors' residue staircase, each hold taken with the transistors' own code), residue_ideal_error_pct (2 vin - D Vref against the transistors) and residue_code_mismatches (holds whose code the model decides differently). The locked row model_agreement stays on the gain-of-two mode.
+model_agreement fits the output common mode at the hold instant of each code from model_common, which holds the top and bottom of the full scale in the residue mode too (D = +1 and D = -1; D = 0 switches as the gain-of-two stage and takes its error), and takes the thresholds from its own run of subadc_thresholds at the corner (each the mean of its two search directions at 0.60 V input common mode). It then prints, beside the gain-of-two figures, residue_max_error_pct (the model against the transistors' residue staircase of residue_transfer, each hold taken with the transistors' own code), residue_ideal_error_pct (2 vin - D Vref against the transistors) and residue_code_mismatches (holds whose code the model decides differently). The locked row model_agreement stays on the gain-of-two mode. From the CI run of commit 6d23cf0:
 
-The comparison of the residue staircase is not yet part of model_agreement (`signoff/pending`, model_residue). It was taken by hand from the residue_transfer runs inside the CI run of commit 818f2bd, with the thresholds of its subadc_thresholds runs:
+| Corner | Thresholds (mV) | Common mode at 28 ns for D = -1, 0, +1 (mV) | residue_max_error_pct (model against transistors) | residue_ideal_error_pct (2 vin - D Vref against transistors) | code mismatches |
+|---|---|---|---|---|---|
+| tt | +37.875, -37.875 | +0.074, -0.005, +0.075 | 0.045 % | 0.050 % | 0 |
+| ss_cold | +37.875, -37.875 | +0.116, +0.061, +0.118 | 0.041 % | 0.041 % | 0 |
+| ss_hot | +38.125, -38.125 | +0.028, -0.077, +0.030 | 0.041 % | 0.048 % | 0 |
+| ff_hot | +37.125, -37.125 | -0.533, -0.653, -0.535 | 0.065 % | 0.071 % | 0 |
 
-| Corner | residue_max_error_pct (model against transistors) | residue_ideal_error_pct (2 vin - D Vref against transistors) | code mismatches |
-|---|---|---|---|
-| tt | 0.045 % | 0.050 % | 0 |
-| ss_cold | 0.041 % | 0.041 % | 0 |
-| ss_hot | 0.041 % | 0.048 % | 0 |
-
-The figures are in percent of the 0.6 V output full scale. ff_hot was not measured.
+The error columns are in percent of the 0.6 V output full scale. The model's residue is nearer the transistors' than 2 vin - D Vref at every corner, and no code differs.
 
 ## Error budget
 
@@ -155,23 +154,23 @@ The figures are in percent of the 0.6 V output full scale. ff_hot was not measur
 
 | Hold-sample error (% of output full scale) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| finite gain | 0.0117 | 0.0139 | 0.0223 | 0.0156 |
-| settling and slewing at 28 ns | 0.0001 | 0.0002 | 0.0022 | 0.0001 |
+| finite gain | 0.0117 | 0.0139 | 0.0224 | 0.0156 |
+| settling and slewing at 28 ns | 0.0002 | 0.0003 | 0.0031 | 0.0002 |
 | output common mode at 28 ns | 0.0000 | 0.0000 | 0.0000 | 0.0001 |
-| top-plate offset | 0.0144 | 0.0138 | 0.0134 | 0.0139 |
+| top-plate offset | 0.0138 | 0.0133 | 0.0128 | 0.0133 |
 | capacitor mismatch, 3 sigma | 0.0753 | 0.0753 | 0.0753 | 0.0753 |
-| supply ripple, worst sample | 0.0121 | 0.0129 | 0.0166 | 0.0097 |
-| total | 0.1135 | 0.1161 | 0.1299 | 0.1147 |
-| margin to 0.39 % | 0.2765 | 0.2739 | 0.2601 | 0.2753 |
+| supply ripple, worst sample | 0.0154 | 0.0160 | 0.0210 | 0.0129 |
+| total | 0.1164 | 0.1189 | 0.1346 | 0.1174 |
+| margin to 0.39 % | 0.2736 | 0.2711 | 0.2554 | 0.2726 |
 
 | Input-referred noise (mV rms) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | kT/C | 0.1788 | 0.1618 | 0.1852 | 0.2074 |
-| hold phase | 0.2106 | 0.2194 | 0.2460 | 0.2515 |
-| total | 0.2763 | 0.2726 | 0.3079 | 0.3260 |
-| margin to 0.5 mV | 0.2237 | 0.2274 | 0.1921 | 0.1740 |
+| hold phase | 0.2091 | 0.2179 | 0.2445 | 0.2498 |
+| total | 0.2751 | 0.2714 | 0.3067 | 0.3247 |
+| margin to 0.5 mV | 0.2249 | 0.2286 | 0.1933 | 0.1753 |
 
-The errors of a hold sample are added as magnitudes at the full-scale input, and set against the 0.39 % of rows function and settling, half an LSB of the converter. The noise adds in power and is set against row input_noise. The settling term is the model's and is smaller than what stage_step finds (see above), so at ff_hot the transistors' 0.016 % (0.031 % of the final value, up step) takes its place in your own budget. The common-mode term is the model's static share of the common-mode error at the hold instant, which the sign-off run puts at 0.0001 % or less at every corner; the dynamic part that slows settling is not in it. The supply ripple term takes each corner's own worst mismatch sample. The capacitor mismatch term is three sigma of the differential gain over 20,000 draws of the kit's mismatch, against row gain_error, whose worst mismatch sample is 0.128 %.
+The errors of a hold sample are added as magnitudes at the full-scale input, and set against the 0.39 % of rows function and settling, half an LSB of the converter. The noise adds in power and is set against row input_noise. The settling term is the model's and is smaller than what stage_step finds (see above), so at ff_hot the transistors' 0.016 % (0.032 % of the final value, up step) takes its place in your own budget. The common-mode term is the model's static share of the common-mode error at the hold instant, which the sign-off run puts at 0.0001 % or less at every corner; the dynamic part that slows settling is not in it. The supply ripple term takes each corner's own worst mismatch sample. The capacitor mismatch term is three sigma of the differential gain over 20,000 draws of the kit's mismatch, against row gain_error, whose worst mismatch sample is 0.177 %.
 
 | Term | Parameter from | Row it feeds |
 |---|---|---|
@@ -210,18 +209,20 @@ The table is the output of `make linearity` on the same run. The OTA's gain fall
 
 ## The converter that the stage feeds
 
-`make converter` runs a 7-bit pipeline from the model: this stage in the residue mode, an ideal 6-bit back end over the next stage's +-Vref input range, and the digital correction that adds the codes with their overlap (output code 32 (D + 1) + b, clipped to 0 to 127, with b the back end's code). It runs a coherent full-scale sine of 4096 samples at bin 1021 with each corner's kT/C and hold-phase noise for SNDR and ENOB, and the code density of a slow noiseless ramp (100 points an LSB) for DNL and INL against the end-point line. It runs once with the thresholds as found and once with them moved to the edges of the 37.5 mV redundancy. It reads the model parameters of a sign-off run; the table is its output for the model parameters of the CI run of commit 818f2bd (`OPENBLAS_NUM_THREADS=1 python3 -m model.converter --runs` on a folder holding that run's model_agreement parameters and stage_noise logs), whose thresholds came from subadc_thresholds. ff_hot was not run, because that run's model_agreement stopped there.
+`make converter` runs a 7-bit pipeline from the model: this stage in the residue mode, an ideal 6-bit back end over the next stage's +-Vref input range, and the digital correction that adds the codes with their overlap (output code 32 (D + 1) + b, clipped to 0 to 127, with b the back end's code). It runs a coherent full-scale sine of 4096 samples at bin 1021 with each corner's kT/C and hold-phase noise for SNDR and ENOB, and the code density of a slow noiseless ramp (100 points an LSB) for DNL and INL against the end-point line. It runs once with the thresholds as found and once with them moved to the edges of the 37.5 mV redundancy. It reads the model parameters of a sign-off run; the table is its output for the CI run of commit 6d23cf0 (`make converter RUNS=...` on that run's folder), whose thresholds came from subadc_thresholds.
 
 | Corner | Thresholds (mV) | SNDR (dB) | ENOB | DNL (LSB) | INL (LSB) | Missing codes |
 |---|---|---|---|---|---|---|
-| tt | +37.6, -37.6 as found | 43.14 | 6.87 | -0.010 | +0.008 | 0 |
+| tt | +37.9, -37.9 as found | 43.14 | 6.87 | -0.010 | +0.008 | 0 |
 | tt | worst of the four edge settings | 43.14 | 6.87 | -0.030 | +0.025 | 0 |
 | ss_cold | +37.9, -37.9 as found | 43.17 | 6.88 | -0.010 | -0.013 | 0 |
 | ss_cold | worst of the four edge settings | 43.15 | 6.87 | -0.030 | +0.020 | 0 |
-| ss_hot | +37.9, -37.9 as found | 43.02 | 6.85 | -0.020 | -0.014 | 0 |
+| ss_hot | +38.1, -38.1 as found | 43.02 | 6.85 | -0.020 | -0.014 | 0 |
 | ss_hot | worst of the four edge settings | 43.03 | 6.85 | -0.030 | +0.020 | 0 |
+| ff_hot | +37.1, -37.1 as found | 42.95 | 6.84 | -0.010 | -0.013 | 0 |
+| ff_hot | worst of the four edge settings | 42.95 | 6.84 | -0.030 | +0.020 | 0 |
 
-The four edge settings put the high threshold at 0 or +75 mV and the low one at 0 or -75 mV. SNDR moves by at most 0.02 dB between them, so the digital correction holds the code across the whole redundancy. An ideal 7-bit converter gives 43.9 dB, and the 0.8 dB less comes from the stage's noise. The largest residue of the sine is 100.9 to 101.0 % of Vref, because a full-scale sample plus noise can pass Vref; the back end clips it by one code.
+The four edge settings put the high threshold at 0 or +75 mV and the low one at 0 or -75 mV. SNDR moves by at most 0.02 dB between them, so the digital correction holds the code across the whole redundancy. An ideal 7-bit converter gives 43.9 dB, and the 0.8 dB less comes from the stage's noise. The largest residue of the model's sine is 100.9 to 101.1 % of Vref, because a full-scale sample plus noise can pass Vref; the back end clips it by one code.
 
 ## Area, power and energy
 
@@ -232,9 +233,9 @@ The drawn OTA core measures 81.4 by 183.9 um, 14,961 um2 (`signoff run signoff/o
 | Supply current | 0.352 mA at tt | 270.4 uA |
 | Power | 0.422 mW at tt | 486.72 uW |
 | Energy per conversion step | 0.206 pJ | 0.238 pJ |
-| Settling error | 0.034 % at 28 ns, worst corner and step | 0.09 % |
-| Gain error | 0.128 %, worst corner and mismatch sample | 0.2856 % |
-| Amplifier loop phase margin | 78.3 deg, worst corner | 69.2 deg |
+| Settling error | 0.035 % at 28 ns, worst corner and step | 0.09 % |
+| Gain error | 0.177 %, worst corner and mismatch sample | 0.2856 % |
+| Amplifier loop phase margin | 78.7 deg, worst corner | 69.2 deg |
 | Area | 14,961 um2 (OTA core) | not given |
 
 The reference design is the one described in "Design of a Fully Differential Switched-Capacitor Amplifier in CMOS 0.18 um Technology" (section III-D and Table II), a gain-of-two stage at the same 16 MS/s.
