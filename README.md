@@ -103,7 +103,7 @@ The rows marked own are the project's, added by its design reviews. The noise fi
 
 The drawn core alone is judged by `signoff run signoff/ota_core.toml` (kind analog): DRC, LVS (55 devices), extraction, the amplifier loop margin on the extracted core at every corner (80.5 deg at tt, 78.7 deg at worst at ff_hot, against 60 deg) and coupling_symmetry, which ended SIGNOFF PASS in the CI run of commit 6d23cf0.
 
-Each configuration plants faults that its checks must catch. `tests/faults/cmfb_reference_width.patch` draws the CMFB reference device at 9.6 um, the combined width of the two sense devices, in both the schematic and the layout, so LVS still matches and the output common mode settles well above vocm. Row output_cm catches it. `tests/faults/feedback_capacitor_size.patch` draws both feedback capacitors at 140 fF, which moves the model's capacitor ratio from 2.00 to 2.07 (model_agreement at tt on the patched copy, run once by hand with `signoff sim`), and row function catches it. `tests/faults/input_finger_crossed.patch` wires one finger of the input cross-quad to the other side's drain, and LVS catches it. `tests/faults/reference_enables_crossed.patch` crosses the D = +1 and D = -1 enables at the stage's top, so the stage adds Vref where it should take it off while every code stays right, and row residue_step catches it.
+Each configuration plants faults that its checks must catch. `tests/faults/cmfb_reference_width.patch` draws the CMFB reference device at 9.6 um, the combined width of the two sense devices, in both the schematic and the layout, so LVS still matches and the output common mode settles well above vocm. Row output_cm catches it. `tests/faults/feedback_capacitor_size.patch` draws both feedback capacitors at 140 fF, which moves the model's capacitor ratio from 2.00 to 2.07 (model_agreement at tt on the patched copy, run once by hand with `signoff sim`), and row function catches it. `tests/faults/input_finger_crossed.patch` wires one finger of the input cross-quad to the other side's drain, and LVS catches it. `tests/faults/reference_enables_crossed.patch` crosses the D = +1 and D = -1 enables at the stage's top, so the stage adds Vref where it should take it off while every code stays right, and row residue_step catches it (299.6 to 299.8 mV at the four corners in the CI run of commit 6d23cf0).
 
 ![Stage transfer at tt](doc/plots/stage_transfer_tt.png)
 
