@@ -78,7 +78,7 @@ set wr_vecnames
 option trtol=20
 
 * go straight to gmin stepping for each operating point
-* The direct Newton start fails on the latches every time and costs a second a trial;
+* The direct Newton start fails at every trial and costs about a second each time;
 * the thresholds found at tt sample 1 stay the same to the 0.25 mV step.
 option noopiter
 
