@@ -505,11 +505,15 @@ carries the stage's output offset, which is common to every code: the
 intercept of the gain-of-two staircase of each stage_transfer mismatch sample
 in the same CI run lies between -10.5 and +8.5 mV at tt (sigma 6.0 mV over
 ten samples) and reaches 11.0 mV at ff_hot. No specification row bounds it:
-function is judged without mismatch, and gain_error fits a slope. Against the
-2.34 mV that the plan asks of residue_error with mismatch, the offset would
-need a sigma near 1.2 mV, five times lower, which takes offset cancellation
-in the sampling phase or about 25 times the input pair's area if the pair
-sets the offset (no run has split it by device). The ten mismatch samples a
+function is judged without mismatch, and gain_error fits a slope. The OTA
+core's own input offset, read from model_ota over ten tt mismatch samples
+(the closed copy's input at zero differential output), has a sigma of
+1.55 mV, 3.7 mV at the output through the noise gain of 2.38; the two
+benches draw different mismatch, so this split is an estimate, and the rest
+of the stage gives the remainder. Against the 2.34 mV that the plan asks of
+residue_error with mismatch, the output offset would need a sigma near
+1.2 mV, five times lower, which takes offset cancellation in the sampling
+phase rather than larger devices alone. The ten mismatch samples a
 corner of residue_transfer are not run, and the row stays open in
 ``signoff/pending`` (residue_error_mismatch). For the converter the offset is
 a shift of the whole transfer, and the next stage sees it as part of its
