@@ -507,7 +507,9 @@ in the same CI run lies between -10.5 and +8.5 mV at tt (sigma 6.0 mV over
 ten samples) and reaches 11.0 mV at ff_hot. No specification row bounds it:
 function is judged without mismatch, and gain_error fits a slope. The OTA
 core's own input offset, read from model_ota over ten tt mismatch samples
-(the closed copy's input at zero differential output), has a sigma of
+(the closed copy's input at zero differential output; ``signoff sim`` of
+``benches/model_ota.sp`` with ``--samples 10``, run once on commit f97f154
+from a configuration that lists it as a bench), has a sigma of
 1.55 mV, 3.7 mV at the output through the noise gain of 2.38; the two
 benches draw different mismatch, so this split is an estimate, and the rest
 of the stage gives the remainder. Against the 2.34 mV that the plan asks of
