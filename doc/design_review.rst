@@ -359,7 +359,8 @@ that mode built.
        mismatch samples a corner; 12.0 mV at worst, ss_hot sample 2) and row threshold_cm_shift (at
        most 5 mV; 2.75 mV at worst); row residue_range from residue_sine, a full-scale
        7.6 MHz sine whose samples stay at least 3 degrees off its peaks
-       (99.67 % at worst, ff_hot, ``doc/failures/residue-range-peak.md``).
+       (99.67 % at worst, ff_hot, ``doc/failures/residue-range-peak.md``);
+       the figures are from the CI run of 6d23cf0.
    * - M4
      - With D = +1 or -1 the Cs bottom plates are driven, the OTA input
        common mode in hold moves, and each output delivers about three times

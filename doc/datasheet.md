@@ -38,7 +38,7 @@ Mismatch is run at every corner with ten fixed seeds for supply rejection, gain 
 
 In the runs below the OTA core is extracted from its drawn layout (capacitance only), and the bias generator, sampling network, clock generator and sub-converter are schematics with estimated junction areas and wire loads. The typical column is tt without mismatch unless the row is taken over mismatch samples. The worst figure is over the four corners and, where the row asks for it, over the mismatch samples.
 
-The figures below come from `.ci/run` in a clean clone of commit 6d23cf0 with an empty HOME, read from its table and run folders. signoff's run of the stage ended with every row met except the two model rows that stand open in `signoff/pending` (unexplained_ratio and settling_ratio), so its verdict is SIGNOFF OPEN, which is not a sign-off.
+The figures below come from `.ci/run` in a clean clone of commit 6d23cf0 with an empty HOME, read from its table and run folders. signoff's run of the stage ended with every gating row met except the two model rows that stand open in `signoff/pending` (unexplained_ratio and settling_ratio), and with the stretch row supply_rejection_stretch missed, which gates nothing; its verdict is SIGNOFF OPEN, which is not a sign-off.
 
 | Row | Limit | Bench | Typical (tt) | Worst, where | Margin | Core |
 |---|---|---|---|---|---|---|
