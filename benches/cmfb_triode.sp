@@ -7,7 +7,7 @@ Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
 Iref iref 0 10u
 Rref iref 0 1meg
-Xbias vdd 0 iref vbn vbp vbpc vfold icm bias
+Xbias vdd 0 iref vbn vbp vbpc vfold vcmi icm bias
 Vvocm vocmsrc 0 0.70
 Rvocm vocmsrc vocm 1k
 

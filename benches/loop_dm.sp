@@ -13,16 +13,6 @@ Vbreakn outn driven dc 0 ac 0
 Ibreakp 0 outp dc 0 ac 0
 Ibreakn 0 outn dc 0 ac 0
 
-* load's hold levels fed through 1 GOhm
-* In the stage's sampling phase the load holds and is cut off from the outputs; the feeds
-* only give its floating plates an operating point.
-Vfeedloadxp feedloadxp 0 0.6
-Rfeedloadxp feedloadxp loadxp 1G
-Vfeedloadxn feedloadxn 0 0.6
-Rfeedloadxn feedloadxn loadxn 1G
-Vfeedloadbottom feedloadbottom 0 0.6
-Rfeedloadbottom feedloadbottom xload.bsp 1G
-
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
@@ -103,35 +93,5 @@ foreach state 0 1
   let loop_im = imag(loop)
   wrdata loop_dm{$suffix}.txt loop_re loop_im
 end
-
-* run the sampling phase, where the top switches close the amplifier on itself
-alterparam residue_state=0
-alterparam sample_phase=1
-reset
-op
-let tail_sample_v = v(xcore.tail)
-let xp_sample_v = v(xp)
-print tail_sample_v xp_sample_v
-alter @ibreakp[acmag]=0
-alter @ibreakn[acmag]=0
-alter @vbreakp[acmag]=1
-alter @vbreakn[acmag]=1
-alter @vbreakn[acphase]=180
-ac dec 40 10k 10G
-set voltage_plot = $curplot
-alter @vbreakp[acmag]=0
-alter @vbreakn[acmag]=0
-alter @ibreakp[acmag]=1
-alter @ibreakn[acmag]=1
-alter @ibreakn[acphase]=180
-ac dec 40 10k 10G
-set current_plot = $curplot
-let voltage_gain = -({$voltage_plot}.v(drivep)-{$voltage_plot}.v(driven))/({$voltage_plot}.v(outp)-{$voltage_plot}.v(outn))
-let driver_current = {$current_plot}.i(vbreakn)-{$current_plot}.i(vbreakp)
-let current_gain = -driver_current/(2+driver_current)
-let loop = (voltage_gain*current_gain-1)/(voltage_gain+current_gain+2)
-let loop_re = real(loop)
-let loop_im = imag(loop)
-wrdata loop_dm_sample.txt loop_re loop_im
 .endc
 .end

@@ -20,19 +20,17 @@ Rvrefn vrefnsrc vrefn 50
 * input switches to the input source, so the source current holds Cs plus Cf alone.
 Irefsample irefsample 0 10u
 Rrefsample irefsample 0 1meg
-Xbiassample vdd 0 irefsample vbnsample vbpsample vbpcsample vfoldsample icmsample bias
-Xsample vdd 0 inpsample innsample xpsample xnsample outpsample outnsample vrefp vrefn
+Xbiassample vdd 0 irefsample vbnsample vbpsample vbpcsample vfoldsample vcmisample icmsample bias
+Xsample vdd 0 inpsample innsample xpsample xnsample outpsample outnsample vcmisample vrefp vrefn
 + on off off on off on
-+ off on off on off on off on sampling
++ on off off on off on off on sampling
 Xcoresample vdd 0 xpsample xnsample outpsample outnsample outpsample outnsample vocm
 + vbpsample vbpcsample vfoldsample vbnsample icmsample ota_core
 Vinpsample inpsample 0 0.6
 Vinnsample innsample 0 0.6
-* In sampling the top switches tie the top plates to the amplifier's outputs, which the
-* common-mode loop holds near vocm, so the top plate is held at vocm. The copy's core is
-* open, so a level taken from its own outputs would leave the operating point no solution.
-Vxpsample xpsample vocm dc 0 ac 1
-Rxnsample vocm xnsample 1G
+Blevelsample levelsample 0 v=v(vcmisample)
+Vxpsample xpsample levelsample dc 0 ac 1
+Rxnsample vcmisample xnsample 1G
 
 * hold copy, top plates driven apart
 * The Cs plates are shorted, so they sit at signal ground, and the Cf plates close on
@@ -40,8 +38,8 @@ Rxnsample vocm xnsample 1G
 * its own, so its transconductance stays out of that current.
 Irefhold irefhold 0 10u
 Rrefhold irefhold 0 1meg
-Xbiashold vdd 0 irefhold vbnhold vbphold vbpchold vfoldhold icmhold bias
-Xhold vdd 0 inphold innhold xphold xnhold outphold outnhold vrefp vrefn
+Xbiashold vdd 0 irefhold vbnhold vbphold vbpchold vfoldhold vcmihold icmhold bias
+Xhold vdd 0 inphold innhold xphold xnhold outphold outnhold vcmihold vrefp vrefn
 + off on off on on off
 + off on on off off on off on sampling
 Xcorehold vdd 0 xphold xnhold coreoutp coreoutn coreoutp coreoutn vocm
@@ -62,7 +60,7 @@ set num_threads=1
 
 * find the top-plate level that sampling leaves
 op
-let sample_level = v(vocm)
+let sample_level = v(vcmihold)
 set operating = $curplot
 
 * drive the top plates apart at 1 MHz

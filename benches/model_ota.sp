@@ -9,7 +9,7 @@ Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
 Iref iref 0 10u
 Rref iref 0 1meg
-Xbias vdd 0 iref vbn vbp vbpc vfold icm bias
+Xbias vdd 0 iref vbn vbp vbpc vfold vcmi icm bias
 Vvocm vocmsrc 0 0.70
 Rvocm vocmsrc vocm 1k
 
@@ -24,7 +24,7 @@ Xclosed vdd 0 xp xn outp outn outp outn vocm vbp vbpc vfold vbn icm ota_core
 
 * outputs held at the common mode, inputs driven apart
 * A second bias block feeds this copy, so the two copies share no current reference.
-Xbiasheld vdd 0 irefheld vbnheld vbpheld vbpcheld vfoldheld icmheld bias
+Xbiasheld vdd 0 irefheld vbnheld vbpheld vbpcheld vfoldheld vcmiheld icmheld bias
 Irefheld irefheld 0 10u
 Rrefheld irefheld 0 1meg
 Vdrive drive 0 0

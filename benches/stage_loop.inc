@@ -26,16 +26,16 @@ Rinn innsrc inn 50
 
 * stage blocks
 Xclock vdd 0 clk p1 p1b p1e p1eb p2 p2b clockgen
-Xbias vdd 0 iref vbn vbp vbpc vfold icm bias
+Xbias vdd 0 iref vbn vbp vbpc vfold vcmi icm bias
 
 * sampling network in the hold state of one code
 * The sub-converter is left out, so its enables are tied to the clock as a decision leaves them.
 .if (residue_state == 1)
-Xsample vdd 0 inp inn xp xn outp outn vrefp vrefn p1 p1b p1e p1eb p2 p2b
-+ 0 vdd 0 vdd p2 p2b 0 vdd sampling
+Xsample vdd 0 inp inn xp xn outp outn vcmi vrefp vrefn p1 p1b p1e p1eb p2 p2b
++ p1 p1b 0 vdd p2 p2b 0 vdd sampling
 .else
-Xsample vdd 0 inp inn xp xn outp outn vrefp vrefn p1 p1b p1e p1eb p2 p2b
-+ 0 vdd p2 p2b 0 vdd 0 vdd sampling
+Xsample vdd 0 inp inn xp xn outp outn vcmi vrefp vrefn p1 p1b p1e p1eb p2 p2b
++ p1 p1b p2 p2b 0 vdd 0 vdd sampling
 .endif
 
 * clock wire loads
@@ -63,8 +63,9 @@ Rfeedbottom feedbottom xsample.bsp 1G
 Vsupplyload supplyload 0 {vdd}
 Rsupplyload supplyload vddload 1
 Xloadclock vddload 0 clkload l1 l1b l1e l1eb l2 l2b clockgen
+Vloadcm loadcm 0 0.6
 Vloadout loadout 0 0.70
 Rloadoutp loadout loadoutp 1k
 Rloadoutn loadout loadoutn 1k
-Xload vddload 0 outp outn loadxp loadxn loadoutp loadoutn vrefp vrefn l1 l1b l1e l1eb l2 l2b
+Xload vddload 0 outp outn loadxp loadxn loadoutp loadoutn loadcm vrefp vrefn l1 l1b l1e l1eb l2 l2b
 + l1 l1b l2 l2b 0 vddload 0 vddload sampling

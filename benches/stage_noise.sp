@@ -2,9 +2,6 @@ incline-hold output noise in hold
 .include ../spice/ota_core.spice
 .include ../spice/incline_hold.spice
 .param vdd=1.2
-.param sample_phase=0
-.param top_plate=300f
-.param signal=300f
 
 * supply and references
 Vsupply supply 0 {vdd}
@@ -19,9 +16,9 @@ Vvrefn vrefnsrc 0 0.525
 Rvrefn vrefnsrc vrefn 50
 
 * clock held in hold after one sampling phase
-Vclk clksrc 0 pwl(0 {vdd*sample_phase} 10n {vdd*sample_phase} 11n {vdd} 41.25n {vdd} 42.25n {vdd*sample_phase})
+Vclk clksrc 0 pwl(0 0 10n 0 11n {vdd} 41.25n {vdd} 42.25n 0)
 Rclk clksrc clk 50
-Vclkload clkloadsrc 0 pwl(0 {vdd*(1-sample_phase)} 10n {vdd*(1-sample_phase)} 11n 0 41.25n 0 42.25n {vdd*(1-sample_phase)})
+Vclkload clkloadsrc 0 pwl(0 {vdd} 10n {vdd} 11n 0 41.25n 0 42.25n {vdd})
 Rclkload clkloadsrc clkload 50
 
 * inputs held at mid-scale
@@ -45,26 +42,15 @@ Rfeedxn feedxn xdut.xn 1G noisy=0
 Vfeedbottom feedbottom 0 0.6
 Rfeedbottom feedbottom xdut.xsample.bsp 1G noisy=0
 
-* charge on the top plates as the top switches open, referred to the input
-* Each top plate keeps top_plate times its own level less Cs and Cf times their bottom plates;
-* the hold returns that charge through Cf, so dividing by Cs + Cf refers it to the input.
-Bsampled sampled 0 v={(top_plate*(v(xdut.xp)-v(xdut.xn)) - signal/2*(v(xdut.xsample.bsp)-v(xdut.xsample.bsn))
-+ - signal/2*(v(xdut.xsample.bfp)-v(xdut.xsample.bfn)))/signal}
-
 * next-stage load on the opposite phase
 Vsupplyload supplyload 0 {vdd}
 Rsupplyload supplyload vddload 1
 Xloadclock vddload 0 clkload l1 l1b l1e l1eb l2 l2b clockgen
+Vloadcm loadcm 0 0.6
 Vloadout loadout 0 0.70
 Rloadoutp loadout loadoutp 1k
 Rloadoutn loadout loadoutn 1k
-Vfeedloadxp feedloadxp 0 0.6
-Rfeedloadxp feedloadxp loadxp 1G noisy=0
-Vfeedloadxn feedloadxn 0 0.6
-Rfeedloadxn feedloadxn loadxn 1G noisy=0
-Vfeedloadbottom feedloadbottom 0 0.6
-Rfeedloadbottom feedloadbottom xload.bsp 1G noisy=0
-Xload vddload 0 outp outn loadxp loadxn loadoutp loadoutn vrefp vrefn l1 l1b l1e l1eb l2 l2b
+Xload vddload 0 outp outn loadxp loadxn loadoutp loadoutn loadcm vrefp vrefn l1 l1b l1e l1eb l2 l2b
 + l1 l1b l2 l2b 0 vddload 0 vddload sampling
 
 * sampling network frozen as its top switches open
@@ -76,16 +62,16 @@ Vprobeon probe_on 0 {vdd}
 Vprobeoff probe_off 0 0
 Iprobeiref probe_iref 0 10u
 Rprobeiref probe_iref 0 1meg
-Xprobebias probe_vdd 0 probe_iref probe_vbn probe_vbp probe_vbpc probe_vfold probe_icm bias
-Xprobesample probe_vdd 0 probe_inp probe_inn probe_xp probe_xn probe_outp probe_outn vrefp vrefn
+Xprobebias probe_vdd 0 probe_iref probe_vbn probe_vbp probe_vbpc probe_vfold probe_vcmi probe_icm bias
+Xprobesample probe_vdd 0 probe_inp probe_inn probe_xp probe_xn probe_outp probe_outn probe_vcmi vrefp vrefn
 + probe_on probe_off probe_off probe_on probe_off probe_on
-+ probe_off probe_on probe_off probe_on probe_off probe_on probe_off probe_on sampling
++ probe_on probe_off probe_off probe_on probe_off probe_on probe_off probe_on sampling
 Xprobecore probe_vdd 0 probe_xp probe_xn probe_outp probe_outn probe_outp probe_outn vocm
 + probe_vbp probe_vbpc probe_vfold probe_vbn probe_icm ota_core
 Vprobeinp probe_inp 0 0.6
 Vprobeinn probe_inn 0 0.6
 Vprobexp probe_xp 0 dc 0.7 ac 0
-Rprobexn vocm probe_xn 1G noisy=0
+Rprobexn probe_vcmi probe_xn 1G noisy=0
 
 .options method=gear reltol=1e-4
 .control
@@ -132,7 +118,7 @@ print tail_v xp_v
 * measure the sampling capacitance at 1 MHz
 * The top plate is held at the level that the top switch leaves, and Cs and Cf return
 * their current through the input switches to the input source.
-let probe_level = v(vocm)
+let probe_level = v(probe_vcmi)
 alter vprobexp dc=$&probe_level
 alter @vprobexp[acmag]=1
 ac lin 1 1meg 1meg
@@ -140,10 +126,6 @@ let top_plate_ff = -1e15*imag(i(vprobexp))/(2*pi*real(frequency))
 let signal_ff = 1e15*imag(i(vprobeinp))/(2*pi*real(frequency))
 print top_plate_ff signal_ff
 print top_plate_ff signal_ff > sampling_capacitance.txt
-let top_plate_f = 1e-15*top_plate_ff
-let signal_f = 1e-15*signal_ff
-set top_plate_f = "$&top_plate_f"
-set signal_f = "$&signal_f"
 alter @vprobexp[acmag]=0
 
 * integrate output noise
@@ -152,19 +134,5 @@ noise v(outp,outn) vinp dec 20 1k 10G 1
 let output_noise_uv = 1e6*onoise_total
 print output_noise_uv
 print all > noise_contributions.txt
-
-* integrate the noise that the sampling phase leaves on the top plates
-alterparam sample_phase=1
-alterparam top_plate=$top_plate_f
-alterparam signal=$signal_f
-reset
-op
-let tail_sample_v = v(xdut.xcore.tail)
-let xp_sample_v = v(xdut.xp)
-print tail_sample_v xp_sample_v
-noise v(sampled) vinp dec 20 1k 10G 1
-let sampled_noise_uv = 1e6*onoise_total
-print sampled_noise_uv
-print sampled_noise_uv > sampled_noise.txt
 .endc
 .end

@@ -39,10 +39,11 @@ Cdlo dlo 0 10f
 Vclkload clkloadsrc 0 pulse({vdd} 0 10n 1n 1n 30.25n 62.5n)
 Rclkload clkloadsrc clkload 50
 Xloadclock vdd 0 clkload l1 l1b l1e l1eb l2 l2b clockgen
+Vloadcm loadcm 0 0.6
 Vloadout loadout 0 0.70
 Rloadoutp loadout loadoutp 1k
 Rloadoutn loadout loadoutn 1k
-Xload vdd 0 outp outn loadxp loadxn loadoutp loadoutn vrefp vrefn l1 l1b l1e l1eb l2 l2b
+Xload vdd 0 outp outn loadxp loadxn loadoutp loadoutn loadcm vrefp vrefn l1 l1b l1e l1eb l2 l2b
 + l1 l1b l2 l2b 0 vdd 0 vdd sampling
 
 .options method=gear reltol=1e-4

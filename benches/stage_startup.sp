@@ -36,10 +36,11 @@ Rsupplyload supplyload vddload 1
 Vclkload clkloadsrc 0 pulse({vdd} 0 10n 1n 1n 30.25n 62.5n)
 Rclkload clkloadsrc clkload 50
 Xloadclock vddload 0 clkload l1 l1b l1e l1eb l2 l2b clockgen
+Vloadcm loadcm 0 0.6
 Vloadout loadout 0 0.70
 Rloadoutp loadout loadoutp 1k
 Rloadoutn loadout loadoutn 1k
-Xload vddload 0 outp outn loadxp loadxn loadoutp loadoutn vrefp vrefn l1 l1b l1e l1eb l2 l2b
+Xload vddload 0 outp outn loadxp loadxn loadoutp loadoutn loadcm vrefp vrefn l1 l1b l1e l1eb l2 l2b
 + l1 l1b l2 l2b 0 vddload 0 vddload sampling
 
 .options method=gear reltol=1e-4

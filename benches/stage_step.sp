@@ -46,7 +46,8 @@ Cdlo dlo 0 10f
 Vsupplyload supplyload 0 {vdd}
 Rsupplyload supplyload vddload 1
 Xloadclock vddload 0 clkload l1 l1b l1e l1eb l2 l2b clockgen
-Xload vddload 0 outp outn loadxp loadxn loadoutp loadoutn vrefp vrefn l1 l1b l1e l1eb l2 l2b
+Vloadcm loadcm 0 0.6
+Xload vddload 0 outp outn loadxp loadxn loadoutp loadoutn loadcm vrefp vrefn l1 l1b l1e l1eb l2 l2b
 + l1 l1b l2 l2b 0 vddload 0 vddload sampling
 
 * next-stage residue, seeded pseudo-random levels, new each time the load enters its hold

@@ -21,10 +21,10 @@ the amplifier loop.
 
 The switch testbench (``make switch-ron``, which runs
 ``scripts/run_block.sh switch_ron CORNER`` at each corner) puts 10 mV across
-each switch at the level under test. The top-plate switch is measured at
-0.70 V, the output common mode on which it holds the top plates in sampling.
-The hold figure at 0.70 V is followed by the worst over 0.55 to 0.85 V, the
-range of the shorted Cs plates and the output.
+each switch at the level under test. The top-plate switch is measured at the
+bias block's own vcmi, which the table also gives. The hold figure at 0.70 V
+is followed by the worst over 0.55 to 0.85 V, the range of the shorted Cs
+plates and the output.
 
 .. list-table:: Switch on-resistance in kOhm
    :header-rows: 1
@@ -35,53 +35,56 @@ range of the shorted Cs plates and the output.
      - Series at 0.675 V
      - Series, worst
      - Top plate
+     - vcmi (V)
      - Hold at 0.70 V
      - Hold, worst
      - Reset
    * - tt
-     - 1.99
-     - 2.22
-     - 2.46
-     - 2.46
-     - 0.97
+     - 1.85
+     - 2.08
+     - 2.32
+     - 2.32
+     - 0.83
+     - 0.655
      - 0.95
      - 0.98
      - 2.37
    * - ss_cold
-     - 3.95
-     - 4.85
-     - 5.18
-     - 5.22
-     - 2.10
+     - 3.43
+     - 4.32
+     - 4.66
+     - 4.70
+     - 1.58
+     - 0.775
      - 1.70
      - 1.80
      - 4.33
    * - ss_hot
-     - 3.51
-     - 3.96
-     - 4.22
-     - 4.22
-     - 1.71
+     - 3.44
+     - 3.89
+     - 4.15
+     - 4.15
+     - 1.65
+     - 0.675
      - 1.49
      - 1.51
      - 3.78
    * - ff_hot
-     - 1.36
-     - 1.43
-     - 1.51
-     - 1.51
-     - 0.57
+     - 1.18
+     - 1.25
+     - 1.33
+     - 1.33
+     - 0.39
+     - 0.498
      - 0.64
      - 0.68
      - 1.47
 
-Both limits of the plan hold at every corner. The worst series figure, 5.22
+Both limits of the plan hold at every corner. The worst series figure, 4.70
 kOhm at ss_cold, comes from a point of the 25 mV input sweep between 0.6 and
-0.675 V. The top-plate switch works at 0.70 V at every corner, so at ss_cold
-it gives 2.10 kOhm, against 1.58 kOhm when the top plates sat on the bias
-block's input common-mode replica (0.775 V there); the series sum keeps 0.78
-kOhm of the 6 kOhm. The table is the run of ``make switch-ron`` on
-the commit that ties the top plates to the outputs.
+0.675 V. vcmi follows the OTA's tail node (it is taken from a diode copy of
+the CMFB tail device), so it moves from 0.50 V at ff_hot to 0.78 V at ss_cold,
+and the top-plate switch stays under 1.7 kOhm across that range.
 
 OTA open-loop gain
 ------------------
@@ -497,33 +500,26 @@ decisions within 0.25 mV of a threshold stopped on a timestep too small
 Offset under mismatch
 ~~~~~~~~~~~~~~~~~~~~~
 
-Under mismatch the residue carries the stage's output offset, which is common
-to every code. While the top plates sat on a fixed level in sampling (vcmi,
-from a replica in the bias block), the hold passed every offset of the
-amplifier to the output: the intercepts of the stage_transfer mismatch
-samples in the CI run of 6d23cf0 lay between -10.5 and +8.5 mV at tt (sigma
-6.0 mV), and residue_transfer with mismatch gave 4.15 mV at tt sample 1
-against the 2.34 mV that the plan asks. The OTA core's own input offset
-(model_ota, ten tt samples, sigma 1.55 mV) gave about 3.7 mV of that sigma
-through the noise gain of 2.38.
-
-The top switches now tie each top plate to the OTA's own output in sampling.
-The OTA is closed on itself, the top plates store its input offset, and the
-hold takes it back out, leaving the offset over the loop gain. The output
-reset stays open (a reset would short the stored offset), and the replica
-goes. What is left under mismatch is mostly the unequal charge that the two
-top switches inject as they open. Row residue_error_mismatch judges it: ten
-mismatch samples a corner of residue_mismatch, a twelve-level staircase in
-the residue mode (both ends of the full scale, and levels 7.5 and 12.5 mV to
-each side of both thresholds), each hold against 2 vin - D Vref with D as the
-stage decided. residue_mismatch also prints residue_offset_mv, the mean error
-of a sample. The full staircase of residue_transfer, with its threshold
-search and the levels that straddle each threshold, runs without mismatch
-for rows residue_error, residue_step and code_errors; with ten samples a
-corner it would add about 200 core-minutes to CI, against about 85 for
-residue_mismatch. The failure note ``doc/failures/residue-offset-mismatch.md``
-gives the runs before and after, and what the change cost in phase margin
-and noise.
+Row residue_error is judged without mismatch. Under mismatch the residue
+carries the stage's output offset, which is common to every code: the
+intercept of the gain-of-two staircase of each stage_transfer mismatch sample
+in the same CI run lies between -10.5 and +8.5 mV at tt (sigma 6.0 mV over
+ten samples) and reaches 11.0 mV at ff_hot. No specification row bounds it:
+function is judged without mismatch, and gain_error fits a slope. The OTA
+core's own input offset, read from model_ota over ten tt mismatch samples
+(the closed copy's input at zero differential output; ``signoff sim`` of
+``benches/model_ota.sp`` with ``--samples 10``, run once on commit f97f154
+from a configuration that lists it as a bench), has a sigma of
+1.55 mV, 3.7 mV at the output through the noise gain of 2.38; the two
+benches draw different mismatch, so this split is an estimate, and the rest
+of the stage gives the remainder. Against the 2.34 mV that the plan asks of
+residue_error with mismatch, the output offset would need a sigma near
+1.2 mV, five times lower, which takes offset cancellation in the sampling
+phase rather than larger devices alone. The ten mismatch samples a
+corner of residue_transfer are not run, and the row stays open in
+``signoff/pending`` (residue_error_mismatch). For the converter the offset is
+a shift of the whole transfer, and the next stage sees it as part of its
+residue range.
 
 Crossings of process, supply and temperature
 --------------------------------------------

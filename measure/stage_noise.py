@@ -1,4 +1,4 @@
-"""Input-referred noise from the hold-phase .noise run plus the noise that sampling leaves on the top plates"""
+"""Input-referred noise from the hold-phase .noise run plus sampled kT/C"""
 import math
 import os
 import re
@@ -62,34 +62,15 @@ def sampled_noise(temperature, top_plate, signal):
     return math.sqrt(2 * BOLTZMANN * (temperature + 273.15) * top_plate) / signal
 
 
-def read_sampled(path):
-    """Input-referred noise in V that the sampling phase leaves on the top plates."""
-    if not os.path.isfile(path):
-        raise waves.MeasureError(f"{path}: no such file")
-    value = None
-    for line in open(path):
-        match = re.match(r"\s*sampled_noise_uv\s*=\s*(\S+)\s*$", line)
-        if match:
-            try:
-                value = 1e-6 * float(match.group(1))
-            except ValueError:
-                raise waves.MeasureError(f"{path}: unreadable value in '{line.strip()}'") from None
-    if value is None or not math.isfinite(value) or value <= 0:
-        raise waves.MeasureError(f"{path}: no sampled noise")
-    return value
-
-
 def figures(folder, temperature):
     total, devices = read_noise(os.path.join(folder, "noise_contributions.txt"))
     amplifier = total / waves.CLOSED_LOOP_GAIN
     top_plate, signal = read_capacitance(os.path.join(folder, "sampling_capacitance.txt"))
-    ktc = sampled_noise(temperature, top_plate, signal)
-    sampled = read_sampled(os.path.join(folder, "sampled_noise.txt"))
+    sampled = sampled_noise(temperature, top_plate, signal)
     result = {
         "input_noise_mv": 1000 * math.hypot(amplifier, sampled),
         "hold_noise_mv": 1000 * amplifier,
-        "sampled_noise_mv": 1000 * sampled,
-        "ktc_noise_mv": 1000 * ktc,
+        "ktc_noise_mv": 1000 * sampled,
         "top_plate_ff": 1e15 * top_plate,
         "signal_ff": 1e15 * signal,
     }

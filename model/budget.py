@@ -36,7 +36,7 @@ def static_terms(p, ripple_peak=records.RIPPLE_PEAK, draws=DRAWS, seed=SEED):
 
 def noise_terms(p):
     """Input-referred noise of each source, mV rms."""
-    return {"sampling phase": 1000 * stage.sampling_noise(p), "hold phase": 1000 * p.amplifier_noise}
+    return {"kT/C": 1000 * stage.ktc_noise(p), "hold phase": 1000 * p.amplifier_noise}
 
 
 def parameter_rows(p):
@@ -59,8 +59,6 @@ def parameter_rows(p):
         "top-plate imbalance, move (fF, mV)": f"{1e15 * p.top_plate_imbalance:.3f}, {1e3 * p.top_plate_shift:.1f}",
         "capacitor sigma (%)": f"{100 * p.capacitor_sigma:.3f}",
         "hold-phase noise (mV rms)": f"{1e3 * p.amplifier_noise:.3f}",
-        "sampling-phase noise, kT/C of the top plate alone (mV rms)": f"{1e3 * stage.sampling_noise(p):.3f}, "
-                                                                      f"{1e3 * stage.ktc_noise(p):.3f}",
         "supply coupling (dB)": f"{20 * np.log10(p.supply_coupling):.1f}" if p.supply_coupling > 0 else "none",
     }
 

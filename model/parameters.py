@@ -86,8 +86,7 @@ def check(p):
     for name in ("temperature", "sampling_capacitance", "feedback_capacitance", "hold_top_capacitance",
                  "sample_top_capacitance", "capacitor_sigma", "top_plate_imbalance", "top_plate_shift",
                  "crossover", "phase_margin", "common_mode_error", "common_mode_time_constant",
-                 "common_mode_share", "common_mode_conversion", "supply_coupling", "amplifier_noise",
-                 "sampled_noise"):
+                 "common_mode_share", "common_mode_conversion", "supply_coupling", "amplifier_noise"):
         if not math.isfinite(getattr(p, name)):
             raise ModelError(f"{name} is not finite")
     for name in ("threshold_high", "threshold_low", "reference_voltage"):
@@ -108,7 +107,7 @@ def check(p):
         raise ModelError("a top plate holds less than its sampling and feedback capacitors")
     if not 0 < p.phase_margin < 90:
         raise ModelError(f"phase_margin of {p.phase_margin:g} deg is not between 0 and 90")
-    if p.capacitor_sigma < 0 or p.supply_coupling < 0 or p.amplifier_noise < 0 or p.sampled_noise < 0:
+    if p.capacitor_sigma < 0 or p.supply_coupling < 0 or p.amplifier_noise < 0:
         raise ModelError("a sigma, coupling or noise is negative")
     return p
 

@@ -38,10 +38,9 @@ def supply_coupling(runs, corner):
 
 
 def amplifier_noise(runs, corner):
-    """Input-referred noise of the hold phase and of the sampling phase from stage_noise at the corner, V rms."""
+    """Input-referred noise of the hold phase from stage_noise at the corner, V rms."""
     path = os.path.join(runs, "stage_noise", corner, "post.log")
-    values = parameters.read_printed(path, ["hold_noise_mv", "sampled_noise_mv"])
-    return 1e-3 * values["hold_noise_mv"], 1e-3 * values["sampled_noise_mv"]
+    return 1e-3 * parameters.read_printed(path, ["hold_noise_mv"])["hold_noise_mv"]
 
 
 def corner_parameters(runs, corner, coupling):
@@ -50,9 +49,8 @@ def corner_parameters(runs, corner, coupling):
     if not os.path.isfile(path):
         raise ModelError(f"{path}: no such parameter file; run signoff run signoff/incline_hold.toml first")
     p = parameters.load(path)
-    hold, sampled = amplifier_noise(runs, corner)
     try:
-        return parameters.check(dataclasses.replace(p, supply_coupling=coupling, amplifier_noise=hold,
-                                                    sampled_noise=sampled))
+        return parameters.check(dataclasses.replace(p, supply_coupling=coupling,
+                                                    amplifier_noise=amplifier_noise(runs, corner)))
     except ModelError as error:
         raise ModelError(f"{path}: {error}") from None

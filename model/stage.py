@@ -41,7 +41,6 @@ class Parameters:
     common_mode_conversion: float  # differential error per volt of common-mode error and of signal, 1/V
     supply_coupling: float = 0.0  # input-referred ripple per volt of supply ripple
     amplifier_noise: float = 0.0  # input-referred noise of the hold phase, V rms
-    sampled_noise: float = 0.0  # input-referred noise that sampling leaves on the top plates, V rms; 0 takes kT/C
     threshold_high: float = 0.0375  # differential input above which dhi rises, V
     threshold_low: float = -0.0375  # differential input above which dlo rises, V
     reference_voltage: float = 0.15  # vrefp less vrefn, V
@@ -222,19 +221,9 @@ def ktc_noise(p):
                          p.sampling_capacitance + p.feedback_capacitance)
 
 
-def sampling_noise(p):
-    """Input-referred noise of the sampling phase, V rms.
-
-    In sampling the amplifier is closed on its own top plates, so they sample its noise as
-    well as the switches' kT/C; stage_noise integrates both. Without that figure the model
-    takes the kT/C of the top plate alone.
-    """
-    return p.sampled_noise if p.sampled_noise > 0 else ktc_noise(p)
-
-
 def input_noise(p):
     """Input-referred noise of sampling and hold together, V rms."""
-    return math.hypot(sampling_noise(p), p.amplifier_noise)
+    return math.hypot(ktc_noise(p), p.amplifier_noise)
 
 
 def supply_coupling(p, ripple):
@@ -256,8 +245,7 @@ def hold_output(p, sampled, time=HOLD_TIME, gain_factor=1.0, ripple=None, noise=
                 reference_factor=1.0):
     """Differential output at the hold instant for each sampled differential input.
 
-    Every hold starts from zero differential output, where the sampling phase leaves the outputs
-    on their own top plates (the stored offset is zero without mismatch). Without codes this is the
+    Every hold starts from the output reset of the sampling phase. Without codes this is the
     gain-of-two mode. With codes, the residue mode, each hold also takes D Vref Cs/Cf off the
     charge and carries the common-mode error of its code.
     """

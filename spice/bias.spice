@@ -1,6 +1,6 @@
 * Bias generator
 
-.subckt bias vdd vss iref vbn vbp vbpc vfold icm
+.subckt bias vdd vss iref vbn vbp vbpc vfold vcmi icm
 
 * PMOS reference
 * folding-source density at 10 uA
@@ -58,12 +58,22 @@ XMP8 icm vbpc icm_mid vdd sg13_lv_pmos w=96u l=0.5u ng=24 as=1.768e-11 ad=1.632e
 * common-mode loop loses phase in sampling.
 XC3 icm vss cap_cmim w=25.8u l=25.8u $ 1 pF
 
+* Input common-mode replica
+* about 20 uA, set by the kick settling and not by the replica
+XMP9 vcmi vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.16e-12 ad=5.44e-12 ps=5.004e-05 pd=3.336e-05
+* input-pair finger width and density at 21 uA
+XMN9 vcmi vcmi cmi_tail vss sg13_lv_nmos w=14u l=0.3u ng=3 as=3.173e-12 ad=3.173e-12 ps=2.003e-05 pd=2.003e-05
+* Copy the CMFB tail device as a diode at its own density. The OTA tail then sits at the
+* drain level of the CMFB reference device at every corner, so the two carry equal currents.
+XMN10 cmi_tail cmi_tail vss vss sg13_lv_nmos w=30u l=2u ng=5 as=6.12e-12 ad=6.12e-12 ps=3.804e-05 pd=3.804e-05
+
 * Wire loads
 * 0.1 fF per um of Metal2, 200 um guessed from the bias block to the core
 C_vbp vbp vss 20f
 C_vbpc vbpc vss 20f
 C_vbn vbn vss 20f
 C_vfold vfold vss 20f
+C_vcmi vcmi vss 20f
 C_icm icm vss 20f
 
 * XC2 and XC3 have their bottom plates on vss, so their plate parasitics need no element.

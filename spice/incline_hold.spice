@@ -2,11 +2,10 @@
 
 .subckt incline_hold vdd vss inp inn outp outn clk iref vocm mdac vrefp vrefn dhi dlo
 Xclock vdd vss clk p1 p1b p1e p1eb p2 p2b clockgen
-Xbias vdd vss iref vbn vbp vbpc vfold icm bias
+Xbias vdd vss iref vbn vbp vbpc vfold vcmi icm bias
 Xsubadc vdd vss inp inn vrefp vrefn mdac p1e p1eb p2 p2b dhi dlo ezero ezerob eplus eplusb eminus eminusb subadc
-* The output reset stays open: in sampling the top switches hold each output on its own top plate.
-Xsample vdd vss inp inn xp xn outp outn vrefp vrefn p1 p1b p1e p1eb p2 p2b
-+ vss vdd ezero ezerob eplus eplusb eminus eminusb sampling
+Xsample vdd vss inp inn xp xn outp outn vcmi vrefp vrefn p1 p1b p1e p1eb p2 p2b
++ p1 p1b ezero ezerob eplus eplusb eminus eminusb sampling
 Xcore vdd vss xp xn outp outn outp outn vocm vbp vbpc vfold vbn icm ota_core
 
 * clock wire loads

@@ -8,8 +8,8 @@ XP plate onb line vdd sg13_lv_pmos w=6u l=0.3u ng=2 as=2.04e-12 ad=1.02e-12 ps=1
 
 * Top-plate switch
 .subckt sampling_switch_top line plate on onb vdd vss
-XN plate on line vss sg13_lv_nmos w=6u l=0.3u ng=2 as=2.04e-12 ad=1.02e-12 ps=1.336e-05 pd=6.68e-06 $ top plate sits at the output common mode near 0.70 V, where Vgs is only about 0.5 V
-XP plate onb line vdd sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72e-12 ad=1.36e-12 ps=1.736e-05 pd=8.68e-06 $ does most of the work at 0.70 V, sized for a 6 kOhm series path at ss_cold
+XN plate on line vss sg13_lv_nmos w=6u l=0.3u ng=2 as=2.04e-12 ad=1.02e-12 ps=1.336e-05 pd=6.68e-06 $ top plate sits at vcmi near 0.69 V, where Vgs is only about 0.5 V
+XP plate onb line vdd sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72e-12 ad=1.36e-12 ps=1.736e-05 pd=8.68e-06 $ does most of the work at vcmi, sized for a 6 kOhm series path at ss_cold
 .ends sampling_switch_top
 
 * Hold switch
@@ -30,7 +30,7 @@ XN plate on line vss sg13_lv_nmos w=2u l=0.3u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68
 XP plate onb line vdd sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36e-12 ad=6.8e-13 ps=9.36e-06 pd=4.68e-06 $ outputs sit near 0.70 V where the PMOS conducts
 .ends sampling_switch_reset
 
-.subckt sampling vdd vss inp inn xp xn outp outn vrefp vrefn p1 p1b p1e p1eb p2 p2b
+.subckt sampling vdd vss inp inn xp xn outp outn vcmi vrefp vrefn p1 p1b p1e p1eb p2 p2b
 + rst rstb ezero ezerob eplus eplusb eminus eminusb
 
 * Track the input on p1
@@ -39,11 +39,9 @@ Xinfp inp bfp p1 p1b vdd vss sampling_switch_input
 Xinsn inn bsn p1 p1b vdd vss sampling_switch_input
 Xinfn inn bfn p1 p1b vdd vss sampling_switch_input
 
-* Close the amplifier on itself until p1e falls
-* Each top plate sits on its own output, so the amplifier's offset is stored on Cs and Cf
-* and taken back out in hold. The top plates sit at the output common mode.
-Xtopp outp xp p1e p1eb vdd vss sampling_switch_top
-Xtopn outn xn p1e p1eb vdd vss sampling_switch_top
+* Hold the top plates at vcmi until p1e falls
+Xtopp vcmi xp p1e p1eb vdd vss sampling_switch_top
+Xtopn vcmi xn p1e p1eb vdd vss sampling_switch_top
 
 * Sampling and feedback capacitors
 * PLUS is the TopMetal1 plate, which sits over its own larger Metal5 plate (MINUS), so PLUS goes to the OTA input.
@@ -68,14 +66,11 @@ Xminusp vrefn bsp eminus eminusb vdd vss sampling_switch_reference
 Xminusn vrefp bsn eminus eminusb vdd vss sampling_switch_reference
 
 * Reset the outputs
-* The stage ties rst low: in sampling each output already sits on its own top plate, and a
-* reset would short the offset that the top plates store.
 Xreset outp outn rst rstb vdd vss sampling_switch_reset
 
 * Load the outputs on p1 only
-* In sampling the amplifier drives its own top plates and nothing else, and these keep both of
-* its loops stable. In hold the next stage loads the outputs, so the capacitors are let float
-* and slow neither loop.
+* With the outputs shorted in sampling, only these keep the common-mode loop stable. In hold
+* the next stage loads the outputs, so the capacitors are let float and slow neither loop.
 XCcompp outp compp cap_cmim w=11.5u l=11.5u $ 200 fF
 XCcompn outn compn cap_cmim w=11.5u l=11.5u $ matches XCcompp
 XMcompp compp p1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 $ 1 kOhm, small for little injection into the floating plate

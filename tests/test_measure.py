@@ -513,13 +513,11 @@ def test_phase_margin_rejects_positive_feedback(tmp_path):
 # Noise
 
 def test_noise_known_total():
-    print("noise: 0.4 mV at the output, 0.25 mV sampled, kT/C of 300 fF at 27 C beside it")
+    print("noise: 0.4 mV at the output and kT/C of 300 fF at 27 C")
     result = stage_noise.figures(CASES, 27.0)
-    ktc = math.sqrt(2 * 1.380649e-23 * 300.15 / 300e-15)
+    sampled = math.sqrt(2 * 1.380649e-23 * 300.15 / 300e-15)
     assert result["hold_noise_mv"] == pytest.approx(0.2, rel=1e-9)
-    assert result["sampled_noise_mv"] == pytest.approx(0.25, rel=1e-9)
-    assert result["ktc_noise_mv"] == pytest.approx(1000 * ktc, rel=1e-9)
-    assert result["input_noise_mv"] == pytest.approx(1000 * math.hypot(0.2e-3, 0.25e-3), rel=1e-9)
+    assert result["input_noise_mv"] == pytest.approx(1000 * math.hypot(0.2e-3, sampled), rel=1e-9)
     assert result["noise_share_xdut_xcore_xota_xm3_pct"] == pytest.approx(75, rel=1e-9)
 
 
@@ -527,7 +525,6 @@ def test_noise_parasitic_raises_sampled_noise(tmp_path):
     print("noise: 450 fF on the top plate, 300 fF of it signal, at 85 C")
     (tmp_path / "noise_contributions.txt").write_text(open(os.path.join(CASES, "noise_contributions.txt")).read())
     (tmp_path / "sampling_capacitance.txt").write_text("top_plate_ff = 450\nsignal_ff = 300\n")
-    (tmp_path / "sampled_noise.txt").write_text("sampled_noise_uv = 250\n")
     result = stage_noise.figures(str(tmp_path), 85.0)
     expected = math.sqrt(2 * 1.380649e-23 * 358.15 * 450e-15) / 300e-15
     assert result["ktc_noise_mv"] == pytest.approx(1000 * expected, rel=1e-9)
@@ -541,17 +538,6 @@ def test_noise_without_capacitance_fails(tmp_path):
         stage_noise.figures(str(tmp_path), 27.0)
     (tmp_path / "sampling_capacitance.txt").write_text("top_plate_ff = 450\n")
     with pytest.raises(waves.MeasureError):
-        stage_noise.figures(str(tmp_path), 27.0)
-
-
-def test_noise_without_sampled_noise_fails(tmp_path):
-    print("noise: no sampled-noise file, then one whose value is nan")
-    (tmp_path / "noise_contributions.txt").write_text(open(os.path.join(CASES, "noise_contributions.txt")).read())
-    (tmp_path / "sampling_capacitance.txt").write_text("top_plate_ff = 450\nsignal_ff = 300\n")
-    with pytest.raises(waves.MeasureError, match="no such file"):
-        stage_noise.figures(str(tmp_path), 27.0)
-    (tmp_path / "sampled_noise.txt").write_text("sampled_noise_uv = nan\n")
-    with pytest.raises(waves.MeasureError, match="no sampled noise"):
         stage_noise.figures(str(tmp_path), 27.0)
 
 

@@ -266,15 +266,8 @@ def test_budget_noise_terms():
     print("budget: kT/C of 360 fF over 300 fF at 27 C and 0.12 mV of hold noise")
     terms = budget.noise_terms(corner(amplifier_noise=0.12e-3))
     ktc = math.sqrt(2 * BOLTZMANN * 300.15 * 360e-15) / 300e-15
-    assert terms["sampling phase"] == pytest.approx(1e3 * ktc, rel=1e-9)
+    assert terms["kT/C"] == pytest.approx(1e3 * ktc, rel=1e-9)
     assert terms["hold phase"] == pytest.approx(0.12, rel=1e-12)
-
-
-def test_budget_noise_takes_the_sampled_noise():
-    print("budget: 0.28 mV sampled in the sampling phase replaces the kT/C of the top plate")
-    p = corner(amplifier_noise=0.12e-3, sampled_noise=0.28e-3)
-    assert budget.noise_terms(p)["sampling phase"] == pytest.approx(0.28, rel=1e-12)
-    assert stage.input_noise(p) == pytest.approx(math.hypot(0.28e-3, 0.12e-3), rel=1e-12)
 
 
 # Run records
@@ -366,28 +359,22 @@ def test_supply_coupling_nan_value_fails(tmp_path):
 
 def test_amplifier_noise_in_volts(tmp_path):
     print("records: hold noise of 0.21 mV at ss_hot")
-    write_log(str(tmp_path / "stage_noise" / "ss_hot" / "post.log"),
-              {"onoise_mv": 0.42, "hold_noise_mv": 0.21, "sampled_noise_mv": 0.3})
-    hold, sampled = records.amplifier_noise(str(tmp_path), "ss_hot")
-    assert hold == pytest.approx(0.21e-3, rel=1e-12)
-    assert sampled == pytest.approx(0.3e-3, rel=1e-12)
+    write_log(str(tmp_path / "stage_noise" / "ss_hot" / "post.log"), {"onoise_mv": 0.42, "hold_noise_mv": 0.21})
+    assert records.amplifier_noise(str(tmp_path), "ss_hot") == pytest.approx(0.21e-3, rel=1e-12)
 
 
 def test_amplifier_noise_missing_fails(tmp_path):
     print("records: no stage_noise log, then one without hold_noise_mv")
     with pytest.raises(stage.ModelError, match="no such file"):
         records.amplifier_noise(str(tmp_path), "tt")
-    write_log(str(tmp_path / "stage_noise" / "tt" / "post.log"), {"onoise_mv": 0.42, "sampled_noise_mv": 0.3})
+    write_log(str(tmp_path / "stage_noise" / "tt" / "post.log"), {"onoise_mv": 0.42})
     with pytest.raises(stage.ModelError, match="no hold_noise_mv"):
-        records.amplifier_noise(str(tmp_path), "tt")
-    write_log(str(tmp_path / "stage_noise" / "tt" / "post.log"), {"onoise_mv": 0.42, "hold_noise_mv": 0.21})
-    with pytest.raises(stage.ModelError, match="no sampled_noise_mv"):
         records.amplifier_noise(str(tmp_path), "tt")
 
 
 def test_amplifier_noise_nan_fails(tmp_path):
     print("records: hold noise printed as nan")
-    write_log(str(tmp_path / "stage_noise" / "tt" / "post.log"), {"hold_noise_mv": "nan", "sampled_noise_mv": 0.3})
+    write_log(str(tmp_path / "stage_noise" / "tt" / "post.log"), {"hold_noise_mv": "nan"})
     with pytest.raises(stage.ModelError):
         records.amplifier_noise(str(tmp_path), "tt")
 
@@ -399,17 +386,16 @@ def agreement_parameters(runs, corner_name, p):
 
 
 def test_corner_parameters_replace_noise_and_coupling(tmp_path):
-    print("records: ss_cold parameters with 0.25 mV of hold noise, 0.3 mV sampled and a coupling of 0.0032")
+    print("records: ss_cold parameters with 0.25 mV of noise and a coupling of 0.0032")
     runs = str(tmp_path)
     fitted = corner(corner="ss_cold", temperature=-40.0, top_plate_shift=0.031, supply_coupling=0.5)
     agreement_parameters(runs, "ss_cold", fitted)
-    write_log(os.path.join(runs, "stage_noise", "ss_cold", "post.log"), {"hold_noise_mv": 0.25, "sampled_noise_mv": 0.3})
+    write_log(os.path.join(runs, "stage_noise", "ss_cold", "post.log"), {"hold_noise_mv": 0.25})
     p = records.corner_parameters(runs, "ss_cold", 0.0032)
     assert p.supply_coupling == 0.0032
     assert p.amplifier_noise == pytest.approx(0.25e-3, rel=1e-12)
-    assert p.sampled_noise == pytest.approx(0.3e-3, rel=1e-12)
     for field in dataclasses.fields(stage.Parameters):
-        if field.name in ("supply_coupling", "amplifier_noise", "sampled_noise"):
+        if field.name in ("supply_coupling", "amplifier_noise"):
             continue
         value, expected = getattr(p, field.name), getattr(fitted, field.name)
         if field.name in parameters.TABLES:
@@ -420,7 +406,7 @@ def test_corner_parameters_replace_noise_and_coupling(tmp_path):
 
 def test_corner_parameters_missing_file_fails(tmp_path):
     print("records: no model_agreement parameters for ff_hot")
-    write_log(str(tmp_path / "stage_noise" / "ff_hot" / "post.log"), {"hold_noise_mv": 0.25, "sampled_noise_mv": 0.3})
+    write_log(str(tmp_path / "stage_noise" / "ff_hot" / "post.log"), {"hold_noise_mv": 0.25})
     with pytest.raises(stage.ModelError, match="no such parameter file; run signoff"):
         records.corner_parameters(str(tmp_path), "ff_hot", 0.0)
 
@@ -428,7 +414,7 @@ def test_corner_parameters_missing_file_fails(tmp_path):
 def test_corner_parameters_garbled_file_fails(tmp_path):
     print("records: a parameter file cut off mid-value")
     agreement_parameters(str(tmp_path), "tt", corner())
-    write_log(str(tmp_path / "stage_noise" / "tt" / "post.log"), {"hold_noise_mv": 0.25, "sampled_noise_mv": 0.3})
+    write_log(str(tmp_path / "stage_noise" / "tt" / "post.log"), {"hold_noise_mv": 0.25})
     path = tmp_path / "model_agreement" / "tt" / "model_parameters.json"
     path.write_text(path.read_text()[:200])
     with pytest.raises(stage.ModelError, match="not a parameter file"):
@@ -448,7 +434,7 @@ def test_budget_takes_each_corner_coupling(tmp_path, capsys, monkeypatch, worse)
     runs = str(tmp_path)
     for name in records.CORNERS:
         agreement_parameters(runs, name, corner(corner=name))
-        write_log(os.path.join(runs, "stage_noise", name, "post.log"), {"hold_noise_mv": 0.2, "sampled_noise_mv": 0.3})
+        write_log(os.path.join(runs, "stage_noise", name, "post.log"), {"hold_noise_mv": 0.2})
         ripple = 100.0 if name == worse else 50.0
         ripple_log(runs, f"{name}_sample_1", ripple, 40.0, 30.0)
         ripple_log(runs, f"{name}_sample_2", 30.0, 40.0, 30.0)
@@ -466,7 +452,7 @@ def test_budget_without_a_corner_ripple_fails(tmp_path, capsys, monkeypatch):
     runs = str(tmp_path)
     for name in records.CORNERS:
         agreement_parameters(runs, name, corner(corner=name))
-        write_log(os.path.join(runs, "stage_noise", name, "post.log"), {"hold_noise_mv": 0.2, "sampled_noise_mv": 0.3})
+        write_log(os.path.join(runs, "stage_noise", name, "post.log"), {"hold_noise_mv": 0.2})
         if name != "ss_hot":
             ripple_log(runs, f"{name}_sample_1", 50.0, 40.0, 30.0)
     monkeypatch.setattr("sys.argv", ["budget", "--runs", runs])

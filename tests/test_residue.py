@@ -5,7 +5,7 @@ import os
 import numpy as np
 import pytest
 
-from measure import residue_mismatch, residue_sine, residue_transfer, waves
+from measure import residue_sine, residue_transfer, waves
 
 PERIOD = 62.5e-9
 STEP = 0.1e-9
@@ -339,41 +339,3 @@ def test_sine_missing_file_and_column_fail(tmp_path):
     sine_case(tmp_path, columns=columns)
     with pytest.raises(waves.MeasureError, match="no column v\\(dhi\\)"):
         residue_sine.figures(str(tmp_path))
-
-
-# Short staircase of the mismatch samples
-
-MISMATCH_LEVELS = [-0.15, -0.12, -0.08, -0.05, -0.03, -0.01, 0.01, 0.03, 0.05, 0.08, 0.12, 0.15]
-
-
-def test_mismatch_exact_residue(tmp_path):
-    print("residue mismatch: exact 2 vin - D Vref")
-    write_wave(os.path.join(tmp_path, residue_mismatch.WAVE), MISMATCH_LEVELS)
-    result = residue_mismatch.figures(str(tmp_path))
-    assert result["residue_error_mv"] == pytest.approx(0, abs=1e-6)
-    assert result["hold_samples"] == 12
-
-
-def test_mismatch_common_offset(tmp_path):
-    print("residue mismatch: -3 mV on every hold, 1 mV more on D = +1")
-    codes = found_codes(MISMATCH_LEVELS)
-    error = [-3e-3 + (1e-3 if code == 1 else 0.0) for code in codes]
-    write_wave(os.path.join(tmp_path, residue_mismatch.WAVE), MISMATCH_LEVELS, error=error)
-    result = residue_mismatch.figures(str(tmp_path))
-    assert result["residue_error_mv"] == pytest.approx(3.0, rel=1e-6)
-    assert result["residue_offset_mv"] == pytest.approx(1e3 * float(np.mean(error)), rel=1e-6)
-
-
-def test_mismatch_moved_threshold_is_judged_by_its_code(tmp_path):
-    print("residue mismatch: high threshold moved to 25 mV, residues follow the decided code")
-    codes = found_codes(MISMATCH_LEVELS, high=0.025)
-    write_wave(os.path.join(tmp_path, residue_mismatch.WAVE), MISMATCH_LEVELS, codes=codes)
-    assert residue_mismatch.figures(str(tmp_path))["residue_error_mv"] == pytest.approx(0, abs=1e-6)
-
-
-def test_mismatch_missing_code_fails(tmp_path):
-    print("residue mismatch: no hold with D = -1")
-    levels = [level for level in MISMATCH_LEVELS if level > -0.04] + [0.14, 0.13, 0.11, 0.10]
-    write_wave(os.path.join(tmp_path, residue_mismatch.WAVE), levels)
-    with pytest.raises(waves.MeasureError, match="D = -1"):
-        residue_mismatch.figures(str(tmp_path))

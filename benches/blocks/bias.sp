@@ -13,7 +13,7 @@ VBIAS vdd vdd_bias 0
 IREF iref 0 10u
 RREF iref 0 1meg
 
-XBIAS vdd_bias 0 iref vbn vbp vbpc vfold icm bias
+XBIAS vdd_bias 0 iref vbn vbp vbpc vfold vcmi icm bias
 
 * Loads of the OTA core
 * vbn drives the two booster tails, vbp the four folding sources and the booster
@@ -37,6 +37,13 @@ VCMS cm_sense 0 0.08
 XCMT cm_tail vocm 0 0 sg13_lv_nmos w=6u l=1u ng=4 as=1.53e-12 ad=1.02e-12 ps=1.104e-05 pd=7.36e-06
 VOCM vocm 0 0.70
 
+* Sampling network on vcmi
+* During sampling the four 150 fF top plates sit on vcmi with their bottom
+* plates driven, so they load vcmi. The kick pushes charge into vcmi because
+* the top plates return from the hold level, about 0.1 V above vcmi.
+CNET vcmi 0 600f
+IKICK 0 vcmi pulse(0 60u 1u 0.1n 0.1n 0.9n 1)
+
 .control
 set num_threads=1
 
@@ -45,7 +52,7 @@ op
 let vfold_drop_mv = 1000*(v(vdd) - v(vfold))
 let isrc_ua = 1e6*i(vsrcp)
 let ibtail_ua = -1e6*i(vbtlp)
-print v(vbp) v(vbpc) v(vfold) v(vbn) v(icm) vfold_drop_mv isrc_ua ibtail_ua
+print v(vbp) v(vbpc) v(vfold) v(vbn) v(vcmi) v(icm) vfold_drop_mv isrc_ua ibtail_ua
 
 * Measure supply ripple at 1 MHz
 ac lin 1 1meg 1meg
@@ -64,20 +71,26 @@ let isrc_ripple_ideal_na = 1e9*mag(i(vsrcp))
 print isrc_ripple_ideal_na
 alter rref 1meg
 
-* Measure idle currents
-save i(vsrcp) i(vbtlp) i(vicm) i(vbias) v(icm)
+* Measure idle currents and the vcmi kick
+save i(vsrcp) i(vbtlp) i(vicm) i(vbias) v(vcmi) v(icm)
 tran 0.2n 1.1u
 meas tran tr_isrc avg i(vsrcp) from=0.9u to=0.99u
 meas tran tr_ibtail avg i(vbtlp) from=0.9u to=0.99u
 meas tran tr_icm avg i(vicm) from=0.9u to=0.99u
 meas tran tr_ibias avg i(vbias) from=0.9u to=0.99u
+meas tran tr_vcmi avg v(vcmi) from=0.9u to=0.99u
+meas tran tr_vcmi_peak max v(vcmi) from=1u to=1.02u
+meas tran tr_vcmi_end find v(vcmi) at=1.02u
 meas tran tr_vicm avg v(icm) from=0.9u to=0.99u
 let isrc_tr_ua = 1e6*tr_isrc
 let ibtail_tr_ua = -1e6*tr_ibtail
 let icm_ua = 1e6*tr_icm
 let idd_bias_ua = 1e6*(tr_ibias - tr_icm)
+let vcmi_v = tr_vcmi
 let icm_node_v = tr_vicm
+let vcmi_kick_mv = 1000*(tr_vcmi_peak - tr_vcmi)
+let vcmi_settle_mv = 1000*abs(tr_vcmi_end - tr_vcmi)
 print isrc_tr_ua ibtail_tr_ua icm_ua idd_bias_ua
-print icm_node_v
+print vcmi_v icm_node_v vcmi_kick_mv vcmi_settle_mv
 .endc
 .end

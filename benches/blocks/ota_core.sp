@@ -14,7 +14,7 @@ Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
 Iref iref 0 10u
 Rref iref 0 1meg
-Xbias vdd 0 iref vbn vbp vbpc vfold icm bias
+Xbias vdd 0 iref vbn vbp vbpc vfold vcmi icm bias
 Vvocm vocmsrc 0 0.70
 Rvocm vocmsrc vocm 1k
 
@@ -41,7 +41,7 @@ foreach level 0 -0.3 0.3
   op
   let outd = v(outp)-v(outn)
   let outc = (v(outp)+v(outn))/2
-  print outd outc v(xdut.xota.foldp) v(xdut.xota.foldn) v(vfold) v(xdut.xota.gatep) v(xdut.xota.gaten) v(xdut.sinkp) v(xdut.tail) v(xdut.xcmfb.sense) v(vbpc)
+  print outd outc v(xdut.xota.foldp) v(xdut.xota.foldn) v(vfold) v(xdut.xota.gatep) v(xdut.xota.gaten) v(xdut.sinkp) v(xdut.tail) v(xdut.xcmfb.sense) v(vbpc) v(vcmi)
   print @n.xdut.xota.xm3.nsg13_lv_pmos[vds] @n.xdut.xota.xm3.nsg13_lv_pmos[vdss] @n.xdut.xota.xm4.nsg13_lv_pmos[vds] @n.xdut.xota.xm5.nsg13_lv_pmos[vds] @n.xdut.xota.xm5.nsg13_lv_pmos[vdss] @n.xdut.xota.xm6.nsg13_lv_pmos[vds] @n.xdut.xota.xm6.nsg13_lv_pmos[vdss]
   ac dec 20 1k 10G
   let gdb = db(v(outp)-v(outn))

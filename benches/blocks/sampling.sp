@@ -16,6 +16,7 @@ vinp inpsource 0 pwl(0 0.525 2n 0.525 3n 0.675)
 vinn innsource 0 pwl(0 0.675 2n 0.675 3n 0.525)
 rinp inpsource inp 50
 rinn innsource inn 50
+vcmi vcmi 0 0.55
 vvrefp vrefpsource 0 0.675
 vvrefn vrefnsource 0 0.525
 rvrefp vrefpsource vrefp 50
@@ -32,8 +33,8 @@ vp2 p2 0 pwl(0 0 {p1fall+1n} 0 {p1fall+1.3n} {vdd} 61.5n {vdd} 61.8n 0)
 vp2b p2b 0 pwl(0 {vdd} {p1fall+1n} {vdd} {p1fall+1.3n} 0 61.5n 0 61.8n {vdd})
 
 * Network under test
-Xsampling vdd vss inp inn xp xn outp outn vrefp vrefn p1 p1b p1e p1eb p2 p2b
-+ vss vdd p2 p2b vss vdd vss vdd sampling
+Xsampling vdd vss inp inn xp xn outp outn vcmi vrefp vrefn p1 p1b p1e p1eb p2 p2b
++ p1 p1b p2 p2b vss vdd vss vdd sampling
 
 * OTA input estimate
 cotap xp vss 60f

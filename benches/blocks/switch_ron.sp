@@ -4,6 +4,7 @@ switch_ron
 .param vdd=1.2
 .temp 27
 .include $ROOT/spice/sampling.spice
+.include $ROOT/spice/bias.spice
 
 * Supply
 vsupply supply 0 {vdd}
@@ -18,11 +19,14 @@ vinlow inlow input -5m
 vinsense inhigh inline 0
 Xinput inline inlow vdd vss vdd vss sampling_switch_input
 
-* Top-plate switch at the output common mode
-* In sampling the top switch ties each top plate to its own output, at 0.70 V.
-vtop top 0 0.7
-vtophigh tophigh top 5m
-vtoplow toplow top -5m
+* Top-plate switch at the bias block's own vcmi
+* A buffer copies vcmi so that the test current does not load the bias.
+iref iref 0 10u
+rref iref 0 1meg
+Xbias vdd vss iref vbn vbp vbpc vfold vcmi icm bias
+ebuffer vcmicopy 0 vcmi 0 1
+vtophigh tophigh vcmicopy 5m
+vtoplow toplow vcmicopy -5m
 vtopsense tophigh topline 0
 Xtop topline toplow vdd vss vdd vss sampling_switch_top
 
@@ -85,7 +89,8 @@ let ron_series_0p525 = dc1.ron_series[0]
 let ron_series_0p6 = dc1.ron_series[3]
 let ron_series_0p675 = dc1.ron_series[6]
 let ron_series_max = vecmax(dc1.ron_series)
-let ron_top_0p7 = dc1.ron_top[0]
+let ron_top_at_vcmi = dc1.ron_top[0]
+let vcmi_level = dc1.vcmi[0]
 let ron_hold_0p7 = dc1.ron_hold[0]
 let ron_reset_0p7 = dc1.ron_reset[0]
 let ron_ref_0p525 = dc1.ron_ref_low[0]
@@ -94,12 +99,13 @@ let ron_ref_max = ron_ref_0p525
 if ron_ref_0p675 > ron_ref_max
   let ron_ref_max = ron_ref_0p675
 end
-echo "switch_ron: input switch plus top-plate switch, top plate at 0.70 V"
+echo "switch_ron: input switch plus top-plate switch, top plate at vcmi"
 echo ron_series_0p525_kohm = $&ron_series_0p525
 echo ron_series_0p6_kohm = $&ron_series_0p6
 echo ron_series_0p675_kohm = $&ron_series_0p675
 echo ron_series_max_kohm = $&ron_series_max
-echo ron_top_kohm = $&ron_top_0p7
+echo ron_top_kohm = $&ron_top_at_vcmi
+echo vcmi_v = $&vcmi_level
 echo ron_hold_kohm = $&ron_hold_0p7
 echo ron_hold_max_kohm = $&ron_hold_max
 echo ron_reset_kohm = $&ron_reset_0p7

@@ -17,26 +17,27 @@ Its amplifier is an NMOS-input folded-cascode OTA with regulated cascodes on bot
 
 ```
                  p1                   p1e (opens first)
- inp --+--[TG]-- Cs+ bottom --||-- xp --+--[TG]-- outp
+ inp --+--[TG]-- Cs+ bottom --||-- xp --+--[TG]-- vcmi
        +--[TG]-- Cf+ bottom --||--------+
                                         |
    ezero:  Cs+ bottom --[TG]-- Cs- bottom +--> ota_core (OTA + CMFB) --> outp --> next stage
    eplus:  Cs+ bottom --[TG]-- vrefp       sensep <-- outp
    eminus: Cs+ bottom --[TG]-- vrefn
    p2:     Cf+ bottom --[TG]-- outp
+                                              p1: outp --[TG]-- outn
                                               p1: outp --||-- 200 fF --[N]-- vss
 
    (inn, xn, sensen and outn are the mirror of the side shown)
 
  clk  --> clockgen --> p1 p1b p1e p1eb p2 p2b
- iref --> bias     --> vbn vbp vbpc vfold icm
+ iref --> bias     --> vbn vbp vbpc vfold vcmi icm
  vocm --> CMFB reference device
  inp, inn, vrefp, vrefn, mdac, p1e, p2 --> subadc --> dhi dlo, ezero eplus eminus
 ```
 
-During p1 both capacitors of each side track the input while their top plates sit on the OTA's own outputs: the top-plate switches close the OTA on itself, so the top plates hold its input offset, and the hold takes it back out. The top plates sit at the output common mode, near 0.70 V. The top-plate switches open first, on p1e. During p2 each Cf is flipped around to its own output. In the gain-of-two mode, and for D = 0, the two Cs bottom plates are shorted, which gives (Cs + Cf) / Cf = 2. For D = +1 the Cs+ plate goes to vrefp and the Cs- plate to vrefn, and for D = -1 the reverse, which takes D Vref Cs / Cf off the output.
+During p1 both capacitors of each side track the input while their top plates sit at vcmi. The top-plate switches open first, on p1e. During p2 each Cf is flipped around to its own output. In the gain-of-two mode, and for D = 0, the two Cs bottom plates are shorted, which gives (Cs + Cf) / Cf = 2. For D = +1 the Cs+ plate goes to vrefp and the Cs- plate to vrefn, and for D = -1 the reverse, which takes D Vref Cs / Cf off the output.
 
-The sub-converter's two comparators latch when p1e falls, at the instant the top plates open, so the code and the sampled charge see the same input. Each comparator compares the input pair with a pair of taps of a 3:2:3 poly-resistor ladder between vrefp and vrefn. A decision sets a latch only once one output has left the other clearly, and each enable is p2 AND a decode term that needs a qualified decision from both comparators. Until both have decided the Cs bottom plates float and keep their charge, so a late decision costs settling time but never a wrong code mid-hold, and the three enables never overlap. With mdac low the comparators are held in reset and only the short closes, on p2. In p1 each output sits on its own top plate, so every hold starts from the OTA's offset, near zero differential output. In p1 each output also carries 200 fF to vss, which keeps both loops stable while the OTA drives only its own top plates, and which an NMOS switch drops in hold so that it does not slow either loop there.
+The sub-converter's two comparators latch when p1e falls, at the instant the top plates open, so the code and the sampled charge see the same input. Each comparator compares the input pair with a pair of taps of a 3:2:3 poly-resistor ladder between vrefp and vrefn. A decision sets a latch only once one output has left the other clearly, and each enable is p2 AND a decode term that needs a qualified decision from both comparators. Until both have decided the Cs bottom plates float and keep their charge, so a late decision costs settling time but never a wrong code mid-hold, and the three enables never overlap. With mdac low the comparators are held in reset and only the short closes, on p2. The outputs are shorted during p1, so every hold starts from zero differential output. In p1 each output also carries 200 fF to vss, which keeps the common-mode loop stable while Cf and the next stage are away, and which an NMOS switch drops in hold so that it does not slow either loop there.
 
 | Block | File | Ports |
 |---|---|---|
@@ -44,12 +45,12 @@ The sub-converter's two comparators latch when p1e falls, at the instant the top
 | Core (OTA with CMFB, drawn) | `spice/ota_core.spice` | vdd vss xp xn outp outn sensep sensen vocm vbp vbpc vfold vbn icm |
 | OTA | `spice/ota.spice` | vdd vss xp xn outp outn tail sinkp sinkn vbp vbpc vfold vbn |
 | CMFB | `spice/cmfb.spice` | vdd vss sensep sensen vocm tail sinkp sinkn icm |
-| Bias | `spice/bias.spice` | vdd vss iref vbn vbp vbpc vfold icm |
-| Sampling network | `spice/sampling.spice` | vdd vss inp inn xp xn outp outn vrefp vrefn p1 p1b p1e p1eb p2 p2b rst rstb ezero ezerob eplus eplusb eminus eminusb |
+| Bias | `spice/bias.spice` | vdd vss iref vbn vbp vbpc vfold vcmi icm |
+| Sampling network | `spice/sampling.spice` | vdd vss inp inn xp xn outp outn vcmi vrefp vrefn p1 p1b p1e p1eb p2 p2b rst rstb ezero ezerob eplus eplusb eminus eminusb |
 | Sub-converter | `spice/subadc.spice` | vdd vss inp inn vrefp vrefn mdac p1e p1eb p2 p2b dhi dlo ezero ezerob eplus eplusb eminus eminusb |
 | Clock generator | `spice/clockgen.spice` | vdd vss clk p1 p1b p1e p1eb p2 p2b |
 
-The core's sense ports are joined to its outputs in the top cell. They are separate ports so that a testbench can break the common-mode loop outside the drawn cell. You drive vocm with 0.70 V from the ADC's reference generator and sink 10 uA into iref. You drive vrefp with 0.675 V and vrefn with 0.525 V from the same reference generator (every testbench feeds each through 50 Ohm), and mdac with 0 or vdd. The sampling network's output reset switch has its own control (rst, rstb), which the top cell ties low: a reset in p1 would short the offset that the top plates store. The sub-converter's p1eb and p2b ports reach no device inside it.
+The core's sense ports are joined to its outputs in the top cell. They are separate ports so that a testbench can break the common-mode loop outside the drawn cell. You drive vocm with 0.70 V from the ADC's reference generator and sink 10 uA into iref. You drive vrefp with 0.675 V and vrefn with 0.525 V from the same reference generator (every testbench feeds each through 50 Ohm), and mdac with 0 or vdd. The sampling network's output reset switch has its own control (rst, rstb), which the top cell ties to p1. The sub-converter's p1eb and p2b ports reach no device inside it.
 
 ## Layout
 

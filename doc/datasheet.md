@@ -85,7 +85,7 @@ The charge that sampling leaves on the top plates fixes the settled output,
 
     vout = G vin + x(vout) / beta + dC dV / Cf,   G = (Cs + Cf) / Cf,   beta = Cf / Ctop,
 
-where x(vout) is the OTA input that holds vout, read from the OTA's DC transfer across the swing, so the finite gain is that of the output's own level. The last term is the offset that top plates of unequal parasitic capacitance (dC, p side over n side) take when both move by dV from their sampling level to their hold level. The hold starts from zero differential output, where sampling leaves the outputs on their own top plates, and settles towards vout in a two-pole loop: the output integrates a drive at the loop crossover wu, the drive follows the OTA's output current through the non-dominant pole p2 = wu / tan(90 deg - PM), and the current saturates as the OTA's measured current does, which gives the slewing. The output common mode starts each hold off its level and is still recovering at the hold instant; the model adds (s + k vout) vcm(t), with vcm(t) = vcm(thold) exp(-(t - thold) / tcm), where s and k are the fixed and per-volt shares of the common-mode error that reach the differential output. Capacitor mismatch draws the four capacitors from the kit's cap_cmim mismatch (a relative sigma of 0.01 over the root of the area in um2). kT/C and the hold-phase noise enter as white noise referred to the input, and the supply ripple as its input-referred coupling.
+where x(vout) is the OTA input that holds vout, read from the OTA's DC transfer across the swing, so the finite gain is that of the output's own level. The last term is the offset that top plates of unequal parasitic capacitance (dC, p side over n side) take when both move by dV from their sampling level to their hold level. The hold starts from the reset output and settles towards vout in a two-pole loop: the output integrates a drive at the loop crossover wu, the drive follows the OTA's output current through the non-dominant pole p2 = wu / tan(90 deg - PM), and the current saturates as the OTA's measured current does, which gives the slewing. The output common mode starts each hold off its level and is still recovering at the hold instant; the model adds (s + k vout) vcm(t), with vcm(t) = vcm(thold) exp(-(t - thold) / tcm), where s and k are the fixed and per-volt shares of the common-mode error that reach the differential output. Capacitor mismatch draws the four capacitors from the kit's cap_cmim mismatch (a relative sigma of 0.01 over the root of the area in um2). kT/C and the hold-phase noise enter as white noise referred to the input, and the supply ripple as its input-referred coupling.
 
 | Parameter | Symbol | Source |
 |---|---|---|
