@@ -521,6 +521,16 @@ corner of residue_transfer are not run, and the row stays open in
 a shift of the whole transfer, and the next stage sees it as part of its
 residue range.
 
+The first attempt at that cancellation tied each top plate to the OTA's own
+output in sampling, so that the top plates store the OTA's offset and the
+hold takes it back out. Its CI run met the residue error with mismatch (0.67
+to 1.25 mV, the worst of ten samples at each corner, on a twelve-level residue
+staircase) and cut the stage's output offset to a sigma of 0.45 mV at tt, but
+two stage_ripple samples and stage_noise at ff_hot did not converge, and the
+run would have passed CI's time. The change was taken out again; its runs and
+what it cost in phase margin, noise and model agreement are in
+``doc/failures/residue-offset-mismatch.md``.
+
 Crossings of process, supply and temperature
 --------------------------------------------
 
