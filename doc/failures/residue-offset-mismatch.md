@@ -26,5 +26,5 @@ What stopped it:
 ## After the CI run, on the branch offset-storage
 
 - stage_ripple: rerun by hand from the two stopped runs' own netlists, the top-of-scale level stopped at the same instants with the largest step at 0.25 ns, and ran through at 0.2 ns (81.3 and 68.5 dB). On the branch the bench now takes 0.2 ns, and its failure note `doc/failures/ripple-bench-convergence.md` there says so. The other 38 samples were not rerun.
-- stage_noise at ff_hot is still open. Its transient starts in hold, where at ff_hot no operating point was found. Four tries, each run by `signoff sim` at ff_hot (and tt), were dropped: (1) the clock starting in p1, in stage_noise and the loop benches, put every later operating point in p1 too, and the top plates ended 68 mV off their hold level; (2) starting in p1 and restarting the circuit with the clock in hold before the 24 feed passes sent every pass to ngspice's transient fallback, and at ff_hot the top plates ended 1.2 mV off their hold level, in a run that had not finished after 19 minutes; (3) starting in p1 and putting the clock back to hold with a source in series sent 17 of the feed passes at tt to the same fallback, and the run had not finished after 10 minutes; (4) a .nodeset of the top plates and the shorted Cs plates at their hold levels (0.78 and 0.64 V) left the first operating point at ff_hot failing as before. The loop benches, which start in hold the same way, converged at every corner in the CI run.
+- stage_noise at ff_hot is still open. Its transient starts in hold, where at ff_hot no operating point was found. Five tries, each run by `signoff sim` at ff_hot (and tt), were dropped: (1) the clock starting in p1, in stage_noise and the loop benches, put every later operating point in p1 too, and the top plates ended 68 mV off their hold level; (2) starting in p1 and restarting the circuit with the clock in hold before the 24 feed passes sent every pass to ngspice's transient fallback, and at ff_hot the top plates ended 1.2 mV off their hold level, in a run that had not finished after 19 minutes; (3) starting in p1 and putting the clock back to hold with a source in series sent 17 of the feed passes at tt to the same fallback, and the run had not finished after 10 minutes; (4) a .nodeset of the top plates and the shorted Cs plates at their hold levels (0.78 and 0.64 V) left the first operating point at ff_hot failing as before; (5) raising ngspice's iteration limit and gmin and source steps (itl1=1000, gminsteps=100, srcsteps=100) did too. The loop benches, which start in hold the same way, converged at every corner in the CI run.
 - CI time: the spec check of the CI run took 5902 s on 8 cores, 779 core-minutes by the run folders' times: stage_ripple 218, stage_transfer 164, subadc_thresholds 101, model_agreement 89, residue_mismatch 74, stage_noise 35, and under 22 each for the rest. The core's own configuration took about 4 minutes; the faults were stopped after 4 minutes and would have taken about 10. About 20 minutes must go before the change can come back.
