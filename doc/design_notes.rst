@@ -527,7 +527,8 @@ hold takes it back out. Its CI run met the residue error with mismatch (0.67
 to 1.25 mV, the worst of ten samples at each corner, on a twelve-level residue
 staircase) and cut the stage's output offset to a sigma of 0.45 mV at tt, but
 two stage_ripple samples and stage_noise at ff_hot did not converge, and the
-run would have passed CI's time. The change was taken out again; its runs and
+run would have taken about 118 minutes, against the 120 that CI allows. The
+change was taken out again; its runs and
 what it cost in phase margin, noise and model agreement are in
 ``doc/failures/residue-offset-mismatch.md``.
 
