@@ -102,20 +102,34 @@ meas tran xn_hold find v(xn) at=70n
 meas tran bottom_hold find v(xsample.bsp) at=70n
 
 * feed the hold levels, corrected for leakage
+* The bottom plate leaks through its switches at 85 C, so a feed step moves it by only about
+* a quarter of the step at ff_hot. Its correction divides by the slope that the last two
+* operating points show, which settles it in a few passes.
 set hxp = "$&xp_hold"
 set hxn = "$&xn_hold"
 set hbottom = "$&bottom_hold"
 set fxp = "$&xp_hold"
 set fxn = "$&xn_hold"
 set fbottom = "$&bottom_hold"
-repeat 12
+set slope = 1
+set last_feed = 0
+set last_bottom = 0
+repeat 6
   alter vfeedxp dc=$fxp
   alter vfeedxn dc=$fxn
   alter vfeedbottom dc=$fbottom
   op
+  let moved = $fbottom - $last_feed
+  if abs(moved) > 1e-6
+    let slope = (v(xsample.bsp) - $last_bottom)/moved
+    set slope = "$&slope"
+  end
+  let bottom = v(xsample.bsp)
+  set last_feed = $fbottom
+  set last_bottom = "$&bottom"
   let fxp = $fxp + $hxp - v(xp)
   let fxn = $fxn + $hxn - v(xn)
-  let fbottom = $fbottom + $hbottom - v(xsample.bsp)
+  let fbottom = $fbottom + ($hbottom - v(xsample.bsp))/$slope
   set fxp = "$&fxp"
   set fxn = "$&fxn"
   set fbottom = "$&fbottom"
