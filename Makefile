@@ -13,7 +13,7 @@ STEP_WAVES := $(foreach corner,$(CORNERS),$(RUNS)/stage_step/$(corner)/stage_ste
 LOOP_WAVES := $(RUNS)/loop_dm/tt/loop_dm.txt $(RUNS)/loop_cm/tt/loop_cm_hold.txt $(RUNS)/loop_cm/tt/loop_cm_sample.txt
 need_waves = for file in $(1); do test -f $$file || { echo "$@: no $$file, run signoff run $(CONFIG) first" >&2; exit 1; }; done
 
-.PHONY: all requirements test blocks block switch-ron sim plot plot-residue plot-step plot-loops crossings spectra linearity budget converter signoff ci clean
+.PHONY: all requirements test blocks block switch-ron sim plot plot-residue plot-step plot-loops crossings spectra linearity budget converter core-minutes signoff ci clean
 
 all: test signoff
 
@@ -77,6 +77,10 @@ budget: requirements
 # numpy stays on one thread, because its threads slow the settling integration several times over.
 converter: requirements
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m model.converter --runs $(RUNS)
+
+# Count the core-minutes of each bench in the last sign-off run
+core-minutes:
+	$(PYTHON) scripts/core_minutes.py $(dir $(RUNS))
 
 # Run the crossings of process, supply and temperature, two at a time
 crossings: layout
