@@ -1,10 +1,9 @@
-incline-hold residue transfer over a full-scale staircase
+incline-hold residue transfer over a staircase and both running thresholds
 .include ../spice/ota_core.spice
 .include ../spice/incline_hold.spice
 .include residue_load.inc
 .param vdd=1.2
-.param high_below=0.0375 high_above=0.0376 low_below=-0.0376 low_above=-0.0375
-.param clock_start=11.25n
+.csparam vdd={vdd}
 
 * supply and references
 Vsupply supply 0 {vdd}
@@ -20,37 +19,20 @@ Rvrefn vrefnsrc vrefn 50
 Vmdac mdac 0 {vdd}
 
 * clock, p1 while high
-* The threshold search starts its first hold 30 ns early to keep each trial short.
-Vclk clksrc 0 pulse({vdd} 0 {clock_start} 1n 1n 30.25n 62.5n)
+* Its first hold starts 31.25 ns after the next-stage load's, so the load holds in this stage's p1.
+Vclk clksrc 0 pulse({vdd} 0 41.25n 1n 1n 30.25n 62.5n)
 Rclk clksrc clk 50
 
-* input staircase
-* Sixteen levels from -0.15 to 0.15 V, then one level on each side of each threshold
-* that the search below finds, one clock period each and changed in mid-hold.
-Vstairp inpstair 0 pwl(0 0.5250 180.5n 0.5250 181.5n 0.5350 243.0n 0.5350
-+ 244.0n 0.5450 305.5n 0.5450 306.5n 0.5550 368.0n 0.5550
-+ 369.0n 0.5650 430.5n 0.5650 431.5n 0.5750 493.0n 0.5750
-+ 494.0n 0.5850 555.5n 0.5850 556.5n 0.5950 618.0n 0.5950
-+ 619.0n 0.6050 680.5n 0.6050 681.5n 0.6150 743.0n 0.6150
-+ 744.0n 0.6250 805.5n 0.6250 806.5n 0.6350 868.0n 0.6350
-+ 869.0n 0.6450 930.5n 0.6450 931.5n 0.6550 993.0n 0.6550
-+ 994.0n 0.6650 1055.5n 0.6650 1056.5n 0.6750 1118.0n 0.6750
-+ 1119.0n {0.6+high_below/2} 1180.5n {0.6+high_below/2} 1181.5n {0.6+high_above/2} 1243.0n {0.6+high_above/2}
-+ 1244.0n {0.6+low_below/2} 1305.5n {0.6+low_below/2} 1306.5n {0.6+low_above/2}
-+ )
-Vstairn innstair 0 pwl(0 0.6750 180.5n 0.6750 181.5n 0.6650 243.0n 0.6650
-+ 244.0n 0.6550 305.5n 0.6550 306.5n 0.6450 368.0n 0.6450
-+ 369.0n 0.6350 430.5n 0.6350 431.5n 0.6250 493.0n 0.6250
-+ 494.0n 0.6150 555.5n 0.6150 556.5n 0.6050 618.0n 0.6050
-+ 619.0n 0.5950 680.5n 0.5950 681.5n 0.5850 743.0n 0.5850
-+ 744.0n 0.5750 805.5n 0.5750 806.5n 0.5650 868.0n 0.5650
-+ 869.0n 0.5550 930.5n 0.5550 931.5n 0.5450 993.0n 0.5450
-+ 994.0n 0.5350 1055.5n 0.5350 1056.5n 0.5250 1118.0n 0.5250
-+ 1119.0n {0.6-high_below/2} 1180.5n {0.6-high_below/2} 1181.5n {0.6-high_above/2} 1243.0n {0.6-high_above/2}
-+ 1244.0n {0.6-low_below/2} 1305.5n {0.6-low_below/2} 1306.5n {0.6-low_above/2}
-+ )
-Vsearchp inpsrc inpstair dc 0
-Vsearchn innsrc innstair dc 0
+* input level
+* The control script alters vlevel in mid-hold, for the next sample. A source that jumps
+* at a resumed time point can stall the step control, so the level reaches the pins through
+* 2 ns, which settles it to far below a microvolt in the 45 ns before p1e falls.
+Vlevel level 0 dc -0.15
+Rlevel level smooth 1k
+Clevel smooth 0 2p
+Vcommon common 0 0.6
+Einp inpsrc common smooth 0 0.5
+Einn innsrc common smooth 0 -0.5
 Rinp inpsrc inp 50
 Rinn innsrc inn 50
 
@@ -75,72 +57,120 @@ Xload vddload 0 outp outn loadxp loadxn loadoutp loadoutn loadcm vrefp vrefn l1 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(inp) v(inn) v(outp) v(outn) v(xdut.p2) i(vsupply) v(dhi) v(dlo)
 set wr_singlescale
 set wr_vecnames
+set numdgt=10
+save v(inp) v(inn) v(outp) v(outn) v(xdut.p2) i(vsupply) v(dhi) v(dlo) v(xdut.p1) v(xdut.p1e) v(xdut.xsubadc.readyplus) v(xdut.xsubadc.readyzero) v(xdut.xsubadc.readyminus)
 
-* search the high threshold
-* Each trial holds a differential level from the start and reads the code 20 ns in,
-* inside the first hold. Nine halvings of 40 mV leave both ends within 0.08 mV of the
-* threshold. The staircase sits at -0.15 V meanwhile, so the search source adds 0.15 V.
-set below = 0.0175
-set above = 0.0575
-repeat 9
-  let middle = ($below + $above)/2
-  let half = (middle + 0.15)/2
-  let opposite = -half
-  alter vsearchp dc = $&half
-  alter vsearchn dc = $&opposite
-  set middle = "$&middle"
-  tran 0.1n 20n 0 0.2n
-  let decided = v(dhi)[length(v(dhi))-1]
-  if decided > 0.55
-    set above = $middle
-  else
-    set below = $middle
-  end
-  destroy all
-end
-set high_below = $below
-set high_above = $above
+* list the staircase in V of differential input
+* Every level lies more than 15 mV from both ideal thresholds, so row code_errors judges
+* each one: D = 0 at 0 and +-20 mV, and each outer code just beyond its band at +-55 mV.
+* The list is given in mV above -150 mV, because compose reads "0 -1" as one entry.
+compose staircase values 0 20 40 60 80 95 130 150 170 205 220 240 260 280 300
+let staircase = 1e-3*staircase - 0.15
 
-* search the low threshold
-set below = -0.0575
-set above = -0.0175
-repeat 9
-  let middle = ($below + $above)/2
-  let half = (middle + 0.15)/2
-  let opposite = -half
-  alter vsearchp dc = $&half
-  alter vsearchn dc = $&opposite
-  set middle = "$&middle"
-  tran 0.1n 20n 0 0.2n
-  let decided = v(dlo)[length(v(dlo))-1]
-  if decided > 0.55
-    set above = $middle
-  else
-    set below = $middle
+* size the run
+* Each threshold is halved 12 times from +-5 mV around its ideal value in the running stage,
+* which leaves a bracket of 2.4 uV. A hold decides within 0.3 ns of p2 only within about
+* 50 uV of its threshold at tt. Each trial follows the one before it: two holds at 0 V ahead
+* of every trial moved the threshold found at tt by 24 uV, so the last trials, a few uV
+* apart, see the same threshold to far below a microvolt.
+let half = vdd/2
+let trials = 12
+let span = 5e-3
+let period = 62.5n
+let first = 57.25n
+let holds = 2 + length(staircase) + 2*(trials + 1)
+let finish = first + period*(holds - 1) + 30n
+let found = vector(2)
+let edges = 0
+let hold = 0
+let level = staircase[0]
+let next = first
+let index = 0
+let kind = 0
+let ideal = 0
+let low = 0
+let high = 0
+let havelow = 0
+let havehigh = 0
+let trial = 0
+let decided = 0
+let shown = 0
+
+* run to the middle of the first hold
+* One transient runs the staircase and both searches, so a trial costs one period and no
+* operating point. It stops in mid-hold, once the hold's code is on dhi and dlo, sets the
+* level of the next sample and resumes to the middle of the next hold.
+stop when time > $&next
+tran 0.1n $&finish 0 0.2n
+
+* hold two warm-up periods, then the staircase
+let index = -1
+while index < length(staircase)
+  if index >= 0
+    let level = staircase[index]
   end
-  destroy all
+  alter vlevel dc = $&level
+  let hold = hold + 1
+  let next = first + period*hold
+  delete all
+  stop when time > $&next
+  resume
+  let index = index + 1
 end
-set low_below = $below
-set low_above = $above
+echo "residue_transfer: staircase done after $&hold holds"
+
+* search each threshold by halving, then hold 1 mV outside it
+let kind = 0
+while kind < 2
+  let ideal = 0.0375 - 0.075*kind
+  let low = ideal - span
+  let high = ideal + span
+  let havelow = 0
+  let havehigh = 0
+  let trial = 0
+  while trial <= trials
+    if trial < trials
+      let level = (low + high)/2
+    else
+      let level = (low + high)/2 + 1e-3*(1 - 2*kind)
+    end
+    alter vlevel dc = $&level
+    let hold = hold + 1
+    let next = first + period*hold
+    delete all
+    stop when time > $&next
+    resume
+    if trial < trials
+      let decided = v(dhi)[length(v(dhi)) - 1]*(1 - kind) + v(dlo)[length(v(dlo)) - 1]*kind
+      if decided > half
+        let high = level
+        let havehigh = 1
+      else
+        let low = level
+        let havelow = 1
+      end
+    end
+    let trial = trial + 1
+  end
+  let found[kind] = (low + high)/2
+  let edges = edges + 2 - havelow - havehigh
+  let shown = 1000*found[kind]
+  echo "residue_transfer: threshold $&kind at $&shown mV after $&hold holds"
+  let kind = kind + 1
+end
+
+* finish the last hold
+delete all
+resume
 
 * print the thresholds and whether each search saw both codes
 * A search that never changed its code ends on the edge of its range.
-let threshold_high_mv = 500*($high_below + $high_above)
-let threshold_low_mv = 500*($low_below + $low_above)
-let threshold_edges = ($high_below lt 0.0176) + ($high_above gt 0.0574) + ($low_below lt -0.0574) + ($low_above gt -0.0176)
+let threshold_high_mv = 1000*found[0]
+let threshold_low_mv = 1000*found[1]
+let threshold_edges = edges
 print threshold_high_mv threshold_low_mv threshold_edges
-
-* run the staircase with the levels around each threshold
-alterparam high_below = $high_below
-alterparam high_above = $high_above
-alterparam low_below = $low_below
-alterparam low_above = $low_above
-alterparam clock_start = 41.25n
-reset
-tran 0.1n 1400n 0 0.2n
-wrdata residue_transfer.txt v(inp) v(inn) v(outp) v(outn) v(xdut.p2) i(vsupply) v(dhi) v(dlo)
+wrdata residue_transfer.txt v(inp) v(inn) v(outp) v(outn) v(xdut.p2) i(vsupply) v(dhi) v(dlo) v(xdut.p1) v(xdut.p1e) v(xdut.xsubadc.readyplus) v(xdut.xsubadc.readyzero) v(xdut.xsubadc.readyminus)
 .endc
 .end
