@@ -1,6 +1,7 @@
 """Tests of the residue-mode measurements on waves with known answers"""
 import math
 import os
+import re
 
 import numpy as np
 import pytest
@@ -15,6 +16,9 @@ VREF = 0.15
 FOUND_HIGH = 39.2e-3
 FOUND_LOW = -35.8e-3
 WARM_UP_HOLDS = 2
+CLOCK = (1.2e-9, 0.85e-9, 0.9e-9)
+WAVE_COLUMNS = residue_transfer.COLUMNS + [name for name in residue_transfer.TIMING_COLUMNS
+                                           if name not in residue_transfer.COLUMNS]
 
 
 def write_table(path, columns, data):
@@ -34,20 +38,33 @@ def found_codes(levels, high=FOUND_HIGH, low=FOUND_LOW):
     return (levels > high).astype(int) + (levels > low).astype(int) - 1
 
 
+def ramp(time, edge, rising=True, width=0.4e-9):
+    """A logic edge whose 50 % point falls exactly on edge, for any time grid of 0.1 ns."""
+    shape = np.clip((time - edge) / width + 0.5, 0.0, 1.0)
+    return HIGH * (shape if rising else 1.0 - shape)
+
+
 def write_wave(path, levels, codes=None, error=None, gain=2.0, reference=VREF, common=None, current=2.5e-4,
-               swap=False, columns=residue_transfer.COLUMNS, sine=None):
+               swap=False, columns=WAVE_COLUMNS, sine=None, slacks=None, clock=CLOCK, ready_codes=None):
     """A residue-mode run whose hold k shows the residue of levels[k] after two warm-up holds.
 
     error adds to each hold's residue, common maps a code to its output common-mode error, and
-    sine, a function of time, replaces the staircase as the input.
+    sine, a function of time, replaces the staircase as the input. slacks gives each hold's time
+    from its ready node to p2 rising (None for a hold that never decides), clock the times of
+    p1e and p1 falling before p2 rising and of p1 rising after p2 falling, and ready_codes the
+    code whose ready node rises, where it differs from the code on dhi and dlo.
     """
     levels = [0.0] * WARM_UP_HOLDS + list(levels)
     codes = [0] * WARM_UP_HOLDS + list(found_codes(levels[WARM_UP_HOLDS:]) if codes is None else codes)
     error = [0.0] * WARM_UP_HOLDS + list(np.zeros(len(levels) - WARM_UP_HOLDS) if error is None else error)
+    slacks = [0.8e-9] * WARM_UP_HOLDS + list([0.8e-9] * (len(levels) - WARM_UP_HOLDS) if slacks is None else slacks)
+    ready_codes = codes if ready_codes is None else [0] * WARM_UP_HOLDS + list(ready_codes)
     common = common or {}
     rises = FIRST_RISE + PERIOD * np.arange(len(levels))
     time = np.arange(0, rises[-1] + 40e-9, STEP)
-    phase = np.where((time >= FIRST_RISE) & (np.mod(time - FIRST_RISE, PERIOD) < 30e-9), HIGH, 0.0)
+    phase = np.zeros_like(time)
+    for rise in rises:
+        phase = np.maximum(phase, np.minimum(ramp(time, rise), ramp(time, rise + 30e-9, rising=False)))
 
     # Hold each level from the middle of the hold before it
     hold = np.clip(np.searchsorted(rises + 15e-9, time, side="right"), 0, len(levels) - 1)
@@ -64,24 +81,61 @@ def write_wave(path, levels, codes=None, error=None, gain=2.0, reference=VREF, c
     dlo = np.where(code >= 0, HIGH, 0.0)
     if swap:
         dhi, dlo = dlo, dhi
+
+    # Draw p1, p1e and the ready nodes, which clear when p1e rises with p1
+    p1e_lead, p1_lead, p1_lag = clock
+    p1 = np.full_like(time, HIGH)
+    p1e = np.full_like(time, HIGH)
+    ready = {value: np.zeros_like(time) for value in (1, 0, -1)}
+    for rise, slack, value in zip(rises, slacks, ready_codes):
+        after = rise + 30e-9 + p1_lag
+        window = (time > rise - 5e-9) & (time < after + 5e-9)
+        p1[window] = np.minimum(ramp(time, rise - p1_lead, rising=False) + ramp(time, after), HIGH)[window]
+        p1e[window] = np.minimum(ramp(time, rise - p1e_lead, rising=False) + ramp(time, after), HIGH)[window]
+        if slack is not None:
+            ready[value][window] = np.minimum(ramp(time, rise - slack), ramp(time, after, rising=False))[window]
     values = {"time": time, "v(inp)": 0.6 + difference / 2, "v(inn)": 0.6 - difference / 2,
               "v(outp)": 0.7 + level + output / 2, "v(outn)": 0.7 + level - output / 2,
-              waves.PHASE_COLUMN: phase, "i(vsupply)": np.full_like(time, -current), "v(dhi)": dhi, "v(dlo)": dlo}
+              waves.PHASE_COLUMN: phase, "i(vsupply)": np.full_like(time, -current), "v(dhi)": dhi, "v(dlo)": dlo,
+              "v(xdut.p1)": p1, "v(xdut.p1e)": p1e}
+    values.update({residue_transfer.READY[value]: ready[value] for value in (1, 0, -1)})
     write_table(path, columns, [values[name] for name in columns])
     return sampled[WARM_UP_HOLDS:]
 
 
+STAIRCASE = [-0.15, -0.13, -0.11, -0.09, -0.07, -0.055, -0.02, 0.0, 0.02, 0.055, 0.07, 0.09, 0.11, 0.13, 0.15]
+LATE_SLACK = 0.1e-9
+OUTWARD_SLACK = {"high": 0.55e-9, "low": 0.45e-9}
+
+
 def write_log(folder, high=FOUND_HIGH, low=FOUND_LOW, lines=None):
-    text = lines if lines is not None else [f"threshold_high_mv = {1e3 * high:.4f}", f"threshold_low_mv = {1e3 * low:.4f}",
+    text = lines if lines is not None else [f"threshold_high_mv = {1e3 * high:.6f}", f"threshold_low_mv = {1e3 * low:.6f}",
                                             "threshold_edges = 0"]
     with open(os.path.join(folder, residue_transfer.LOG), "w") as handle:
         handle.write("\n".join(["Note: transient run"] + text) + "\n")
 
 
-def transfer_case(folder, levels=None, log=None, **options):
-    levels = staircase_levels() if levels is None else levels
+def running_case(outward=None):
+    """Levels and ready-to-p2 times of a staircase and of both threshold searches.
+
+    Each search holds 0 V, a coarse trial 2 mV inside, a trial 4 uV outside, the two closest
+    trials 0.6 uV either side (the inner one late) and a hold 1 mV outside.
+    """
+    outward = outward or OUTWARD_SLACK
+    levels, slacks = list(STAIRCASE), [0.8e-9] * len(STAIRCASE)
+    for name, threshold, sign in (("high", FOUND_HIGH, 1), ("low", FOUND_LOW, -1)):
+        levels += [0.0, threshold - sign * 2e-3, threshold + sign * 4e-6, threshold - sign * 0.6e-6,
+                   threshold + sign * 0.6e-6, threshold + sign * 1e-3]
+        slacks += [0.8e-9, 0.7e-9, 0.4e-9, LATE_SLACK, 0.35e-9, outward[name]]
+    return levels, slacks
+
+
+def transfer_case(folder, levels=None, slacks=None, log=None, **options):
+    if levels is None:
+        levels, default = running_case()
+        slacks = default if slacks is None else slacks
     write_log(str(folder), lines=log)
-    write_wave(os.path.join(folder, residue_transfer.WAVE), levels, **options)
+    write_wave(os.path.join(folder, residue_transfer.WAVE), levels, slacks=slacks, **options)
     return levels
 
 
@@ -89,19 +143,63 @@ def errors_where(levels, chosen, value):
     return [value if chosen(level) else 0.0 for level in levels]
 
 
-# Staircase
+def nearest(levels, value):
+    return int(np.argmin(np.abs(np.array(levels) - value)))
+
+
+# Staircase and thresholds
 
 def test_transfer_exact_residue(tmp_path):
-    print("residue transfer: exact 2 vin - D Vref, 0.25 mA")
-    transfer_case(tmp_path)
+    print("residue transfer: exact 2 vin - D Vref, 0.25 mA, one late hold at each threshold")
+    levels = transfer_case(tmp_path)
     result = residue_transfer.figures(str(tmp_path))
     assert result["residue_error_mv"] == pytest.approx(0, abs=1e-6)
     assert result["code_errors"] == 0
+    assert result["judged_holds"] == len(STAIRCASE) + 2
     assert result["residue_step_mv"] == pytest.approx(0, abs=1e-6)
     for name in ("cm_plus_mv", "cm_zero_mv", "cm_minus_mv"):
         assert result[name] == pytest.approx(0, abs=1e-6)
     assert result["idd_ma"] == pytest.approx(0.25, rel=1e-6)
-    assert result["hold_samples"] == 20
+    assert result["hold_samples"] == len(levels)
+    for name in ("high", "low"):
+        assert result[f"late_holds_{name}"] == 1
+        assert result[f"latest_slack_{name}_ns"] == pytest.approx(0.1, abs=1e-6)
+        assert result[f"decision_slack_{name}_ns"] == pytest.approx(1e9 * OUTWARD_SLACK[name], abs=1e-6)
+    assert result["decision_slack_ns"] == pytest.approx(0.45, abs=1e-6)
+
+
+@pytest.mark.parametrize("high, low", [(0.55e-9, 0.45e-9), (0.45e-9, 0.55e-9), (0.45e-9, 0.9e-9)])
+def test_transfer_decision_slack_worst_in_both_orders(tmp_path, high, low):
+    print(f"residue transfer: {1e9 * high:g} ns at 1 mV above the high threshold, {1e9 * low:g} ns below the low")
+    levels, slacks = running_case({"high": high, "low": low})
+    transfer_case(tmp_path, levels=levels, slacks=slacks)
+    result = residue_transfer.figures(str(tmp_path))
+    assert result["decision_slack_high_ns"] == pytest.approx(1e9 * high, abs=1e-6)
+    assert result["decision_slack_low_ns"] == pytest.approx(1e9 * low, abs=1e-6)
+    assert result["decision_slack_ns"] == pytest.approx(1e9 * min(high, low), abs=1e-6)
+
+
+@pytest.mark.parametrize("clock", [(1.2e-9, 0.85e-9, 0.9e-9), (1.0e-9, 0.4e-9, 1.1e-9)])
+def test_transfer_clock_intervals(tmp_path, clock):
+    p1e_lead, p1_lead, p1_lag = clock
+    print(f"residue transfer: p1e {1e9 * p1e_lead:g} ns and p1 {1e9 * p1_lead:g} ns before p2, "
+          f"p1 {1e9 * p1_lag:g} ns after it")
+    transfer_case(tmp_path, clock=clock)
+    result = residue_transfer.figures(str(tmp_path))
+    assert result["clock_p1e_p1_ns"] == pytest.approx(1e9 * (p1e_lead - p1_lead), abs=1e-6)
+    assert result["clock_p1_p2_ns"] == pytest.approx(1e9 * p1_lead, abs=1e-6)
+    assert result["clock_p2_p1_ns"] == pytest.approx(1e9 * p1_lag, abs=1e-6)
+    assert result["clock_p1e_p2_ns"] == pytest.approx(1e9 * p1e_lead, abs=1e-6)
+
+
+def test_transfer_undecided_hold_is_late(tmp_path):
+    print("residue transfer: the hold beside the high threshold never decides")
+    levels, slacks = running_case()
+    slacks[nearest(levels, FOUND_HIGH - 0.6e-6)] = None
+    transfer_case(tmp_path, levels=levels, slacks=slacks)
+    result = residue_transfer.figures(str(tmp_path))
+    assert result["latest_slack_high_ns"] == pytest.approx(-28, abs=1e-6)
+    assert result["latest_slack_low_ns"] == pytest.approx(0.1, abs=1e-6)
 
 
 def test_transfer_reads_the_code_from_the_logic():
@@ -132,26 +230,27 @@ def test_transfer_swapped_logic_fails(tmp_path):
         residue_transfer.figures(str(tmp_path))
 
 
-def test_transfer_counts_wrong_codes_away_from_thresholds(tmp_path):
-    print("residue transfer: D = 0 at 110 mV, and wrong codes only near the thresholds")
-    levels = staircase_levels()
+def test_transfer_counts_wrong_codes_outside_the_bands(tmp_path):
+    print("residue transfer: wrong codes at 0, +20, +-55 and -110 mV, and at 50 mV inside a band")
+    levels, slacks = running_case()
+    levels.append(0.05)
+    slacks.append(0.8e-9)
     codes = list(found_codes(levels))
-    wrong = int(np.argmin(np.abs(np.array(levels) - 0.11)))
-    near = int(np.argmin(np.abs(np.array(levels) - 0.01)))
-    codes[wrong] = 0
-    codes[near] = 1
-    transfer_case(tmp_path, codes=codes)
+    wrong = {0.0: 1, 0.02: 1, 0.055: 0, -0.055: 0, -0.11: 0, 0.05: 0}
+    for level, code in wrong.items():
+        codes[nearest(levels, level)] = code
+    transfer_case(tmp_path, levels=levels, slacks=slacks, codes=codes, ready_codes=codes)
     result = residue_transfer.figures(str(tmp_path))
-    assert result["code_errors"] == 1
+    assert result["code_errors"] == 5
     assert result["residue_error_mv"] == pytest.approx(0, abs=1e-6)
 
 
 @pytest.mark.parametrize("high_step, low_step", [(1e-3, 2e-3), (2e-3, 1e-3), (-2e-3, 1e-3)])
 def test_transfer_step_worst_threshold_in_both_orders(tmp_path, high_step, low_step):
     print(f"residue transfer: {1e3 * high_step:g} mV step at the high threshold, {1e3 * low_step:g} mV at the low")
-    levels = staircase_levels()
+    levels, slacks = running_case()
     error = [(high_step if level > FOUND_HIGH else 0.0) + (low_step if level > FOUND_LOW else 0.0) for level in levels]
-    transfer_case(tmp_path, levels=levels, error=error)
+    transfer_case(tmp_path, levels=levels, slacks=slacks, error=error)
     result = residue_transfer.figures(str(tmp_path))
     assert result["residue_step_high_mv"] == pytest.approx(1e3 * high_step, rel=1e-6)
     assert result["residue_step_low_mv"] == pytest.approx(1e3 * low_step, rel=1e-6)
@@ -160,24 +259,25 @@ def test_transfer_step_worst_threshold_in_both_orders(tmp_path, high_step, low_s
 
 
 def test_transfer_step_takes_the_closest_levels(tmp_path):
-    print("residue transfer: 3 mV on a full-scale level beside the high threshold, none on its neighbours")
-    levels = staircase_levels()
-    error = errors_where(levels, lambda level: abs(level - 0.05) < 1e-3, 3e-3)
-    transfer_case(tmp_path, levels=levels, error=error)
+    print("residue transfer: 3 mV on the trial 4 uV above the high threshold, none on the closest two")
+    levels, slacks = running_case()
+    error = errors_where(levels, lambda level: abs(level - FOUND_HIGH - 4e-6) < 1e-7, 3e-3)
+    transfer_case(tmp_path, levels=levels, slacks=slacks, error=error)
     result = residue_transfer.figures(str(tmp_path))
     assert result["residue_step_mv"] == pytest.approx(0, abs=1e-6)
     assert result["residue_error_mv"] == pytest.approx(3, rel=1e-6)
 
 
-def test_transfer_step_when_the_closest_levels_decide_alike(tmp_path):
-    print("residue transfer: both levels beside the high threshold decide D = 0, 1 mV more error at D = +1")
-    levels = staircase_levels()
-    codes = [0 if abs(level - FOUND_HIGH) < 1e-3 else code for level, code in zip(levels, found_codes(levels))]
-    error = [1e-3 if code == 1 else 0.0 for code in codes]
-    transfer_case(tmp_path, levels=levels, codes=codes, error=error)
+def test_transfer_late_hold_error_is_judged(tmp_path):
+    print("residue transfer: 1.5 mV on the late hold beside the low threshold")
+    levels, slacks = running_case()
+    error = errors_where(levels, lambda level: abs(level - FOUND_LOW - 0.6e-6) < 1e-7, 1.5e-3)
+    transfer_case(tmp_path, levels=levels, slacks=slacks, error=error)
     result = residue_transfer.figures(str(tmp_path))
-    assert result["residue_step_high_mv"] == pytest.approx(1, rel=1e-6)
-    assert result["residue_step_low_mv"] == pytest.approx(0, abs=1e-6)
+    assert result["late_error_low_mv"] == pytest.approx(1.5, rel=1e-6)
+    assert result["late_error_high_mv"] == pytest.approx(0, abs=1e-6)
+    assert result["residue_error_mv"] == pytest.approx(1.5, rel=1e-6)
+    assert result["residue_step_low_mv"] == pytest.approx(1.5, rel=1e-6)
 
 
 @pytest.mark.parametrize("plus, zero, minus", [(12e-3, 5e-3, -3e-3), (-3e-3, 5e-3, 12e-3), (2e-3, -9e-3, 4e-3)])
@@ -197,30 +297,86 @@ def test_transfer_current(tmp_path):
     assert residue_transfer.figures(str(tmp_path))["idd_ma"] == pytest.approx(0.31, rel=1e-6)
 
 
-# Missing and garbled staircases
+# Searches that do not straddle, decide early or miss a level
 
-def test_transfer_short_staircase_fails(tmp_path):
-    print("residue transfer: 19 levels")
-    transfer_case(tmp_path, levels=staircase_levels()[1:])
-    with pytest.raises(waves.MeasureError, match="only 19 hold samples"):
+def test_transfer_same_code_beside_a_threshold_fails(tmp_path):
+    print("residue transfer: both trials beside the high threshold decide D = 0")
+    levels, slacks = running_case()
+    codes = list(found_codes(levels))
+    codes[nearest(levels, FOUND_HIGH + 0.6e-6)] = 0
+    transfer_case(tmp_path, levels=levels, slacks=slacks, codes=codes, ready_codes=codes)
+    with pytest.raises(waves.MeasureError, match="beside the threshold .* decide D = \\+0 below and D = \\+0 above"):
         residue_transfer.figures(str(tmp_path))
 
 
-@pytest.mark.parametrize("offset", [0.2e-3, -0.05e-3], ids=["levels 0.2 mV away", "both levels below"])
-def test_transfer_no_level_beside_a_threshold_fails(tmp_path, offset):
-    print(f"residue transfer: the levels beside the thresholds {offset * 1e3:g} mV and 0.05 mV below")
-    levels = staircase_levels()
-    levels[16:] = [FOUND_HIGH + offset, FOUND_HIGH - 0.05e-3, FOUND_LOW + offset, FOUND_LOW - 0.05e-3]
-    transfer_case(tmp_path, levels=levels)
-    with pytest.raises(waves.MeasureError, match="closest levels lie|on both sides"):
+@pytest.mark.parametrize("name, threshold, dropped", [("high", FOUND_HIGH, -0.6e-6), ("low", FOUND_LOW, 0.6e-6)])
+def test_transfer_no_close_level_fails(tmp_path, name, threshold, dropped):
+    print(f"residue transfer: the trial {1e6 * dropped:+g} uV from the {name} threshold moved to {30e6 * dropped:+g} uV")
+    levels, slacks = running_case()
+    levels[nearest(levels, threshold + dropped)] = threshold + 30 * dropped
+    transfer_case(tmp_path, levels=levels, slacks=slacks)
+    with pytest.raises(waves.MeasureError, match="not within 10 uV"):
+        residue_transfer.figures(str(tmp_path))
+
+
+def test_transfer_no_late_decision_fails(tmp_path):
+    print("residue transfer: every hold near the low threshold ready 0.35 ns or more before p2")
+    levels, slacks = running_case()
+    slacks = [max(slack, 0.35e-9) for slack in slacks]
+    transfer_case(tmp_path, levels=levels, slacks=slacks)
+    with pytest.raises(waves.MeasureError, match="no hold near the high threshold decides within 0.3 ns"):
+        residue_transfer.figures(str(tmp_path))
+
+
+@pytest.mark.parametrize("case", ["missing", "inner code"])
+def test_transfer_outward_hold_fails(tmp_path, case):
+    print(f"residue transfer: the hold 1 mV above the high threshold {case}")
+    levels, slacks = running_case()
+    index = nearest(levels, FOUND_HIGH + 1e-3)
+    codes = list(found_codes(levels))
+    if case == "missing":
+        levels[index] = FOUND_HIGH + 1.5e-3
+        codes = None
+    else:
+        codes[index] = 0
+    transfer_case(tmp_path, levels=levels, slacks=slacks, codes=codes, ready_codes=codes)
+    with pytest.raises(waves.MeasureError, match="no hold at|decides D = \\+0, not \\+1"):
+        residue_transfer.figures(str(tmp_path))
+
+
+def test_transfer_ready_node_disagrees_fails(tmp_path):
+    print("residue transfer: readyzero rises in a hold that reads D = +1")
+    levels, slacks = running_case()
+    ready = list(found_codes(levels))
+    ready[nearest(levels, 0.09)] = 0
+    transfer_case(tmp_path, levels=levels, slacks=slacks, ready_codes=ready)
+    with pytest.raises(waves.MeasureError, match="first ready node marks D = \\+0"):
+        residue_transfer.figures(str(tmp_path))
+
+
+@pytest.mark.parametrize("level", [0.0, 0.02, -0.055])
+def test_transfer_missing_judged_level_fails(tmp_path, level):
+    print(f"residue transfer: no hold at {1e3 * level:g} mV")
+    levels, slacks = running_case()
+    keep = [index for index, value in enumerate(levels) if abs(value - level) > 1e-6]
+    transfer_case(tmp_path, levels=[levels[index] for index in keep], slacks=[slacks[index] for index in keep])
+    with pytest.raises(waves.MeasureError, match=f"no hold at {1e3 * level:g} mV"):
+        residue_transfer.figures(str(tmp_path))
+
+
+def test_transfer_short_run_fails(tmp_path):
+    print("residue transfer: the staircase alone")
+    transfer_case(tmp_path, levels=STAIRCASE, slacks=[0.8e-9] * len(STAIRCASE))
+    with pytest.raises(waves.MeasureError, match="only 15 hold samples"):
         residue_transfer.figures(str(tmp_path))
 
 
 def test_transfer_code_without_sample_fails(tmp_path):
     print("residue transfer: no hold with D = -1")
-    levels = staircase_levels()
-    transfer_case(tmp_path, levels=levels, codes=np.maximum(found_codes(levels), 0))
-    with pytest.raises(waves.MeasureError, match="no hold sample with D = -1"):
+    levels, slacks = running_case()
+    codes = np.maximum(found_codes(levels), 0)
+    transfer_case(tmp_path, levels=levels, slacks=slacks, codes=codes, ready_codes=codes)
+    with pytest.raises(waves.MeasureError, match="D = -1|D = \\+0 below"):
         residue_transfer.figures(str(tmp_path))
 
 
@@ -230,7 +386,8 @@ def test_transfer_code_without_sample_fails(tmp_path):
     ("nan low threshold", ["threshold_high_mv = 39.2", "threshold_low_mv = nan", "threshold_edges = 0"]),
     ("thresholds swapped", ["threshold_high_mv = -35.8", "threshold_low_mv = 39.2", "threshold_edges = 0"]),
     ("no edge count", ["threshold_high_mv = 39.2", "threshold_low_mv = -35.8"]),
-    ("a search on its edge", ["threshold_high_mv = 57.46", "threshold_low_mv = -35.8", "threshold_edges = 1"]),
+    ("a search on its edge", ["threshold_high_mv = 42.5", "threshold_low_mv = -35.8", "threshold_edges = 1"]),
+    ("high threshold 0.1 mV off", ["threshold_high_mv = 39.3", "threshold_low_mv = -35.8", "threshold_edges = 0"]),
 ])
 def test_transfer_bad_log_fails(tmp_path, case, lines):
     print(f"residue transfer: log with {case}")
@@ -251,10 +408,11 @@ def test_transfer_missing_files_fail(tmp_path):
         residue_transfer.figures(str(tmp_path))
 
 
-def test_transfer_missing_logic_column_fails(tmp_path):
-    print("residue transfer: no dlo column")
-    transfer_case(tmp_path, columns=residue_transfer.COLUMNS[:-1])
-    with pytest.raises(waves.MeasureError, match="no column v\\(dlo\\)"):
+@pytest.mark.parametrize("column", ["v(dlo)", "v(xdut.xsubadc.readyminus)", "v(xdut.p1e)"])
+def test_transfer_missing_column_fails(tmp_path, column):
+    print(f"residue transfer: no {column} column")
+    transfer_case(tmp_path, columns=[name for name in WAVE_COLUMNS if name != column])
+    with pytest.raises(waves.MeasureError, match=f"no column {re.escape(column)}"):
         residue_transfer.figures(str(tmp_path))
 
 
