@@ -24,9 +24,9 @@ Vclk clksrc 0 pulse({vdd} 0 41.25n 1n 1n 30.25n 62.5n)
 Rclk clksrc clk 50
 
 * input level
-* The control script alters vlevel in mid-hold, for the next sample. A source that jumps
-* at a resumed time point can stall the step control, so the level reaches the pins through
-* 2 ns, which settles it to far below a microvolt in the 45 ns before p1e falls.
+* The control script alters vlevel in mid-hold, for the next sample. A 2 ns filter turns
+* each change into a smooth edge instead of a jump between two time points, and settles it
+* to far below a microvolt in the 45 ns before p1e falls.
 Vlevel level 0 dc -0.15
 Rlevel level smooth 1k
 Clevel smooth 0 2p
