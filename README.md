@@ -50,7 +50,7 @@ The sub-converter's two comparators latch when p1e falls, at the instant the top
 | Sub-converter | `spice/subadc.spice` | vdd vss inp inn vrefp vrefn mdac p1e p1eb p2 p2b dhi dlo ezero ezerob eplus eplusb eminus eminusb |
 | Clock generator | `spice/clockgen.spice` | vdd vss clk p1 p1b p1e p1eb p2 p2b |
 
-The core's sense ports are joined to its outputs in the top cell. They are separate ports so that a testbench can break the common-mode loop outside the drawn cell. You drive vocm with 0.70 V from the ADC's reference generator and sink 10 uA into iref. You drive vrefp with 0.675 V and vrefn with 0.525 V from the same reference generator (every testbench feeds each through 50 Ohm), and mdac with 0 or vdd. The sampling network's output reset switch has its own control (rst, rstb), which the top cell ties to p1. The sub-converter's p1eb and p2b ports reach no device inside it.
+The core's sense ports are joined to its outputs in the top cell. They are separate ports so that a testbench can break the common-mode loop outside the drawn cell. You drive vocm with 0.70 V from the ADC's reference generator and sink 10 uA into iref. You drive vrefp with 0.675 V and vrefn with 0.525 V from the same reference generator (every testbench feeds each through 50 Ohm), and mdac with 0 or vdd. mdac is a static pin: change it only between conversions, because when it falls in mid-hold the short and a reference pair conduct together for about one gate delay (the zero decode follows mdac through one gate). The sampling network's output reset switch has its own control (rst, rstb), which the top cell ties to p1. The sub-converter's p1eb and p2b ports reach no device inside it.
 
 ## Layout
 

@@ -17,8 +17,8 @@ Every hold sample is valid 28 ns after the hold phase begins. The figures below 
 | clk | input | 0 V and vdd, 16 MHz | high for sampling (p1), low for hold (p2); 1 ns edges through 50 Ohm |
 | iref | bias | 10 uA | sink 10 uA into the pin from the ADC's bias generator |
 | vocm | input | 0.70 V | gate of the CMFB reference device only, so it draws no DC current |
-| mdac | input | 0 or vdd | vdd selects the residue mode; 0 keeps the gain-of-two stage with D forced to 0 and the comparators held in reset |
-| vrefp, vrefn | reference | 0.675 V and 0.525 V | from the ADC's reference generator, through 50 Ohm in every testbench; the ladder draws 2.3 uA and each Cs plate about 10 fC a hold |
+| mdac | input | 0 or vdd, static | vdd selects the residue mode; 0 keeps the gain-of-two stage with D forced to 0 and the comparators held in reset; change it only between conversions, because when it falls in mid-hold the short and a reference pair conduct together for about one gate delay |
+| vrefp, vrefn | reference | 0.675 V and 0.525 V | from the ADC's reference generator, through 50 Ohm in every testbench; the ladder draws 2.3 uA, which drops Vref by about 0.23 mV at tt through the two feeds, and each Cs plate takes about 10 fC a hold |
 | dhi, dlo | output | 0 or vdd | thermometer code, valid from the decision through hold: dhi above +37.5 mV, dlo above -37.5 mV, D = dhi + dlo - 1; 10 fF load in every testbench |
 
 The outputs are shorted together during sampling, so every hold starts from zero differential output. During sampling each output also carries 200 fF to vss, which the stage drops in hold. The clock generator makes the two phases with 0.7 to 1.3 ns of non-overlap and lets the top-plate switches open 0.5 to 0.75 ns before the input switches (`doc/design_notes.rst`, clock generator table).
