@@ -1,4 +1,4 @@
-"""Stage transfer figures from the staircase runs"""
+"""Stage transfer figures from the staircase run"""
 import os
 
 import numpy as np
@@ -11,11 +11,10 @@ COLUMNS = ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)", waves.PHASE_COLUMN,
 RESIDUE_COLUMNS = ["time", "v(residuep)", "v(residuen)"]
 RESIDUE_TOLERANCE = 1e-3
 
-# wave file, sign of the residue sequence
-RUNS = [("stage_transfer.txt", 1), ("stage_transfer_inverted.txt", -1)]
+WAVE = "stage_transfer.txt"
 
 
-def hold_samples(folder, name=RUNS[0][0]):
+def hold_samples(folder, name=WAVE):
     """The waveform table, the hold-phase starts, and the sampled input, output and common mode."""
     table = waves.read_table(os.path.join(folder, name), COLUMNS)
     time = table["time"]
@@ -65,25 +64,12 @@ def run_figures(folder, name, sign):
     }
 
 
-def memory(first, second):
-    """Largest change of a hold sample's error between two runs, in percent of output full scale."""
-    if first["starts"].size != second["starts"].size or np.max(np.abs(first["starts"] - second["starts"])) > 1e-9:
-        raise waves.MeasureError("the two staircase runs have different hold instants")
-    if np.max(np.abs(first["sampled"] - second["sampled"])) > 1e-3:
-        raise waves.MeasureError("the two staircase runs sampled different inputs")
-    return 100 * float(np.max(np.abs(first["error"] - second["error"]))) / waves.OUTPUT_FULL_SCALE
-
-
 def figures(folder):
-    runs = [run_figures(folder, name, sign) for name, sign in RUNS]
-    return {
-        "hold_error_pct": max(run["hold_error_pct"] for run in runs),
-        "gain_error_pct": max(run["gain_error_pct"] for run in runs),
-        "vocm_error_mv": max(run["vocm_error_mv"] for run in runs),
-        "idd_ma": runs[0]["idd_ma"],
-        "memory_pct": memory(*runs),
-        "hold_samples": runs[0]["starts"].size,
-    }
+    run = run_figures(folder, WAVE, 1)
+    names = ["hold_error_pct", "gain_error_pct", "vocm_error_mv", "idd_ma"]
+    result = {name: run[name] for name in names}
+    result["hold_samples"] = run["starts"].size
+    return result
 
 
 if __name__ == "__main__":

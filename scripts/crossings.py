@@ -11,7 +11,8 @@ OUT = os.path.join("build", "crossings")
 PARALLEL = 2
 
 BENCHES = {
-    "stage_transfer": ["hold_error_pct", "gain_error_pct", "vocm_error_mv", "idd_ma", "memory_pct"],
+    "stage_transfer": ["hold_error_pct", "gain_error_pct", "vocm_error_mv", "idd_ma"],
+    "stage_memory": ["memory_pct"],
     "stage_step": ["settle_error_pct", "cm_error_mv"],
     "loop_dm": ["phase_margin_deg"],
     "loop_cm": ["phase_margin_deg"],

@@ -5,7 +5,8 @@ import os
 import numpy as np
 import pytest
 
-from measure import loop_gain, residue, stage_noise, stage_ripple, stage_startup, stage_step, stage_transfer, waves
+from measure import (loop_gain, residue, stage_memory, stage_noise, stage_ripple, stage_startup, stage_step,
+                     stage_transfer, waves)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 PERIOD = 62.5e-9
@@ -42,12 +43,13 @@ def staircase(time):
     return levels[index]
 
 
-def transfer_case(folder, gain=2.0, common=0.70, current=2.5e-4, sign=1.0, inverted=None, memory=0.0):
-    """Both staircase runs; inverted holds the second run's own gain and common mode, memory shifts its seventh hold."""
+def transfer_case(folder, gain=2.0, common=0.70, current=2.5e-4, sign=1.0, inverted=None, memory=0.0,
+                  runs=((stage_transfer.WAVE, 1),)):
+    """Staircase runs; inverted holds the inverted run's own gain and common mode, memory shifts its seventh hold."""
     time = np.arange(0, 1075e-9, STEP)
     phase = hold_phase(time)
     difference = staircase(time)
-    for name, residue_sign in stage_transfer.RUNS:
+    for name, residue_sign in runs:
         run_gain, run_common = (gain, common) if residue_sign > 0 or inverted is None else inverted
         output = sign * held_output(time, phase, lambda t: np.interp(t, time, difference), run_gain)
         if residue_sign < 0:
@@ -56,6 +58,10 @@ def transfer_case(folder, gain=2.0, common=0.70, current=2.5e-4, sign=1.0, inver
         data = [time, 0.6 + difference / 2, 0.6 - difference / 2, run_common + output / 2, run_common - output / 2,
                 phase, np.full_like(time, -current), 0.7 + load / 2, 0.7 - load / 2]
         write_table(os.path.join(folder, name), TRANSFER_COLUMNS + ["v(residuep)", "v(residuen)"], data)
+
+
+def memory_case(folder, **settings):
+    transfer_case(folder, runs=stage_memory.RUNS, **settings)
 
 
 # Stage transfer
@@ -97,53 +103,78 @@ def test_transfer_common_mode_and_current(tmp_path):
     assert result["idd_ma"] == pytest.approx(0.4, rel=1e-6)
 
 
-def test_transfer_known_memory(tmp_path):
-    print("transfer: one hold 0.3 mV off in the inverted-residue run")
-    transfer_case(tmp_path, memory=0.3e-3)
-    result = stage_transfer.figures(str(tmp_path))
-    assert result["memory_pct"] == pytest.approx(100 * 0.3e-3 / 0.6, rel=1e-6)
-    assert result["hold_error_pct"] == pytest.approx(100 * 0.3e-3 / 0.6, rel=1e-6)
-    transfer_case(tmp_path, memory=-0.6e-3)
-    assert stage_transfer.figures(str(tmp_path))["memory_pct"] == pytest.approx(100 * 0.6e-3 / 0.6, rel=1e-6)
-
-
-def test_transfer_worst_run_in_both_orders(tmp_path):
-    print("transfer: gain 0.5% low and common mode 30 mV high in one run, then in the other")
-    for first, second in [((2.0, 0.70), (2 * 0.995, 0.73)), ((2 * 0.995, 0.73), (2.0, 0.70))]:
-        transfer_case(tmp_path, gain=first[0], common=first[1], inverted=second)
-        result = stage_transfer.figures(str(tmp_path))
-        assert result["hold_error_pct"] == pytest.approx(100 * 0.01 * 0.15 / 0.6, rel=1e-6)
-        assert result["gain_error_pct"] == pytest.approx(0.5, rel=1e-6)
-        assert result["vocm_error_mv"] == pytest.approx(30, rel=1e-6)
-        assert result["memory_pct"] == pytest.approx(100 * 0.01 * 0.15 / 0.6, rel=1e-6)
-
-
-def test_transfer_wrong_residue_fails(tmp_path):
-    print("transfer: the runs' residue sequences swapped")
-    transfer_case(tmp_path)
-    first, second = (tmp_path / name for name, _ in stage_transfer.RUNS)
-    text = first.read_text()
-    first.write_text(second.read_text())
-    second.write_text(text)
-    with pytest.raises(waves.MeasureError):
-        stage_transfer.figures(str(tmp_path))
-
-
-def test_transfer_missing_inverted_run_fails(tmp_path):
-    print("transfer: no inverted-residue run")
-    transfer_case(tmp_path)
-    (tmp_path / stage_transfer.RUNS[1][0]).unlink()
+def test_transfer_inverted_residue_fails(tmp_path):
+    print("transfer: the load carries the inverted residue sequence")
+    transfer_case(tmp_path, runs=((stage_transfer.WAVE, -1),))
     with pytest.raises(waves.MeasureError):
         stage_transfer.figures(str(tmp_path))
 
 
 def test_transfer_missing_residue_column_fails(tmp_path):
     print("transfer: no residue columns")
-    transfer_case(tmp_path)
     time = np.arange(0, 1075e-9, STEP)
-    write_table(tmp_path / stage_transfer.RUNS[0][0], TRANSFER_COLUMNS, [time] * len(TRANSFER_COLUMNS))
+    write_table(tmp_path / stage_transfer.WAVE, TRANSFER_COLUMNS, [time] * len(TRANSFER_COLUMNS))
     with pytest.raises(waves.MeasureError):
         stage_transfer.figures(str(tmp_path))
+
+
+# Residue memory
+
+def test_memory_none(tmp_path):
+    print("memory: equal holds in both residue runs")
+    memory_case(tmp_path)
+    result = stage_memory.figures(str(tmp_path))
+    assert result["memory_pct"] == pytest.approx(0, abs=1e-9)
+    assert result["memory_hold_samples"] == 16
+
+
+def test_memory_known(tmp_path):
+    print("memory: one hold 0.3 mV high, then 0.6 mV low, in the inverted-residue run")
+    memory_case(tmp_path, memory=0.3e-3)
+    assert stage_memory.figures(str(tmp_path))["memory_pct"] == pytest.approx(100 * 0.3e-3 / 0.6, rel=1e-6)
+    memory_case(tmp_path, memory=-0.6e-3)
+    assert stage_memory.figures(str(tmp_path))["memory_pct"] == pytest.approx(100 * 0.6e-3 / 0.6, rel=1e-6)
+
+
+def test_memory_gain_change_in_both_orders(tmp_path):
+    print("memory: gain 0.5% low in one run, then in the other")
+    for first, second in [((2.0, 0.70), (2 * 0.995, 0.73)), ((2 * 0.995, 0.73), (2.0, 0.70))]:
+        memory_case(tmp_path, gain=first[0], common=first[1], inverted=second)
+        assert stage_memory.figures(str(tmp_path))["memory_pct"] == pytest.approx(100 * 0.01 * 0.15 / 0.6, rel=1e-6)
+
+
+def test_memory_swapped_residue_fails(tmp_path):
+    print("memory: the runs' residue sequences swapped")
+    memory_case(tmp_path)
+    first, second = (tmp_path / name for name, _ in stage_memory.RUNS)
+    text = first.read_text()
+    first.write_text(second.read_text())
+    second.write_text(text)
+    with pytest.raises(waves.MeasureError):
+        stage_memory.figures(str(tmp_path))
+
+
+def test_memory_missing_inverted_run_fails(tmp_path):
+    print("memory: no inverted-residue run")
+    memory_case(tmp_path)
+    (tmp_path / stage_memory.RUNS[1][0]).unlink()
+    with pytest.raises(waves.MeasureError):
+        stage_memory.figures(str(tmp_path))
+
+
+def test_memory_different_inputs_fail(tmp_path):
+    print("memory: the inverted run sampled another staircase")
+    memory_case(tmp_path)
+    path = tmp_path / stage_memory.RUNS[1][0]
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    rows = [[float(word) for word in line.split()] for line in lines[1:]]
+    for row in rows:
+        row[header.index("v(inp)")] += 1e-3
+        row[header.index("v(inn)")] -= 1e-3
+    write_table(path, header, list(zip(*rows)))
+    with pytest.raises(waves.MeasureError):
+        stage_memory.figures(str(tmp_path))
 
 
 # Residue sequence
