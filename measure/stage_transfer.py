@@ -47,7 +47,7 @@ def run_figures(folder, name, sign):
     table, starts, sampled, output, common = hold_samples(folder, name)
     time = table["time"]
     error = output - waves.CLOSED_LOOP_GAIN * sampled
-    slope, _ = waves.gain_slope(sampled, output)
+    slope, intercept = waves.gain_slope(sampled, output)
 
     # Average the supply current over whole clock periods
     window = (time >= starts[0]) & (time <= starts[-1])
@@ -61,12 +61,14 @@ def run_figures(folder, name, sign):
         "gain_error_pct": 100 * abs(slope / waves.CLOSED_LOOP_GAIN - 1),
         "vocm_error_mv": 1000 * float(np.max(np.abs(common - VOCM))),
         "idd_ma": 1000 * current,
+        "offset_signed_mv": 1000 * intercept,
+        "offset_mv": 1000 * abs(intercept),
     }
 
 
 def figures(folder):
     run = run_figures(folder, WAVE, 1)
-    names = ["hold_error_pct", "gain_error_pct", "vocm_error_mv", "idd_ma"]
+    names = ["hold_error_pct", "gain_error_pct", "vocm_error_mv", "idd_ma", "offset_mv", "offset_signed_mv"]
     result = {name: run[name] for name in names}
     result["hold_samples"] = run["starts"].size
     return result

@@ -44,14 +44,18 @@ def staircase(time):
 
 
 def transfer_case(folder, gain=2.0, common=0.70, current=2.5e-4, sign=1.0, inverted=None, memory=0.0,
-                  runs=((stage_transfer.WAVE, 1),)):
-    """Staircase runs; inverted holds the inverted run's own gain and common mode, memory shifts its seventh hold."""
+                  runs=((stage_transfer.WAVE, 1),), offset=0.0):
+    """Staircase runs; inverted holds the inverted run's own gain and common mode, memory shifts its seventh hold.
+
+    offset is added to the differential output in every hold.
+    """
     time = np.arange(0, 1075e-9, STEP)
     phase = hold_phase(time)
     difference = staircase(time)
     for name, residue_sign in runs:
         run_gain, run_common = (gain, common) if residue_sign > 0 or inverted is None else inverted
         output = sign * held_output(time, phase, lambda t: np.interp(t, time, difference), run_gain)
+        output += np.where(phase > 0.6, offset, 0.0)
         if residue_sign < 0:
             output += np.where((time >= 42e-9 + 6 * PERIOD) & (time < 42e-9 + 7 * PERIOD) & (phase > 0.6), memory, 0.0)
         load = residue.waveform(time, residue_sign)
@@ -101,6 +105,36 @@ def test_transfer_common_mode_and_current(tmp_path):
     result = stage_transfer.figures(str(tmp_path))
     assert result["vocm_error_mv"] == pytest.approx(30, rel=1e-6)
     assert result["idd_ma"] == pytest.approx(0.4, rel=1e-6)
+
+
+def test_transfer_known_offset(tmp_path):
+    print("transfer: output offset of +12 mV, then -7 mV")
+    transfer_case(tmp_path, offset=12e-3)
+    result = stage_transfer.figures(str(tmp_path))
+    assert result["offset_mv"] == pytest.approx(12, rel=1e-6)
+    assert result["offset_signed_mv"] == pytest.approx(12, rel=1e-6)
+    assert result["gain_error_pct"] == pytest.approx(0, abs=1e-6)
+    assert result["hold_error_pct"] == pytest.approx(100 * 12e-3 / 0.6, rel=1e-6)
+    transfer_case(tmp_path, offset=-7e-3)
+    result = stage_transfer.figures(str(tmp_path))
+    assert result["offset_mv"] == pytest.approx(7, rel=1e-6)
+    assert result["offset_signed_mv"] == pytest.approx(-7, rel=1e-6)
+
+
+def test_transfer_offset_is_the_intercept_not_the_worst_error(tmp_path):
+    print("transfer: gain 0.5% low with 3 mV of offset")
+    transfer_case(tmp_path, gain=2 * 0.995, offset=3e-3)
+    result = stage_transfer.figures(str(tmp_path))
+    assert result["offset_mv"] == pytest.approx(3, rel=1e-6)
+    assert result["gain_error_pct"] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_transfer_offset_of_an_inverted_output(tmp_path):
+    print("transfer: inverted output keeps the sign of its offset")
+    transfer_case(tmp_path, sign=-1.0, offset=-5e-3)
+    result = stage_transfer.figures(str(tmp_path))
+    assert result["offset_signed_mv"] == pytest.approx(-5, rel=1e-6)
+    assert result["gain_error_pct"] == pytest.approx(200, rel=1e-6)
 
 
 def test_transfer_inverted_residue_fails(tmp_path):

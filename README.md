@@ -99,7 +99,7 @@ The figures below come from `.ci/run` in a clean clone of commit 6d23cf0 with an
 | threshold_cm_shift (own), with mismatch | at most 5 mV | subadc_thresholds, 10 samples a corner | 1.75 mV (worst of 10) | 2.75 mV, ss_cold sample 3 | 2.25 mV | schematic |
 | coupling_symmetry (own, core) | at most 0.5 fF | coupling_symmetry | 0.206 fF | 0.206 fF, sensep and sensen to vocm | 0.294 fF | extracted, corners do not apply |
 
-The rows marked own are the project's, added by its design reviews. The noise figure is an estimate from .noise in hold plus sampled kT/C at the corner's capacitance, because ngspice has no periodic noise analysis and its devices are silent in transient. local_loop_margin breaks each loop in device copies of the schematic, because the booster loops lie inside the drawn cell and cannot be broken in its extraction. stage_memory prints memory_pct, the largest change of a hold sample's error between two staircase runs whose next-stage residues are negatives of each other, at the four corners without mismatch (stretch row residue_memory). In the CI run of commit 6d23cf0, where stage_transfer still ran both staircases, it was 0.00021 % at tt and at most 0.00024 % at ff_hot, so the residue that the next stage holds moves a hold sample by under 1.5 uV. stage_transfer runs the staircase once, with the residue sequence. settling_ratio's figure at ss_hot is 0.531, inside its range; its worst is the one furthest outside.
+The rows marked own are the project's, added by its design reviews. The noise figure is an estimate from .noise in hold plus sampled kT/C at the corner's capacitance, because ngspice has no periodic noise analysis and its devices are silent in transient. local_loop_margin breaks each loop in device copies of the schematic, because the booster loops lie inside the drawn cell and cannot be broken in its extraction. stage_memory prints memory_pct, the largest change of a hold sample's error between two staircase runs whose next-stage residues are negatives of each other, at the four corners without mismatch (stretch row residue_memory). In the CI run of commit 6d23cf0, where stage_transfer still ran both staircases, it was 0.00021 % at tt and at most 0.00024 % at ff_hot, so the residue that the next stage holds moves a hold sample by under 1.5 uV. stage_transfer runs the staircase once, with the residue sequence. It also prints offset_mv, the magnitude of the intercept of its gain fit at the output, which the row output_offset (own, added after that run) holds to at most 18 mV over ten mismatch samples a corner. That is the input-referred 9 mV share of the 37.5 mV redundancy, taken at the output. settling_ratio's figure at ss_hot is 0.531, inside its range; its worst is the one furthest outside.
 
 The drawn core alone is judged by `signoff run signoff/ota_core.toml` (kind analog): DRC, LVS (55 devices), extraction, the amplifier loop margin on the extracted core at every corner (80.5 deg at tt, 78.7 deg at worst at ff_hot, against 60 deg) and coupling_symmetry, which ended SIGNOFF PASS in the CI run of commit 6d23cf0.
 
