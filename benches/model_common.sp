@@ -59,6 +59,8 @@ set wr_singlescale
 set wr_vecnames
 
 * hold the top of the full scale, with vocm at 0.70 V and 10 mV under it
+* Each run ends 160 ns into the stretched hold, whose last 5 ns give the settled common mode
+* that the fit takes, so a shorter run would move the model's parameters.
 tran 0.05n 330n 0 0.1n
 wrdata model_common_top.txt v(outp) v(outn) v(xdut.p2)
 alterparam reference=0.69

@@ -56,6 +56,7 @@ set wr_singlescale
 set wr_vecnames
 
 * Each level runs two clock periods to settle and then exactly one ripple period, which the fit takes.
+* The 16th hold sample of that period falls at 1.07 us.
 * The step stays at most 0.25 ns: at 0.5 ns two of ten tt mismatch samples stopped on a timestep too small.
 
 * hold mid-scale

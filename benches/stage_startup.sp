@@ -46,6 +46,7 @@ Xload vddload 0 outp outn loadxp loadxn loadoutp loadoutn loadcm vrefp vrefn xdu
 .control
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn) v(xdut.p2)
+* run 0.5 us past the 3 us limit, so that a hold that falls out of limits again late is seen
 tran 0.1n 3.5u 0 0.25n
 set wr_singlescale
 set wr_vecnames

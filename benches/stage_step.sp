@@ -6,6 +6,8 @@ incline-hold full-scale step settling
 .param step_sign=1
 .param input_common=0.6
 .param residue_mode=0
+.param model_runs=0
+.csparam model_runs={model_runs}
 
 * supply and references
 Vsupply supply 0 {vdd}
@@ -65,8 +67,13 @@ set wr_singlescale
 set wr_vecnames
 
 * step up at 0.6 V input common mode
+* Each run ends 500 ns into the stretched hold, whose end is the final value that the 28 ns
+* sample is judged against, so a shorter run would move the figure.
 tran 0.05n 670n 0 0.1n
 wrdata stage_step.txt v(outp) v(outn) v(xdut.p2) v(inp) v(inn)
+
+* stop after the first step for the model, which compares only that one
+if model_runs = 0
 
 * step down at 0.6 V
 alterparam step_sign=-1
@@ -91,5 +98,6 @@ alterparam residue_mode=1
 reset
 tran 0.05n 670n 0 0.1n
 wrdata stage_step_plus.txt v(outp) v(outn) v(xdut.p2) v(inp) v(inn) v(dhi) v(dlo)
+end
 .endc
 .end

@@ -15,6 +15,7 @@ set wr_singlescale
 set wr_vecnames
 
 * run the staircase with the residue sequence
+* It ends 5 ns after the last of the 16 hold samples, the eighth level's second.
 tran 0.1n 1075n 0 0.2n
 wrdata stage_transfer.txt v(inp) v(inn) v(outp) v(outn) v(xdut.p2) i(vsupply) v(residuep) v(residuen)
 .endc

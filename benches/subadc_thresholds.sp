@@ -1,6 +1,8 @@
 incline-hold sub-converter thresholds and decision time
 .param vdd=1.2
 .csparam vdd={vdd}
+.param model_runs=0
+.csparam model_runs={model_runs}
 
 * feed supply and references
 * The supply comes straight from the source. Through 1 Ohm onto 1 pF, a node of 1 ps,
@@ -203,6 +205,9 @@ while case < 12
   let case = case + 1
 end
 
+* stop after the searches for the model, which takes only the thresholds
+if model_runs = 0
+
 * time decisions at 1 mV beyond each threshold found
 * One run holds, after a period well above the high threshold, 1 mV under the high threshold
 * found from above, then 1 mV under the low one found from above, then 1 mV over the high one
@@ -286,6 +291,7 @@ tran 0.1n 99n 0 0.1n
 let trials = trials + 1
 wrdata decide_10uv_below.txt v(p1e) v(p2) v(xsubadc.readyplus) v(xsubadc.readyzero) v(xsubadc.readyminus) v(ezero) v(ezerob) v(eplus) v(eplusb) v(eminus) v(eminusb)
 echo "decide_10uv_below.txt 1 0 1e-5" >> decisions.txt
+end
 
 echo "subadc_thresholds: $&trials transients, $&failures failures"
 if failures > 0

@@ -13,6 +13,8 @@ from model import parameters, stage
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SAMPLE_LEAD = 3e-9
+# The model reads only the thresholds and the first step, so these benches leave the rest out.
+MODEL_RUNS = {"subadc_thresholds": {"model_runs": 1}, "stage_step": {"model_runs": 1}}
 # A singular matrix that ngspice only warns of during gmin stepping is recovered from, and the
 # analysis goes on; one that stops an analysis ends in "simulation(s) aborted".
 FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|^(?!\s*warning).*singular matrix|"
@@ -217,7 +219,7 @@ def main():
 
         # Run the sub-converter and the stage transients of both modes
         for bench in ("subadc_thresholds", "model_common", "stage_transfer", "stage_step", "residue_transfer"):
-            runs[bench] = simulate(bench, folder, header, netlist, kit_root)
+            runs[bench] = simulate(bench, folder, header, netlist, kit_root, MODEL_RUNS.get(bench))
 
         # Take the residue mode's thresholds and common mode by code
         common = parameters.common_mode(runs["model_common"])

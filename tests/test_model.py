@@ -637,6 +637,19 @@ def test_compose_stage_transfer_keeps_stage(tmp_path):
     assert not any("../spice" in line for line in deck)
 
 
+def test_compose_model_runs(tmp_path):
+    print("compose: stage_step and subadc_thresholds with only the runs that the model reads")
+    header = str(tmp_path / "corner.spice")
+    netlist = cell_netlist(str(tmp_path))
+    for bench in ("stage_step", "subadc_thresholds"):
+        source = open(os.path.join(agreement.ROOT, "benches", f"{bench}.sp")).read().splitlines()
+        assert ".param model_runs=0" in source
+        assert "if model_runs = 0" in source
+        deck = agreement.compose(bench, header, netlist, agreement.MODEL_RUNS[bench]).splitlines()
+        assert ".param model_runs=1" in deck
+        assert ".param model_runs=0" not in deck
+
+
 # Residue mode
 
 RESIDUE_LEVELS = np.array([-0.15, -0.1, -0.0376, -0.0374, 0.0, 0.0374, 0.0376, 0.1, 0.15])
