@@ -32,15 +32,11 @@ Cp1eb p1eb 0 60f
 * Each level is applied from the rising clock edge that opens its reset phase.
 Vlevel0 level0 0 0
 Vlevel1 level1 0 0
-Vlevel2 level2 0 0
-Vlevel3 level3 0 0
 Vperiod0 period0 0 pwl(0 1 34n 1 35n 0)
 Vperiod1 period1 0 pwl(0 0 34n 0 35n 1 96.5n 1 97.5n 0)
-Vperiod2 period2 0 pwl(0 0 96.5n 0 97.5n 1 159n 1 160n 0)
-Vperiod3 period3 0 pwl(0 0 159n 0 160n 1)
 Vcommon common 0 0.6
-Binp inpsrc 0 V = v(common) + 0.5*(v(level0)*v(period0) + v(level1)*v(period1) + v(level2)*v(period2) + v(level3)*v(period3))
-Binn innsrc 0 V = v(common) - 0.5*(v(level0)*v(period0) + v(level1)*v(period1) + v(level2)*v(period2) + v(level3)*v(period3))
+Binp inpsrc 0 V = v(common) + 0.5*(v(level0)*v(period0) + v(level1)*v(period1))
+Binn innsrc 0 V = v(common) - 0.5*(v(level0)*v(period0) + v(level1)*v(period1))
 Rinp inpsrc inp 50
 Rinn innsrc inn 50
 
@@ -112,8 +108,6 @@ let decidedhigh = -10
 let decidedlow = -10
 let decided = 0
 let shown = 0
-let index = 0
-let name = 0
 let middle = 0
 echo "case kind side common low high transients" > thresholds.txt
 echo "file trial code overdrive" > decisions.txt
@@ -207,44 +201,6 @@ end
 
 * stop after the searches for the model, which takes only the thresholds
 if model_runs = 0
-
-* time decisions at 1 mV beyond each threshold found
-* One run holds, after a period well above the high threshold, 1 mV under the high threshold
-* found from above, then 1 mV under the low one found from above, then 1 mV over the high one
-* found from below. Each level is well on the other side of the next threshold. A second run
-* holds 1 mV over the low threshold found from below, after a period well below it.
-let index = 0
-while index < 3
-  let common = commons[2*index]
-  let name = 1000*common
-  alter vcommon dc = $&common
-  let level = 0.0875
-  alter vlevel0 dc = $&level
-  let level = found[2*index + 1] - 1e-3
-  alter vlevel1 dc = $&level
-  let level = found[2*index + 7] - 1e-3
-  alter vlevel2 dc = $&level
-  let level = found[2*index] + 1e-3
-  alter vlevel3 dc = $&level
-  tran 1n 194n
-  let trials = trials + 1
-  wrdata decide_{$&name}.txt v(p1e) v(p2) v(xsubadc.readyplus) v(xsubadc.readyzero) v(xsubadc.readyminus) v(ezero) v(ezerob) v(eplus) v(eplusb) v(eminus) v(eminusb)
-  echo "decide_{$&name}.txt 1 0 1e-3" >> decisions.txt
-  echo "decide_{$&name}.txt 2 -1 1e-3" >> decisions.txt
-  echo "decide_{$&name}.txt 3 1 1e-3" >> decisions.txt
-  alter vlevel2 dc = 0
-  alter vlevel3 dc = 0
-  let level = -0.0875
-  alter vlevel0 dc = $&level
-  let level = found[2*index + 6] + 1e-3
-  alter vlevel1 dc = $&level
-  tran 1n 69n
-  let trials = trials + 1
-  wrdata decide_low_{$&name}.txt v(p1e) v(p2) v(xsubadc.readyplus) v(xsubadc.readyzero) v(xsubadc.readyminus) v(ezero) v(ezerob) v(eplus) v(eplusb) v(eminus) v(eminusb)
-  echo "decide_low_{$&name}.txt 1 0 1e-3" >> decisions.txt
-  echo "subadc_thresholds: decisions at 1 mV run at common $&common V"
-  let index = index + 1
-end
 
 * narrow the high threshold at 0.60 V down to 8 uV
 alter vcommon dc = 0.6

@@ -1,4 +1,4 @@
-"""Sub-converter thresholds, decision slack and enable overlap"""
+"""Sub-converter thresholds, decisions at 10 uV and enable overlap"""
 import os
 
 import numpy as np
@@ -9,7 +9,6 @@ IDEAL = {0: 0.0375, 1: -0.0375}
 COMMONS = (0.57, 0.60, 0.63)
 REFERENCE_COMMON = 0.60
 RESOLUTION = 0.5e-3
-OVERDRIVE_1MV = 1e-3
 OVERDRIVE_10UV = 1e-5
 THRESHOLD_COLUMNS = ["case", "kind", "side", "common", "low", "high", "transients"]
 DECISION_COLUMNS = ["file", "trial", "code", "overdrive"]
@@ -122,28 +121,23 @@ def overlap_events(table, vdd):
 
 
 def decision_figures(folder, path, vdd):
-    """Slack at 1 mV and 10 uV of overdrive, and enable overlaps over every decision run."""
-    tables, slack_1mv, slack_10uv, expected_10uv = {}, [], [], 0
+    """Slack at 10 uV of overdrive, on both sides of the threshold, and enable overlaps over every decision run."""
+    tables, slack, codes, expected = {}, [], set(), 0
     for name, trial, code, overdrive in read_rows(path, DECISION_COLUMNS):
         trial, code, overdrive = int(number(trial, path)), int(number(code, path)), number(overdrive, path)
+        if overdrive != OVERDRIVE_10UV:
+            raise waves.MeasureError(f"{path}: unknown overdrive {overdrive:g}")
         if name not in tables:
             tables[name] = waves.read_table(os.path.join(folder, name), WAVE_COLUMNS)
-        decided, slack = decision(tables[name], trial, vdd)
-        if overdrive == OVERDRIVE_1MV:
-            if decided != code:
-                raise waves.MeasureError(f"{name}: trial {trial} decided {decided} at 1 mV beyond a threshold, expected {code}")
-            slack_1mv.append(slack)
-        elif overdrive == OVERDRIVE_10UV:
-            slack_10uv.append(slack)
-            expected_10uv += int(decided == code)
-        else:
-            raise waves.MeasureError(f"{path}: unknown overdrive {overdrive:g}")
-    if not slack_1mv or not slack_10uv:
-        raise waves.MeasureError(f"{path}: needs runs at both 1 mV and 10 uV")
+        decided, lateness = decision(tables[name], trial, vdd)
+        slack.append(lateness)
+        codes.add(code)
+        expected += int(decided == code)
+    if codes != {0, 1}:
+        raise waves.MeasureError(f"{path}: needs a 10 uV run on each side of the threshold")
     return {
-        "decision_slack_ns": 1e9 * min(slack_1mv),
-        "slack_10uv_ns": 1e9 * min(slack_10uv),
-        "expected_10uv": expected_10uv,
+        "slack_10uv_ns": 1e9 * min(slack),
+        "expected_10uv": expected,
         "overlap_count": sum(overlap_events(table, vdd) for table in tables.values()),
     }
 

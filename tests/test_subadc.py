@@ -69,11 +69,13 @@ def write_manifest(folder, rows):
     (folder / "decisions.txt").write_text("\n".join(lines) + "\n")
 
 
-def decision_case(folder, delays=(0.6e-9, 0.3e-9), late=None, extra=None):
-    """Two 1 mV trials (codes 0 and 1) and one 10 uV trial (code 1, or undecided with late=None)."""
-    write_decisions(folder / "run_1mv.txt", [(0, delays[0]), (1, delays[1])])
-    write_decisions(folder / "run_10uv.txt", [(1 if late is not None else None, late or 0.0)], extra=extra)
-    write_manifest(folder, [("run_1mv.txt", 1, 0, "1e-3"), ("run_1mv.txt", 2, 1, "1e-3"), ("run_10uv.txt", 1, 1, "1e-5")])
+def decision_case(folder, above=0.3e-9, below=None, extra=None):
+    """One 10 uV trial on each side of the threshold, above deciding code 1 and below code 0.
+
+    Each is the delay from p1e to its ready node, or None for a trial that decides nothing."""
+    write_decisions(folder / "run_above.txt", [(1 if above is not None else None, above or 0.0)], extra=extra)
+    write_decisions(folder / "run_below.txt", [(0 if below is not None else None, below or 0.0)])
+    write_manifest(folder, [("run_above.txt", 1, 1, "1e-5"), ("run_below.txt", 1, 0, "1e-5")])
 
 
 # Thresholds
@@ -161,55 +163,64 @@ def test_garbled_threshold_fails(tmp_path):
 
 def test_slack_worst_in_both_orders(tmp_path):
     print("decisions: ready 0.6 and 0.3 ns after p1e, p2 at 1.5 ns, in both orders")
-    for delays in ((0.6e-9, 0.3e-9), (0.3e-9, 0.6e-9)):
-        decision_case(tmp_path, delays=delays, late=1.0e-9)
+    for above, below in ((0.6e-9, 0.3e-9), (0.3e-9, 0.6e-9)):
+        decision_case(tmp_path, above=above, below=below)
         result = subadc.decision_figures(str(tmp_path), str(tmp_path / "decisions.txt"), VDD)
-        assert result["decision_slack_ns"] == pytest.approx(0.9, abs=0.01)
-        assert result["slack_10uv_ns"] == pytest.approx(0.5, abs=0.01)
-        assert result["expected_10uv"] == 1
+        assert result["slack_10uv_ns"] == pytest.approx(0.9, abs=0.01)
+        assert result["expected_10uv"] == 2
         assert result["overlap_count"] == 0
 
 
 def test_late_decision_gives_negative_slack(tmp_path):
     print("decisions: 10 uV trial decides 2.4 ns after p1e, 0.9 ns into the hold")
-    decision_case(tmp_path, late=2.4e-9)
+    decision_case(tmp_path, above=2.4e-9, below=0.3e-9)
     result = subadc.decision_figures(str(tmp_path), str(tmp_path / "decisions.txt"), VDD)
     assert result["slack_10uv_ns"] == pytest.approx(-0.9, abs=0.01)
 
 
 def test_undecided_trial_counts_whole_hold(tmp_path):
-    print("decisions: 10 uV trial never decides")
-    decision_case(tmp_path, late=None)
+    print("decisions: 10 uV trial below the threshold never decides")
+    decision_case(tmp_path, above=0.3e-9, below=None)
     result = subadc.decision_figures(str(tmp_path), str(tmp_path / "decisions.txt"), VDD)
     assert result["slack_10uv_ns"] == pytest.approx(-30, abs=0.01)
-    assert result["expected_10uv"] == 0
+    assert result["expected_10uv"] == 1
     assert result["overlap_count"] == 0
+
+
+def test_wrong_code_is_not_expected(tmp_path):
+    print("decisions: the trial above the threshold decides code 0")
+    decision_case(tmp_path, above=0.3e-9, below=0.3e-9)
+    write_manifest(tmp_path, [("run_above.txt", 1, 0, "1e-5"), ("run_below.txt", 1, 1, "1e-5")])
+    assert subadc.decision_figures(str(tmp_path), str(tmp_path / "decisions.txt"), VDD)["expected_10uv"] == 0
 
 
 def test_overlap_counted(tmp_path):
     print("decisions: eminus on for 2 ns while eplus is on")
     fall = FIRST_EDGE + PERIOD
-    decision_case(tmp_path, late=1.0e-9, extra=(-1, fall + 10e-9, fall + 12e-9))
+    decision_case(tmp_path, above=1.0e-9, below=0.3e-9, extra=(-1, fall + 10e-9, fall + 12e-9))
     result = subadc.decision_figures(str(tmp_path), str(tmp_path / "decisions.txt"), VDD)
     assert result["overlap_count"] == 1
 
 
-def test_wrong_code_at_1mv_fails(tmp_path):
-    print("decisions: 1 mV trial decides the other code")
-    decision_case(tmp_path, late=1.0e-9)
-    write_manifest(tmp_path, [("run_1mv.txt", 1, 1, "1e-3"), ("run_10uv.txt", 1, 1, "1e-5")])
+def test_one_sided_or_1mv_decisions_fail(tmp_path):
+    print("decisions: a run on one side only, then a 1 mV entry")
+    decision_case(tmp_path, below=0.3e-9)
+    write_manifest(tmp_path, [("run_above.txt", 1, 1, "1e-5")])
+    with pytest.raises(waves.MeasureError):
+        subadc.decision_figures(str(tmp_path), str(tmp_path / "decisions.txt"), VDD)
+    write_manifest(tmp_path, [("run_above.txt", 1, 1, "1e-3"), ("run_below.txt", 1, 0, "1e-5")])
     with pytest.raises(waves.MeasureError):
         subadc.decision_figures(str(tmp_path), str(tmp_path / "decisions.txt"), VDD)
 
 
 def test_missing_decision_run_fails(tmp_path):
-    print("decisions: wave file missing, then a trial beyond the run")
-    decision_case(tmp_path, late=1.0e-9)
-    write_manifest(tmp_path, [("run_1mv.txt", 3, 1, "1e-3"), ("run_10uv.txt", 1, 1, "1e-5")])
+    print("decisions: a trial beyond the run, then a wave file missing")
+    decision_case(tmp_path, below=0.3e-9)
+    write_manifest(tmp_path, [("run_above.txt", 3, 1, "1e-5"), ("run_below.txt", 1, 0, "1e-5")])
     with pytest.raises(waves.MeasureError):
         subadc.decision_figures(str(tmp_path), str(tmp_path / "decisions.txt"), VDD)
-    (tmp_path / "run_10uv.txt").unlink()
-    write_manifest(tmp_path, [("run_1mv.txt", 1, 0, "1e-3"), ("run_10uv.txt", 1, 1, "1e-5")])
+    write_manifest(tmp_path, [("run_above.txt", 1, 1, "1e-5"), ("run_below.txt", 1, 0, "1e-5")])
+    (tmp_path / "run_below.txt").unlink()
     with pytest.raises(waves.MeasureError):
         subadc.decision_figures(str(tmp_path), str(tmp_path / "decisions.txt"), VDD)
 
@@ -217,8 +228,9 @@ def test_missing_decision_run_fails(tmp_path):
 def test_figures_from_folder(tmp_path):
     print("figures: whole folder with the supply from the environment")
     write_thresholds(tmp_path, {(0, 1, 0.63): -1e-3})
-    decision_case(tmp_path, late=1.0e-9)
+    decision_case(tmp_path, above=1.0e-9, below=0.3e-9)
     result = subadc.figures(str(tmp_path), vdd=VDD)
     assert result["threshold_error_mv"] == pytest.approx(1.0, rel=1e-6)
-    assert result["decision_slack_ns"] == pytest.approx(0.9, abs=0.01)
+    assert "decision_slack_ns" not in result
+    assert result["slack_10uv_ns"] == pytest.approx(0.5, abs=0.01)
     assert result["search_transients"] == 36
