@@ -18,8 +18,20 @@ RAMP_STEPS = 100
 SEED = 20260311
 REDUNDANCY = 0.0375
 
-# high and low threshold in V, each at one edge of the redundancy
-EDGES = ((2 * REDUNDANCY, -2 * REDUNDANCY), (2 * REDUNDANCY, 0.0), (0.0, 0.0), (0.0, -2 * REDUNDANCY))
+
+
+def edges(offset=0.0):
+    """High and low thresholds in V, each at one edge of what the output offset leaves of the redundancy.
+
+    An output offset Vos moves both edges of each threshold by -Vos / 2, since the residue
+    2 vin + Vos - D Vref reaches Vref where 2 vin does Vref - Vos.
+    """
+    shift = 0.0 - offset / 2
+    outer, inner = 2 * REDUNDANCY + shift, shift
+    return ((outer, -2 * REDUNDANCY + shift), (outer, inner), (inner, inner), (inner, -2 * REDUNDANCY + shift))
+
+
+EDGES = edges()
 
 
 def back_end(residue, reference, bits=BACK_END_BITS):
@@ -35,13 +47,15 @@ def correct(codes, fine, bits=BACK_END_BITS):
     return np.clip(half * (np.asarray(codes) + 1) + np.asarray(fine), 0, 4 * half - 1)
 
 
-def convert(p, sampled, noise=None, gain_factor=1.0, reference_factor=1.0):
+def convert(p, sampled, noise=None, gain_factor=1.0, reference_factor=1.0, offset=0.0):
     """Output codes, stage codes and residues for each sampled input.
 
-    The comparators decide on the input itself, and only the capacitors take the noise.
+    The comparators decide on the input itself, and only the capacitors take the noise. The
+    stage's output offset, in V, adds to every residue.
     """
     codes, residue = stage.residue_output(p, sampled, decided=sampled, noise=noise, gain_factor=gain_factor,
                                           reference_factor=reference_factor)
+    residue = residue + offset
     return correct(codes, back_end(residue, p.reference_voltage)), codes, residue
 
 
@@ -62,9 +76,9 @@ def sine_figures(output, tone_bin=TONE_BIN, bits=BITS):
     return {"sndr_db": sndr, "enob": (sndr - 1.76) / 6.02}
 
 
-def ramp_input(p, steps=RAMP_STEPS, bits=BITS):
-    """A slow ramp across the full scale, steps points to an LSB."""
-    return np.linspace(-p.reference_voltage, p.reference_voltage, steps * 2 ** bits + 1)
+def ramp_input(p, steps=RAMP_STEPS, bits=BITS, shift=0.0):
+    """A slow ramp across the full scale moved by shift in V, steps points to an LSB."""
+    return np.linspace(-p.reference_voltage, p.reference_voltage, steps * 2 ** bits + 1) + shift
 
 
 def code_density(output, bits=BITS):
@@ -84,12 +98,19 @@ def code_density(output, bits=BITS):
     return dnl, np.cumsum(dnl)
 
 
-def run(p, thresholds=None, gain_factor=1.0, reference_factor=1.0, length=RECORD, tone_bin=TONE_BIN,
+def run(p, thresholds=None, gain_factor=1.0, reference_factor=1.0, offset=0.0, length=RECORD, tone_bin=TONE_BIN,
         steps=RAMP_STEPS, seed=SEED):
-    """SNDR and effective bits of the noisy sine, DNL and INL of the quiet ramp."""
+    """SNDR and effective bits of the noisy sine, DNL and INL of the quiet ramp.
+
+    offset is the stage's output offset in V. It moves the converter's whole transfer by
+    -offset / 2 at the input, so the ramp for DNL, INL and missing codes is moved with it, and
+    lost_codes counts the codes that a ramp over the full scale never reaches.
+    """
     if thresholds is not None:
         p = parameters.check(dataclasses.replace(p, threshold_high=thresholds[0], threshold_low=thresholds[1]))
-    factors = {"gain_factor": gain_factor, "reference_factor": reference_factor}
+    if not (math.isfinite(offset) and abs(offset) < p.reference_voltage):
+        raise stage.ModelError(f"an output offset of {1e3 * offset:g} mV is not within +-Vref")
+    factors = {"gain_factor": gain_factor, "reference_factor": reference_factor, "offset": offset}
 
     # Run the sine with the corner's sampled and hold noise
     sampled = sine_input(p, length, tone_bin)
@@ -98,12 +119,14 @@ def run(p, thresholds=None, gain_factor=1.0, reference_factor=1.0, length=RECORD
     result = sine_figures(output, tone_bin)
     result["residue_pct"] = 100 * float(np.max(np.abs(residue))) / p.reference_voltage
 
-    # Run the ramp without noise
-    ramp, _, _ = convert(p, ramp_input(p, steps), **factors)
+    # Run the ramp without noise, over the transfer and over the full scale
+    ramp, _, _ = convert(p, ramp_input(p, steps, shift=-offset / 2), **factors)
     dnl, inl = code_density(ramp)
     result["dnl_lsb"] = float(dnl[np.argmax(np.abs(dnl))])
     result["inl_lsb"] = float(inl[np.argmax(np.abs(inl))])
     result["missing_codes"] = int(np.count_nonzero(np.bincount(ramp, minlength=2 ** BITS) == 0))
+    full_scale = ramp if offset == 0 else convert(p, ramp_input(p, steps), **factors)[0]
+    result["lost_codes"] = int(np.count_nonzero(np.bincount(full_scale, minlength=2 ** BITS) == 0))
     return result
 
 
@@ -119,28 +142,56 @@ def residue_parameters(runs, corner):
     return p
 
 
+def row(corner, thresholds, label, result):
+    return (f"| {corner} | {1e3 * thresholds[0]:+.1f}, {1e3 * thresholds[1]:+.1f} {label} "
+            f"| {result['sndr_db']:.2f} | {result['enob']:.2f} | {result['dnl_lsb']:+.3f} "
+            f"| {result['inl_lsb']:+.3f} | {result['missing_codes']} | {result['lost_codes']} "
+            f"| {result['residue_pct']:.1f} |")
+
+
+def worst_line(offset, results):
+    """The offset's run at the edges, worst over the corners and the edge settings."""
+    sndr = min(results, key=lambda item: item[1]["sndr_db"])
+    dnl = max(results, key=lambda item: abs(item[1]["dnl_lsb"]))
+    inl = max(results, key=lambda item: abs(item[1]["inl_lsb"]))
+    (outer_high, lowest), (_, inner) = edges(offset)[:2]
+    return (f"converter: output offset {1e3 * offset:+.1f} mV, thresholds at the edges of what it leaves of the "
+            f"redundancy (high {1e3 * inner:+.1f} to {1e3 * outer_high:+.1f} mV, low {1e3 * lowest:+.1f} "
+            f"to {1e3 * inner:+.1f} mV): SNDR {sndr[1]['sndr_db']:.2f} dB ({sndr[0]}), "
+            f"DNL {dnl[1]['dnl_lsb']:+.3f} LSB ({dnl[0]}), INL {inl[1]['inl_lsb']:+.3f} LSB ({inl[0]}), "
+            f"missing codes {max(result['missing_codes'] for _, result in results)}, "
+            f"codes lost at full scale {max(result['lost_codes'] for _, result in results)}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default=records.RUNS, help="spec folder of a signoff run")
+    parser.add_argument("--offset-mv", type=float, required=True,
+                        help="the stage's output offset of the worst mismatch sample, mV")
     arguments = parser.parse_args()
+    offset = 1e-3 * arguments.offset_mv
     try:
         print(f"converter: this stage in residue mode, an ideal {BACK_END_BITS}-bit back end over +-Vref, "
               f"output code 32 (D + 1) + b")
         print(f"converter: SNDR from a coherent full-scale sine of {RECORD} samples at bin {TONE_BIN} with the "
               f"corner's noise, DNL and INL from the code density of a ramp of {RAMP_STEPS} points an LSB "
-              f"without noise, against the end-point line")
+              f"without noise, against the end-point line; with an output offset the ramp moves with the "
+              f"transfer, and the codes lost are those a ramp over +-Vref never reaches")
         print("| corner | thresholds high, low (mV) | SNDR (dB) | ENOB | DNL (LSB) | INL (LSB) | missing codes "
-              "| largest residue (% of Vref) |")
-        print("|---|---|---|---|---|---|---|---|")
+              "| codes lost at full scale | largest residue (% of Vref) |")
+        print("|---|---|---|---|---|---|---|---|---|")
+        offset_results = []
         for corner in records.CORNERS:
             p = residue_parameters(arguments.runs, corner)
-            for thresholds, label in [((p.threshold_high, p.threshold_low), "as found")] + [
-                    (edge, "edge") for edge in EDGES]:
-                result = run(p, thresholds)
-                print(f"| {corner} | {1e3 * thresholds[0]:+.1f}, {1e3 * thresholds[1]:+.1f} {label} "
-                      f"| {result['sndr_db']:.2f} | {result['enob']:.2f} | {result['dnl_lsb']:+.3f} "
-                      f"| {result['inl_lsb']:+.3f} | {result['missing_codes']} | {result['residue_pct']:.1f} |",
-                      flush=True)
+            found = (p.threshold_high, p.threshold_low)
+            for thresholds, label in [(found, "as found")] + [(edge, "edge") for edge in EDGES]:
+                print(row(corner, thresholds, label, run(p, thresholds)), flush=True)
+            for thresholds, label in [(found, "as found")] + [(edge, "edge") for edge in edges(offset)]:
+                result = run(p, thresholds, offset=offset)
+                if label == "edge":
+                    offset_results.append((corner, result))
+                print(row(corner, thresholds, f"{label}, offset {1e3 * offset:+.1f} mV", result), flush=True)
+        print(worst_line(offset, offset_results))
     except stage.ModelError as error:
         print(f"converter: {error}", file=sys.stderr)
         sys.exit(1)

@@ -47,6 +47,34 @@ def test_correction_beyond_the_redundancy_fails():
     assert np.count_nonzero(wrong) > 0
 
 
+@pytest.mark.parametrize("offset", [0.011, -0.011])
+def test_edges_move_with_the_offset(offset):
+    print(f"correction: ideal residues with an output offset of {1e3 * offset:+g} mV, thresholds at each edge")
+    shift = -offset / 2
+    expected = [(0.075 + shift, -0.075 + shift), (0.075 + shift, shift), (shift, shift), (shift, -0.075 + shift)]
+    assert np.allclose(converter.edges(offset), expected, rtol=0, atol=1e-12)
+    sampled = np.linspace(-VREF, VREF, 12801)[1:-1] + 0.3 * LSB / 100 + shift
+    for high, low in converter.edges(offset):
+        codes = (sampled > high).astype(int) + (sampled > low).astype(int) - 1
+        output = converter.correct(codes, converter.back_end(2 * sampled + offset - codes * VREF, VREF))
+        assert np.array_equal(output, ideal_code(sampled - shift))
+
+
+def test_offset_takes_its_share_of_the_redundancy():
+    print("correction: an output offset of +11 mV with the high threshold at +75 mV, 5.5 mV beyond its edge")
+    sampled = np.linspace(-VREF, VREF, 12801)[1:-1] + 0.3 * LSB / 100
+    codes = (sampled > 0.075).astype(int) + (sampled > -0.0375).astype(int) - 1
+    output = converter.correct(codes, converter.back_end(2 * sampled + 0.011 - codes * VREF, VREF))
+    wrong = output != ideal_code(sampled + 0.0055)
+    assert np.count_nonzero(wrong) > 0
+    assert np.all((sampled[wrong] > 0.0695 - LSB) & (sampled[wrong] < 0.075))
+
+
+def test_edges_without_offset_are_the_redundancy():
+    print("correction: the edges without an offset at 0 and +-75 mV")
+    assert np.allclose(converter.EDGES, [(0.075, -0.075), (0.075, 0.0), (0.0, 0.0), (0.0, -0.075)], rtol=0, atol=1e-12)
+
+
 def test_back_end_and_correction_clip():
     print("correction: residues at and beyond plus and minus Vref, codes at both ends")
     assert list(converter.back_end([-0.2, -VREF, -VREF + 1e-9, 0.0, VREF - 1e-9, VREF, 0.2], VREF)) == [
@@ -140,6 +168,35 @@ def test_model_converter_beyond_the_edge():
     assert result["residue_pct"] > 110
 
 
+@pytest.mark.parametrize("offset", [0.011, -0.011])
+def test_model_converter_with_an_output_offset(offset):
+    print(f"converter: an output offset of {1e3 * offset:+g} mV, 2.35 LSB at the input, thresholds at each edge")
+    plain = converter.run(quiet_corner(), length=1024, tone_bin=251, steps=50)
+    assert plain["lost_codes"] == 0
+    for thresholds in converter.edges(offset):
+        result = converter.run(quiet_corner(), thresholds, offset=offset, length=1024, tone_bin=251, steps=50)
+        assert result["missing_codes"] == 0
+        assert abs(result["dnl_lsb"]) < 0.05
+        assert abs(result["inl_lsb"]) < 0.05
+        assert result["lost_codes"] == 2
+        assert result["residue_pct"] == pytest.approx(100 + 100 * abs(offset) / VREF, abs=0.2)
+        assert result["sndr_db"] < plain["sndr_db"] - 3
+
+
+def test_model_converter_offset_beyond_what_is_left():
+    print("converter: an output offset of +11 mV with the high threshold at +75 mV, beyond what the offset leaves")
+    result = converter.run(quiet_corner(), (0.075, -0.0375), offset=0.011, length=1024, tone_bin=251, steps=50)
+    assert result["missing_codes"] == 2
+    assert result["dnl_lsb"] == pytest.approx(0.0055 / LSB, abs=0.1)
+
+
+@pytest.mark.parametrize("offset", [math.nan, 0.15, -0.2])
+def test_model_converter_bad_offset_fails(offset):
+    print(f"converter: an output offset of {offset} V")
+    with pytest.raises(stage.ModelError, match="not within"):
+        converter.run(quiet_corner(), offset=offset, length=256, tone_bin=101, steps=8)
+
+
 # Parameters of a run
 
 def copy_cases(folder):
@@ -190,24 +247,54 @@ def test_missing_corner_fails(tmp_path):
         converter.residue_parameters(runs, "ff_hot")
 
 
-def test_main_prints_every_corner_and_edge(tmp_path, capsys, monkeypatch):
-    print("main: five rows a corner from the test cases, on short records")
+def short_runs(monkeypatch):
     original = converter.run
-    monkeypatch.setattr(converter, "run", lambda p, thresholds: original(p, thresholds, length=256, tone_bin=101,
-                                                                         steps=8))
-    monkeypatch.setattr("sys.argv", ["converter", "--runs", CASES])
+    monkeypatch.setattr(converter, "run", lambda p, thresholds, offset=0.0: original(
+        p, thresholds, offset=offset, length=256, tone_bin=101, steps=8))
+
+
+def test_main_prints_every_corner_and_edge(tmp_path, capsys, monkeypatch):
+    print("main: ten rows a corner from the test cases, five with the offset, on short records")
+    short_runs(monkeypatch)
+    monkeypatch.setattr("sys.argv", ["converter", "--runs", CASES, "--offset-mv", "11"])
     converter.main()
-    rows = [line for line in capsys.readouterr().out.splitlines() if line.startswith("| ") and "---" not in line][1:]
-    assert len(rows) == 20
-    assert sum("as found" in row for row in rows) == 4
+    lines = capsys.readouterr().out.splitlines()
+    rows = [line for line in lines if line.startswith("| ") and "---" not in line][1:]
+    assert len(rows) == 40
+    assert sum("as found" in row for row in rows) == 8
+    assert sum("offset +11.0 mV" in row for row in rows) == 20
     assert "| tt | +38.6, -36.9 as found |" in rows[0]
+    assert "| tt | +69.5, -80.5 edge, offset +11.0 mV |" in rows[6]
+    assert lines[-1].startswith("converter: output offset +11.0 mV, thresholds at the edges of what it leaves of "
+                                "the redundancy (high -5.5 to +69.5 mV, low -80.5 to -5.5 mV): SNDR ")
+    assert lines[-1].endswith("missing codes 0, codes lost at full scale 2")
+
+
+@pytest.mark.parametrize("arguments", [[], ["--offset-mv", "eleven"]])
+def test_main_without_an_offset_fails(capsys, monkeypatch, arguments):
+    print(f"main: offset arguments {arguments}")
+    monkeypatch.setattr("sys.argv", ["converter", "--runs", CASES] + arguments)
+    with pytest.raises(SystemExit) as stop:
+        converter.main()
+    assert stop.value.code == 2
+    assert "--offset-mv" in capsys.readouterr().err
+
+
+def test_main_with_an_offset_beyond_vref_fails(capsys, monkeypatch):
+    print("main: an output offset of 200 mV")
+    short_runs(monkeypatch)
+    monkeypatch.setattr("sys.argv", ["converter", "--runs", CASES, "--offset-mv", "200"])
+    with pytest.raises(SystemExit) as stop:
+        converter.main()
+    assert stop.value.code == 1
+    assert "not within +-Vref" in capsys.readouterr().err
 
 
 def test_main_without_thresholds_fails(tmp_path, capsys, monkeypatch):
     print("main: tt parameters without threshold_high")
     runs = copy_cases(tmp_path)
     edit_parameters(runs, "tt", lambda values: values.pop("threshold_high"))
-    monkeypatch.setattr("sys.argv", ["converter", "--runs", runs])
+    monkeypatch.setattr("sys.argv", ["converter", "--runs", runs, "--offset-mv", "11"])
     with pytest.raises(SystemExit) as stop:
         converter.main()
     assert stop.value.code == 1
