@@ -21,13 +21,16 @@ Vmdac mdac 0 {vdd}
 Vclk clksrc 0 pulse({vdd} 0 41.25n 1n 1n 30.25n 62.5n)
 Rclk clksrc clk 50
 
-* input sine, 0.15 V peak differential at 19/40 of the clock
-* A sample on a peak holds a residue of exactly Vref, so no sample may sit on one. The
-* samples fall 9 degrees apart on the sine, and the sampling instant moves by 2.9 degrees
-* between the corners (fitted from the held residues). This phase keeps the nearest sample
-* at least 3 degrees off every peak at every corner, where the ideal residue is 99.73 % of Vref.
-Vinp inpsrc 0 sin(0.6 0.075 7.6meg 0 0 -19.6)
-Vinn innsrc 0 sin(0.6 -0.075 7.6meg 0 0 -19.6)
+* input sine, 0.15 V peak differential, 1/3600 of the clock below 8 MHz
+* Each sample lands 180 - 0.1 degrees of the sine after the one before, so the samples
+* alternate in sign and their magnitude walks 0.25 mV a sample, 0.5 mV between the samples
+* at one threshold, at 7.3 mV/ns, outward (the input moving away from zero at each instant).
+* The phase puts the first measured sample (the third falling edge of p1e, 167.2 ns) at
+* 51.6 mV and the last at 22.8 mV at tt. p1e falls 0.27 ns apart over the corners, which
+* moves the walk by 2 mV, so it covers 37.5 +- 13.2 mV or more at every corner and brackets
+* any threshold that meets its row. No sample sits near a peak.
+Vinp inpsrc 0 sin(0.6 0.075 7.99555556meg 0 0 -101.20)
+Vinn innsrc 0 sin(0.6 -0.075 7.99555556meg 0 0 -101.20)
 Rinp inpsrc inp 50
 Rinn innsrc inn 50
 
@@ -52,12 +55,13 @@ Xload vddload 0 outp outn loadxp loadxn loadoutp loadoutn loadcm vrefp vrefn l1 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(inp) v(inn) v(outp) v(outn) v(xdut.p2) i(vsupply) v(dhi) v(dlo)
+save v(inp) v(inn) v(outp) v(outn) v(xdut.p2) v(xdut.p1e) v(dhi) v(dlo)
 set wr_singlescale
 set wr_vecnames
 
-* run two warm-up periods and forty samples
-tran 0.1n 2640n 0 0.2n
-wrdata residue_sine.txt v(inp) v(inn) v(outp) v(outn) v(xdut.p2) i(vsupply) v(dhi) v(dlo)
+* run two warm-up periods and the 115 samples of the walk
+* The walk sets the length, and the last hold instant is 7322.1 ns at ss_hot.
+tran 0.1n 7325n 0 0.2n
+wrdata residue_sine.txt v(inp) v(inn) v(outp) v(outn) v(xdut.p2) v(xdut.p1e) v(dhi) v(dlo)
 .endc
 .end

@@ -271,71 +271,224 @@ def test_transfer_garbled_row_fails(tmp_path):
 
 # Sine
 
-def sine_input(amplitude=VREF, phase=0.3):
-    return lambda time: amplitude * np.sin(2 * math.pi * 16e6 * 20 / 41 * time + phase)
+SINE_FREQUENCY = 16e6 * (0.5 - 1 / 3600)
+SINE_PHASE = math.radians(-101.20)
+FIRST_FALL = 42.285e-9
+SINE_PERIODS = 117
 
 
-def sine_case(folder, holds=41, amplitude=VREF, gain=2.0, reference=VREF, **options):
-    """Holds of the ideal residue, the codes from the ideal thresholds, and the sampled inputs."""
-    rises = FIRST_RISE + PERIOD * np.arange(holds + WARM_UP_HOLDS)
-    sampled = sine_input(amplitude)(rises - 3e-9)[WARM_UP_HOLDS:]
-    codes = found_codes(sampled, 0.0375, -0.0375)
-    write_wave(os.path.join(folder, residue_sine.WAVE), sampled, codes=codes, gain=gain, reference=reference,
-               sine=sine_input(amplitude), **options)
-    return sampled, codes
+def deck_sine(amplitude=VREF, frequency=SINE_FREQUENCY, phase=SINE_PHASE):
+    return lambda time: amplitude * np.sin(2 * math.pi * frequency * time + phase)
 
 
-def test_sine_known_range(tmp_path):
-    print("residue sine: 41 holds of the ideal residue of a 0.15 V sine")
-    sampled, codes = sine_case(tmp_path)
-    residue = 2 * sampled - codes * VREF
+def ramp_wave(time, rises, falls, edge=0.2e-9):
+    """HIGH from each rise to its fall, with linear edges centred on the instants."""
+    points = sorted([(t - edge / 2, 0.0) for t in rises] + [(t + edge / 2, HIGH) for t in rises]
+                    + [(t - edge / 2, HIGH) for t in falls] + [(t + edge / 2, 0.0) for t in falls])
+    return np.interp(time, [t for t, _ in points], [v for _, v in points], left=0.0, right=0.0)
+
+
+def sine_wave(path, sine=None, high=0.0375, low=-0.0375, delay=0.0, lag=0.0, gain=2.0, reference=VREF,
+              periods=SINE_PERIODS, columns=residue_sine.COLUMNS, swap=False, hold_gap=1.2e-9, kick=0.0):
+    """A residue-mode run of a sine, sampled where p1e falls.
+
+    The comparators decide on the input delay after p1e falls, the capacitors hold the input
+    lag before it, and the hold phase rises hold_gap after it. kick pulls the pins towards zero
+    from 0.1 to 0.5 ns after p1e falls, as the comparators' latch does.
+    """
+    sine = sine or deck_sine()
+    falls = FIRST_FALL + PERIOD * np.arange(periods)
+    rises = falls + hold_gap
+    time = np.arange(0, rises[-1] + 30e-9, STEP)
+    decided = sine(falls + delay)
+    upper, lower = decided > high, decided > low
+    codes = upper.astype(int) + lower.astype(int) - 1
+    residue = gain * sine(falls - lag) - codes * reference
+
+    # Hold each residue and decision from its hold until the next
+    index = np.searchsorted(rises, time, side="right") - 1
+    holding = index >= 0
+    index = np.clip(index, 0, periods - 1)
+    phase = ramp_wave(time, rises, rises + 30e-9)
+    output = np.where(phase > 0, residue[index], 0.0)
+    dhi = np.where(holding & upper[index], HIGH, 0.0)
+    dlo = np.where(holding & lower[index], HIGH, 0.0)
+    if swap:
+        dhi, dlo = dlo, dhi
+    difference = sine(time)
+    after = time - falls[np.clip(np.searchsorted(falls, time, side="right") - 1, 0, periods - 1)]
+    difference = difference - kick * np.sign(difference) * ((after > 0.1e-9) & (after < 0.5e-9))
+    values = {"time": time, "v(inp)": 0.6 + difference / 2, "v(inn)": 0.6 - difference / 2,
+              "v(outp)": 0.7 + output / 2, "v(outn)": 0.7 - output / 2, waves.PHASE_COLUMN: phase,
+              residue_sine.EDGE_COLUMN: ramp_wave(time, falls - 32e-9, falls), "v(dhi)": dhi, "v(dlo)": dlo}
+    write_table(path, columns, [values[name] for name in columns])
+    return sine(falls[2:])
+
+
+def sine_case(folder, **options):
+    return sine_wave(os.path.join(folder, residue_sine.WAVE), **options)
+
+
+def test_sine_walks_through_both_thresholds(tmp_path):
+    print("residue sine: the deck's walk, 115 samples from 52.1 to 23.2 mV alternating in sign")
+    sampled = sine_case(tmp_path)
+    assert sampled.size == 115
+    assert 1e3 * np.abs(sampled[[0, -1]]) == pytest.approx([52.07, 23.24], abs=0.05)
+    assert np.all(np.sign(sampled[::2]) > 0) and np.all(np.sign(sampled[1::2]) < 0)
     result = residue_sine.figures(str(tmp_path))
-    assert result["residue_range_pct"] == pytest.approx(100 * np.max(np.abs(residue)) / VREF, rel=1e-6)
-    assert 50 < result["residue_range_pct"] < 100
-    assert result["input_peak_mv"] == pytest.approx(1e3 * np.max(np.abs(sampled)), rel=1e-4)
-    assert result["input_peak_mv"] > 0.99 * 150
-    assert result["residue_sine_samples"] == 41
+    assert result["residue_sine_samples"] == 115
+    assert result["walk_step_mv"] == pytest.approx(0.51, abs=0.01)
+    assert result["input_peak_mv"] == pytest.approx(150, abs=0.1)
+    assert result["input_slope_mv_ns"] == pytest.approx(7.3, abs=0.1)
+    assert result["dynamic_threshold_error_mv"] <= result["walk_step_mv"]
+    assert result["residue_range_pct"] == pytest.approx(0, abs=1e-3)
+    assert result["sampling_lag_ns"] == pytest.approx(0, abs=1e-3)
 
 
-@pytest.mark.parametrize("case, options, scale", [
-    ("residue doubled", {"gain": 4.0, "reference": 2 * VREF}, 2.0),
-    ("residue inverted", {"gain": -2.0, "reference": -VREF}, 1.0),
+@pytest.mark.parametrize("high, low, worst", [(0.040, -0.036, 2.5), (0.039, -0.041, 3.5)])
+def test_sine_dynamic_thresholds(tmp_path, high, low, worst):
+    print(f"residue sine: thresholds at {1e3 * high:+g} and {1e3 * low:+g} mV")
+    sine_case(tmp_path, high=high, low=low)
+    result = residue_sine.figures(str(tmp_path))
+    assert high - 0.52e-3 < 1e-3 * result["high_inward_mv"] <= high < 1e-3 * result["high_outward_mv"] < high + 0.52e-3
+    assert low - 0.52e-3 < 1e-3 * result["low_outward_mv"] <= low < 1e-3 * result["low_inward_mv"] < low + 0.52e-3
+    assert result["dynamic_threshold_error_mv"] == pytest.approx(worst, abs=0.52)
+    assert result["held_threshold_error_mv"] == pytest.approx(result["dynamic_threshold_error_mv"], abs=1e-3)
+
+
+def test_sine_outward_decisions_show_an_inward_error(tmp_path):
+    print("residue sine: ideal thresholds, comparators deciding 0.5 ns after p1e falls")
+    sine_case(tmp_path, delay=0.5e-9)
+    result = residue_sine.figures(str(tmp_path))
+    assert result["dynamic_threshold_error_mv"] == pytest.approx(0.5 * 7.3, abs=0.6)
+    assert result["high_outward_mv"] < 37.5 and result["low_outward_mv"] > -37.5
+
+
+def test_sine_held_input_lags(tmp_path):
+    print("residue sine: ideal comparators, capacitors holding the input 0.8 ns before p1e falls")
+    sampled = sine_case(tmp_path, lag=0.8e-9)
+    lagged = deck_sine()(FIRST_FALL + PERIOD * np.arange(2, SINE_PERIODS) - 0.8e-9)
+    outer = np.abs(sampled) > 0.0375
+    expected = np.max((np.abs(sampled[outer]) - np.abs(lagged[outer])) / np.abs(sampled[outer]))
+    result = residue_sine.figures(str(tmp_path))
+    assert result["sampling_lag_ns"] == pytest.approx(0.8, abs=0.01)
+    assert result["dynamic_threshold_error_mv"] <= result["walk_step_mv"]
+    assert result["held_threshold_error_mv"] == pytest.approx(0.8 * 7.3, abs=0.6)
+    assert result["residue_range_pct"] == pytest.approx(100 * expected, rel=1e-3)
+    assert result["residue_range_pct"] == pytest.approx(100 * 2 * 0.8 * 7.3 / 75, rel=0.05)
+
+
+def test_sine_latch_kick_leaves_the_slope(tmp_path):
+    print("residue sine: a 6 mV kick on the pins after p1e falls, capacitors 0.8 ns behind")
+    sine_case(tmp_path, lag=0.8e-9, kick=0.006)
+    result = residue_sine.figures(str(tmp_path))
+    assert result["input_slope_mv_ns"] == pytest.approx(7.3, abs=0.05)
+    assert result["sampling_lag_ns"] == pytest.approx(0.8, abs=0.01)
+    assert result["dynamic_threshold_error_mv"] <= result["walk_step_mv"]
+
+
+def test_sine_wrong_decision_shows_in_the_range(tmp_path):
+    print("residue sine: the high threshold at 50 mV, 12.5 mV beyond, holds D = 0 up to it")
+    sampled = sine_case(tmp_path, high=0.050)
+    result = residue_sine.figures(str(tmp_path))
+    largest = np.max(sampled[sampled < 0.050])
+    assert result["residue_range_pct"] == pytest.approx(100 * (4 * largest - VREF) / (2 * largest), rel=1e-3)
+    assert result["residue_range_pct"] == pytest.approx(50, abs=1.5)
+    assert 1e3 * largest == pytest.approx(result["residue_range_input_mv"], abs=1e-3)
+    assert result["dynamic_threshold_error_mv"] == pytest.approx(12.5, abs=0.52)
+
+
+def test_sine_residue_ten_percent_high(tmp_path):
+    print("residue sine: the residue 10 % high, gain and reference alike")
+    sampled = sine_case(tmp_path, gain=2.2, reference=1.1 * VREF)
+    ideal = 2 * sampled - residue_transfer.ideal_codes(sampled) * VREF
+    expected = np.max(0.1 * np.abs(ideal) / (VREF - np.abs(ideal)))
+    result = residue_sine.figures(str(tmp_path))
+    assert result["residue_range_pct"] == pytest.approx(100 * expected, rel=1e-3)
+    assert result["residue_range_pct"] == pytest.approx(10, abs=0.2)
+
+
+@pytest.mark.parametrize("case, options", [
+    ("residue doubled", {"gain": 4.0, "reference": 2 * VREF}),
+    ("reference added, not taken off", {"reference": -VREF}),
 ])
-def test_sine_catches_factor_two(tmp_path, case, options, scale):
+def test_sine_broken_residue_fails(tmp_path, case, options):
     print(f"residue sine: {case}")
-    sampled, codes = sine_case(tmp_path, **options)
-    expected = 100 * scale * np.max(np.abs(2 * sampled - codes * VREF)) / VREF
-    assert residue_sine.figures(str(tmp_path))["residue_range_pct"] == pytest.approx(expected, rel=1e-6)
-
-
-def test_sine_reference_not_taken_off(tmp_path):
-    print("residue sine: the reference added instead of taken off")
-    sampled, codes = sine_case(tmp_path, reference=-VREF)
-    result = residue_sine.figures(str(tmp_path))
-    assert result["residue_range_pct"] == pytest.approx(100 * np.max(np.abs(2 * sampled + codes * VREF)) / VREF,
-                                                        rel=1e-6)
-    assert result["residue_range_pct"] > 150
-
-
-def test_sine_short_record_fails(tmp_path):
-    print("residue sine: 15 holds after the warm-up")
-    sine_case(tmp_path, holds=15)
-    with pytest.raises(waves.MeasureError, match="only 15 hold samples"):
+    sine_case(tmp_path, **options)
+    with pytest.raises(waves.MeasureError, match="implies an input of"):
         residue_sine.figures(str(tmp_path))
 
 
-def test_sine_wrong_input_fails(tmp_path):
+def test_sine_residue_inverted_fails(tmp_path):
+    print("residue sine: the residue inverted, so the held residue no longer follows the input")
+    sine_case(tmp_path, gain=-2.0, reference=-VREF)
+    with pytest.raises(waves.MeasureError, match="implies an input of"):
+        residue_sine.figures(str(tmp_path))
+
+
+@pytest.mark.parametrize("high, low, match", [
+    (0.060, -0.0375, "high threshold decided below"),
+    (0.020, -0.0375, "high threshold decided above"),
+    (0.0375, -0.060, "low threshold decided above"),
+])
+def test_sine_threshold_outside_the_walk_fails(tmp_path, high, low, match):
+    print(f"residue sine: thresholds at {1e3 * high:+g} and {1e3 * low:+g} mV, outside the walk")
+    sine_case(tmp_path, high=high, low=low)
+    with pytest.raises(waves.MeasureError, match=match):
+        residue_sine.figures(str(tmp_path))
+
+
+def test_sine_coarse_walk_fails(tmp_path):
+    print("residue sine: the landed 7.6 MHz sine, whose samples fall 9 degrees apart")
+    sine_case(tmp_path, sine=deck_sine(frequency=7.6e6, phase=math.radians(-19.6)), periods=42)
+    with pytest.raises(waves.MeasureError, match="step by up to"):
+        residue_sine.figures(str(tmp_path))
+
+
+def test_sine_small_input_fails(tmp_path):
     print("residue sine: a 75 mV input sine")
-    sine_case(tmp_path, amplitude=VREF / 2)
-    with pytest.raises(waves.MeasureError, match="largest sampled input"):
+    sine_case(tmp_path, sine=deck_sine(amplitude=VREF / 2), high=0.0187, low=-0.0187)
+    with pytest.raises(waves.MeasureError, match="input peaks at 75.0 mV"):
+        residue_sine.figures(str(tmp_path))
+
+
+def test_sine_short_record_fails(tmp_path):
+    print("residue sine: 15 samples after the warm-up")
+    sine_case(tmp_path, periods=17)
+    with pytest.raises(waves.MeasureError, match="only 15 samples"):
+        residue_sine.figures(str(tmp_path))
+
+
+def test_sine_swapped_code_lines_fail(tmp_path):
+    print("residue sine: dhi and dlo swapped")
+    sine_case(tmp_path, swap=True)
+    with pytest.raises(waves.MeasureError, match="dhi high with dlo low"):
+        residue_sine.figures(str(tmp_path))
+
+
+def test_sine_late_hold_fails(tmp_path):
+    print("residue sine: the hold phase rising 8 ns after p1e falls")
+    sine_case(tmp_path, hold_gap=8e-9)
+    with pytest.raises(waves.MeasureError, match="no hold starts within 5 ns"):
         residue_sine.figures(str(tmp_path))
 
 
 def test_sine_missing_file_and_column_fail(tmp_path):
-    print("residue sine: no wave file, then no dhi column")
+    print("residue sine: no wave file, then no p1e column")
     with pytest.raises(waves.MeasureError, match="no such file"):
         residue_sine.figures(str(tmp_path))
-    columns = [name for name in residue_transfer.COLUMNS if name != "v(dhi)"]
+    columns = [name for name in residue_sine.COLUMNS if name != residue_sine.EDGE_COLUMN]
     sine_case(tmp_path, columns=columns)
-    with pytest.raises(waves.MeasureError, match="no column v\\(dhi\\)"):
+    with pytest.raises(waves.MeasureError, match="no column v\\(xdut.p1e\\)"):
+        residue_sine.figures(str(tmp_path))
+
+
+def test_sine_garbled_row_fails(tmp_path):
+    print("residue sine: a row cut off mid-row")
+    sine_case(tmp_path)
+    path = tmp_path / residue_sine.WAVE
+    lines = path.read_text().splitlines()
+    lines[900] = lines[900].rsplit(" ", 1)[0]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(waves.MeasureError):
         residue_sine.figures(str(tmp_path))
