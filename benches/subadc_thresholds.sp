@@ -1,8 +1,6 @@
 incline-hold sub-converter thresholds and decision time
 .param vdd=1.2
 .csparam vdd={vdd}
-.param model_runs=0
-.csparam model_runs={model_runs}
 
 * feed supply and references
 * The supply comes straight from the source. Through 1 Ohm onto 1 pF, a node of 1 ps,
@@ -199,9 +197,6 @@ while case < 12
   let case = case + 1
 end
 
-* stop after the searches for the model, which takes only the thresholds
-if model_runs = 0
-
 * narrow the high threshold at 0.60 V down to 8 uV
 alter vcommon dc = 0.6
 let before = -0.0125
@@ -247,7 +242,6 @@ tran 0.1n 99n 0 0.1n
 let trials = trials + 1
 wrdata decide_10uv_below.txt v(p1e) v(p2) v(xsubadc.readyplus) v(xsubadc.readyzero) v(xsubadc.readyminus) v(ezero) v(ezerob) v(eplus) v(eplusb) v(eminus) v(eminusb)
 echo "decide_10uv_below.txt 1 0 1e-5" >> decisions.txt
-end
 
 echo "subadc_thresholds: $&trials transients, $&failures failures"
 if failures > 0

@@ -8,13 +8,13 @@ import sys
 
 import numpy as np
 
-from measure import residue_transfer, stage_step, stage_transfer, subadc_thresholds, waves
+from measure import residue_transfer, stage_step, stage_transfer, waves
 from model import parameters, stage
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SAMPLE_LEAD = 3e-9
-# The model reads only the thresholds and the first step, so these benches leave the rest out.
-MODEL_RUNS = {"subadc_thresholds": {"model_runs": 1}, "stage_step": {"model_runs": 1}}
+# The model reads only the first step, so stage_step leaves the rest out.
+MODEL_RUNS = {"stage_step": {"model_runs": 1}}
 # A singular matrix that ngspice only warns of during gmin stepping is recovered from, and the
 # analysis goes on; one that stops an analysis ends in "simulation(s) aborted".
 FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|^(?!\s*warning).*singular matrix|"
@@ -191,10 +191,8 @@ def residue_figures(p, path, thresholds):
 
 
 def found_thresholds(folder):
-    """High and low thresholds at 0.60 V input common mode, each the mean of its two searches."""
-    found, _ = subadc_thresholds.thresholds(os.path.join(folder, "thresholds.txt"))
-    common = subadc_thresholds.REFERENCE_COMMON
-    return tuple((found[(kind, 0, common)] + found[(kind, 1, common)]) / 2 for kind in (0, 1))
+    """High and low thresholds that residue_transfer found in the running stage."""
+    return residue_transfer.read_thresholds(os.path.join(folder, residue_transfer.LOG))
 
 
 def largest_error(result):
@@ -217,13 +215,13 @@ def main():
         for bench in ("model_ota", "model_capacitance"):
             runs[bench] = simulate(bench, folder, header, netlist, kit_root, {"input_common": level})
 
-        # Run the sub-converter and the stage transients of both modes
-        for bench in ("subadc_thresholds", "model_common", "stage_transfer", "stage_step", "residue_transfer"):
+        # Run the stage transients of both modes
+        for bench in ("model_common", "stage_transfer", "stage_step", "residue_transfer"):
             runs[bench] = simulate(bench, folder, header, netlist, kit_root, MODEL_RUNS.get(bench))
 
         # Take the residue mode's thresholds and common mode by code
         common = parameters.common_mode(runs["model_common"])
-        residue = dict(zip(("threshold_high", "threshold_low"), found_thresholds(runs["subadc_thresholds"])))
+        residue = dict(zip(("threshold_high", "threshold_low"), found_thresholds(runs["residue_transfer"])))
         residue.update(parameters.code_common_mode(runs["model_common"], common["error"]))
 
         # Fit the model and keep its parameters

@@ -638,10 +638,10 @@ def test_compose_stage_transfer_keeps_stage(tmp_path):
 
 
 def test_compose_model_runs(tmp_path):
-    print("compose: stage_step and subadc_thresholds with only the runs that the model reads")
+    print("compose: stage_step with only the run that the model reads")
     header = str(tmp_path / "corner.spice")
     netlist = cell_netlist(str(tmp_path))
-    for bench in ("stage_step", "subadc_thresholds"):
+    for bench in ("stage_step",):
         source = open(os.path.join(agreement.ROOT, "benches", f"{bench}.sp")).read().splitlines()
         assert ".param model_runs=0" in source
         assert "if model_runs = 0" in source
