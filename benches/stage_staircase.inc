@@ -35,8 +35,7 @@ Cdlo dlo 0 10f
 * next-stage load on the stage's phases, swapped
 * A pipeline's next stage samples in this stage's hold on the same clock lines, so the load's switches
 * hang on this stage's phases, p2 also standing in for the early phase that the stage does not make.
-* Its wells and idle enables have a supply of their own, so the stage's supply current is its
-* own plus the drive of the load's switches.
+* Its wells and idle enables have a supply of their own, so the stage's supply current is its own plus the drive of the load's switches.
 Vsupplyload supplyload 0 {vdd}
 Rsupplyload supplyload vddload 1
 Vloadcm loadcm 0 0.6
