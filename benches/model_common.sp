@@ -23,6 +23,9 @@ Rvrefn vrefnsrc vrefn 50
 Vclk clksrc 0 pwl(0 {vdd} 41.25n {vdd} 42.25n 0 72.5n 0 73.5n {vdd} 103.75n {vdd} 104.75n 0
 + 135n 0 136n {vdd} 166.25n {vdd} 167.25n 0)
 Rclk clksrc clk 50
+Vclkload clkloadsrc 0 pwl(0 {vdd} 10n {vdd} 11n 0 41.25n 0 42.25n {vdd} 72.5n {vdd} 73.5n 0 103.75n 0 104.75n {vdd}
++ 135n {vdd} 136n 0 166.25n 0 167.25n {vdd})
+Rclkload clkloadsrc clkload 50
 
 * input held at one level, differential
 Vinp inpsrc 0 {0.6+level/2}
@@ -36,20 +39,16 @@ Xdut vdd 0 inp inn outp outn clk iref vocm mdac vrefp vrefn dhi dlo incline_hold
 Cdhi dhi 0 10f
 Cdlo dlo 0 10f
 
-* next-stage load on the stage's phases, swapped, its outputs returned to 0.70 V
-* A pipeline's next stage samples in this stage's hold on the same clock lines, so the load's switches
-* hang on this stage's phases, p2 also standing in for the early phase that the stage does not make.
+* next-stage load on the opposite phase, its outputs returned to 0.70 V
 Vsupplyload supplyload 0 {vdd}
 Rsupplyload supplyload vddload 1
+Xloadclock vddload 0 clkload l1 l1b l1e l1eb l2 l2b clockgen
 Vloadcm loadcm 0 0.6
 Vloadout loadout 0 0.70
 Rloadoutp loadout loadoutp 1k
 Rloadoutn loadout loadoutn 1k
-Xload vddload 0 outp outn loadxp loadxn loadoutp loadoutn loadcm vrefp vrefn xdut.p2 xdut.p2b xdut.p2 xdut.p2b xdut.p1 xdut.p1b
-+ xdut.p2 xdut.p2b xdut.p1 xdut.p1b 0 vddload 0 vddload sampling
-* The stage starts in p1, so the load starts in hold with its plates floating, and the operating
-* point only converges with them held at a level.
-.ic v(loadxp)=0.6 v(loadxn)=0.6 v(xload.bsp)=0.6 v(xload.bsn)=0.6 v(xload.compp)=0 v(xload.compn)=0
+Xload vddload 0 outp outn loadxp loadxn loadoutp loadoutn loadcm vrefp vrefn l1 l1b l1e l1eb l2 l2b
++ l1 l1b l2 l2b 0 vddload 0 vddload sampling
 
 .options method=gear reltol=1e-4
 .control

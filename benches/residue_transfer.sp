@@ -41,20 +41,18 @@ Xdut vdd 0 inp inn outp outn clk iref vocm mdac vrefp vrefn dhi dlo incline_hold
 Cdhi dhi 0 10f
 Cdlo dlo 0 10f
 
-* next-stage load on the stage's phases, swapped
-* A pipeline's next stage samples in this stage's hold on the same clock lines, so the load's switches
-* hang on this stage's phases, p2 also standing in for the early phase that the stage does not make.
+* next-stage load on the opposite phase
 Vsupplyload supplyload 0 {vdd}
 Rsupplyload supplyload vddload 1
+Vclkload clkloadsrc 0 pulse({vdd} 0 10n 1n 1n 30.25n 62.5n)
+Rclkload clkloadsrc clkload 50
+Xloadclock vddload 0 clkload l1 l1b l1e l1eb l2 l2b clockgen
 Vloadcm loadcm 0 0.6
 Xresidue residuep residuen residue_transfer
 Rloadoutp residuep loadoutp 1k
 Rloadoutn residuen loadoutn 1k
-Xload vddload 0 outp outn loadxp loadxn loadoutp loadoutn loadcm vrefp vrefn xdut.p2 xdut.p2b xdut.p2 xdut.p2b xdut.p1 xdut.p1b
-+ xdut.p2 xdut.p2b xdut.p1 xdut.p1b 0 vddload 0 vddload sampling
-* The stage starts in p1, so the load starts in hold with its plates floating, and the operating
-* point only converges with them held at a level.
-.ic v(loadxp)=0.6 v(loadxn)=0.6 v(xload.bsp)=0.6 v(xload.bsn)=0.6 v(xload.compp)=0 v(xload.compn)=0
+Xload vddload 0 outp outn loadxp loadxn loadoutp loadoutn loadcm vrefp vrefn l1 l1b l1e l1eb l2 l2b
++ l1 l1b l2 l2b 0 vddload 0 vddload sampling
 
 .options method=gear reltol=1e-4
 .control

@@ -15,6 +15,8 @@ Rvrefn vrefnsrc vrefn 50
 * clock held after one sampling phase, in hold unless sample_phase=1
 Vclk clksrc 0 pwl(0 {vdd*sample_phase} 10n {vdd*sample_phase} 11n {vdd} 41.25n {vdd} 42.25n {vdd*sample_phase})
 Rclk clksrc clk 50
+Vclkload clkloadsrc 0 pwl(0 {vdd*(1-sample_phase)} 10n {vdd*(1-sample_phase)} 11n 0 41.25n 0 42.25n {vdd*(1-sample_phase)})
+Rclkload clkloadsrc clkload 50
 
 * inputs held at mid-scale, or at 0.1 V differential for D = +1
 Vinp inpsrc 0 {0.6+0.05*residue_state}
@@ -57,14 +59,13 @@ Rfeedxn feedxn xn 1G
 Vfeedbottom feedbottom 0 0.6
 Rfeedbottom feedbottom xsample.bsp 1G
 
-* next-stage load on the stage's phases, swapped
-* A pipeline's next stage samples in this stage's hold on the same clock lines, so the load's switches
-* hang on this stage's phases, p2 also standing in for the early phase that the stage does not make.
+* next-stage load on the opposite phase
 Vsupplyload supplyload 0 {vdd}
 Rsupplyload supplyload vddload 1
+Xloadclock vddload 0 clkload l1 l1b l1e l1eb l2 l2b clockgen
 Vloadcm loadcm 0 0.6
 Vloadout loadout 0 0.70
 Rloadoutp loadout loadoutp 1k
 Rloadoutn loadout loadoutn 1k
-Xload vddload 0 outp outn loadxp loadxn loadoutp loadoutn loadcm vrefp vrefn p2 p2b p2 p2b p1 p1b
-+ p2 p2b p1 p1b 0 vddload 0 vddload sampling
+Xload vddload 0 outp outn loadxp loadxn loadoutp loadoutn loadcm vrefp vrefn l1 l1b l1e l1eb l2 l2b
++ l1 l1b l2 l2b 0 vddload 0 vddload sampling

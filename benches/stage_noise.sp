@@ -18,6 +18,8 @@ Rvrefn vrefnsrc vrefn 50
 * clock held in hold after one sampling phase
 Vclk clksrc 0 pwl(0 0 10n 0 11n {vdd} 41.25n {vdd} 42.25n 0)
 Rclk clksrc clk 50
+Vclkload clkloadsrc 0 pwl(0 {vdd} 10n {vdd} 11n 0 41.25n 0 42.25n {vdd})
+Rclkload clkloadsrc clkload 50
 
 * inputs held at mid-scale
 Vinp inpsrc 0 dc 0.6 ac 1
@@ -40,17 +42,16 @@ Rfeedxn feedxn xdut.xn 1G noisy=0
 Vfeedbottom feedbottom 0 0.6
 Rfeedbottom feedbottom xdut.xsample.bsp 1G noisy=0
 
-* next-stage load on the stage's phases, swapped
-* A pipeline's next stage samples in this stage's hold on the same clock lines, so the load's switches
-* hang on this stage's phases, p2 also standing in for the early phase that the stage does not make.
+* next-stage load on the opposite phase
 Vsupplyload supplyload 0 {vdd}
 Rsupplyload supplyload vddload 1
+Xloadclock vddload 0 clkload l1 l1b l1e l1eb l2 l2b clockgen
 Vloadcm loadcm 0 0.6
 Vloadout loadout 0 0.70
 Rloadoutp loadout loadoutp 1k
 Rloadoutn loadout loadoutn 1k
-Xload vddload 0 outp outn loadxp loadxn loadoutp loadoutn loadcm vrefp vrefn xdut.p2 xdut.p2b xdut.p2 xdut.p2b xdut.p1 xdut.p1b
-+ xdut.p2 xdut.p2b xdut.p1 xdut.p1b 0 vddload 0 vddload sampling
+Xload vddload 0 outp outn loadxp loadxn loadoutp loadoutn loadcm vrefp vrefn l1 l1b l1e l1eb l2 l2b
++ l1 l1b l2 l2b 0 vddload 0 vddload sampling
 
 * sampling network frozen as its top switches open
 * A copy of the stage's blocks on its own supply, in p1 with p1e already low, gives the
