@@ -62,7 +62,7 @@ The rows run from bottom to top: the CMFB sense devices interdigitated with thei
 
 ## Results
 
-The stage is judged by `signoff run signoff/incline_hold.toml`, the run that CI makes, with the OTA core extracted from its layout (capacitance only) and the bias, sampling network, clock generator and sub-converter as schematics. Every bench that simulates the stage loads it with a next stage whose outputs hold a seeded pseudo-random residue (within +-0.15 V differential, a new level at each of its holds), so that every hold starts from a load that held something. The next stage's switches run on the stage's own phases, swapped, as in the pipeline, so the stage's clock generator drives them and its supply current includes that drive (0.3562 mA against 0.3524 mA with a clock generator of the load's own, stage_transfer at tt by `signoff sim`). The benches of the specification's rows tie mdac low. The typical column is tt without mismatch, except where the row is taken over mismatch samples. The worst is over the four corners (tt, ss_cold and ss_hot at 1.14 V, ff_hot at 1.26 V) and, where the row says so, over ten mismatch samples. The margin is the distance of the worst figure from the limit. signoff's own table labels each row "on the schematic"; the netlists of the run hold the extracted core.
+The stage is judged by `signoff run signoff/incline_hold.toml`, the run that CI makes, with the OTA core extracted from its layout (capacitance only) and the bias, sampling network, clock generator and sub-converter as schematics. Every bench that simulates the stage loads it with a next stage whose outputs hold a seeded pseudo-random residue (within +-0.15 V differential, a new level at each of its holds), so that every hold starts from a load that held something. The next stage makes its phases with a clock generator of its own from the inverted clock, on its own supply, as the next copy of this stage in the pipeline does. The benches of the specification's rows tie mdac low. The typical column is tt without mismatch, except where the row is taken over mismatch samples. The worst is over the four corners (tt, ss_cold and ss_hot at 1.14 V, ff_hot at 1.26 V) and, where the row says so, over ten mismatch samples. The margin is the distance of the worst figure from the limit. signoff's own table labels each row "on the schematic"; the netlists of the run hold the extracted core.
 
 The figures below come from `.ci/run` in a clean clone of commit 6d23cf0 with an empty HOME, read from its table and run folders. signoff's run of the stage ended with every gating row met except the two model rows that stand open in `signoff/pending` (unexplained_ratio and settling_ratio), and with the stretch row supply_rejection_stretch missed, which gates nothing; its verdict is SIGNOFF OPEN, which is not a sign-off.
 
