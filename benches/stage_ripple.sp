@@ -2,7 +2,6 @@ incline-hold supply ripple rejection
 .include ../spice/ota_core.spice
 .include ../spice/incline_hold.spice
 .param vdd=1.2
-.param level=0
 
 * supply with 20 mV peak at 1 MHz, and references
 * The references come from the ADC's own generator, so they stay clean.
@@ -22,11 +21,17 @@ Rvrefn vrefnsrc vrefn 50
 Vclk clksrc 0 pulse({vdd} 0 41.25n 1n 1n 30.25n 62.5n)
 Rclk clksrc clk 50
 
-* input held at one level, differential, reached 5 ns into the first sampling phase
-* Every level starts from the mid-scale operating point: at the top of the full scale the
-* operating point of ss_cold mismatch sample 6 did not converge.
-Vinp inpsrc 0 pwl(0 0.6 5n {0.6+level/2})
-Vinn innsrc 0 pwl(0 0.6 5n {0.6-level/2})
+* input stepping through mid-scale, the top and the bottom of the full scale, one level a period
+* The levels take turns from hold 1 on, so each ripple period carries every level and one
+* transient serves all three. Every hold starts from a shorted output, and each level always
+* follows the same one, so what a hold keeps of the last one stays in the fit's offset. The run
+* starts at mid-scale, because at the top of the full scale the operating point of ss_cold
+* mismatch sample 6 did not converge.
+Vinmid inmid 0 0.6
+Vintopp intopp inmid pulse(0 0.075 119.5n 1n 1n 61.5n 187.5n)
+Vinp inpsrc intopp pulse(0 -0.075 182n 1n 1n 61.5n 187.5n)
+Vintopn intopn inmid pulse(0 -0.075 119.5n 1n 1n 61.5n 187.5n)
+Vinn innsrc intopn pulse(0 0.075 182n 1n 1n 61.5n 187.5n)
 Rinp inpsrc inp 50
 Rinn innsrc inn 50
 
@@ -49,28 +54,14 @@ Xload vdd 0 outp outn loadxp loadxn loadoutp loadoutn loadcm vrefp vrefn l1 l1b 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(outp) v(outn) v(xdut.p2)
+save v(inp) v(inn) v(outp) v(outn) v(xdut.p2)
 set wr_singlescale
 set wr_vecnames
 
-* Each level runs two clock periods to settle and then exactly one ripple period, which the fit takes.
-* The 16th hold sample of that period falls at 1.07 us.
+* run two clock periods to settle and then exactly two ripple periods, which the fit takes
+* Two ripple periods give each level 10 or 11 holds spread over the ripple's phase.
 * The step stays at most 0.25 ns: at 0.5 ns two of ten tt mismatch samples stopped on a timestep too small.
-
-* hold mid-scale
-tran 0.1n 1.08u 0 0.25n
-wrdata stage_ripple_mid.txt v(outp) v(outn) v(xdut.p2)
-
-* hold the top of the full scale
-alterparam level=0.15
-reset
-tran 0.1n 1.08u 0 0.25n
-wrdata stage_ripple_top.txt v(outp) v(outn) v(xdut.p2)
-
-* hold the bottom of the full scale
-alterparam level=-0.15
-reset
-tran 0.1n 1.08u 0 0.25n
-wrdata stage_ripple_bottom.txt v(outp) v(outn) v(xdut.p2)
+tran 0.1n 2.08u 0 0.25n
+wrdata stage_ripple.txt v(inp) v(inn) v(outp) v(outn) v(xdut.p2)
 .endc
 .end

@@ -14,7 +14,8 @@ and their figures come from the same command after the repairs that they
 describe; the figures of rows R3 are from before those repairs. Rows M2 to M4
 are the findings of the review of the residue mode's plan that the residue
 mode answers, and their figures come from the sign-off run of the stage with
-that mode built.
+that mode built. Rows R7.2 to R7.5 are the findings of the review of the built
+residue mode, and their figures come from the sign-off run named in each row.
 
 .. list-table::
    :header-rows: 1
@@ -376,3 +377,80 @@ that mode built.
        residue_transfer prints the error step across each threshold (row
        residue_step, at most 2.34 mV) and the output common mode of each
        code.
+   * - R7.2
+     - residue_transfer placed its levels within 0.1 mV of thresholds found
+       by a search that read the first hold after an operating point, but
+       the running stage's thresholds lie elsewhere. At tt all four of those
+       levels decided D = 0 with their ready nodes 0.53 ns before p2, and at
+       ss_hot the running thresholds lay more than 1 mV away, so no late
+       decision ever ran in the stage and the residue step compared levels
+       14 mV apart.
+     - serious
+     - residue_transfer runs its staircase and both threshold searches in one
+       transient. It stops in mid-hold, sets the next sample's level and
+       resumes, so each trial follows the one before it in the running stage
+       and costs one period. Each threshold is halved twelve times from
+       +-5 mV around its ideal value to a bracket of 2.4 uV. The measurement
+       fails unless the holds closest below and above each threshold lie
+       within 10 uV of it and decide different codes, and unless at least
+       one hold within 0.5 mV of each threshold decides within 0.3 ns of p2
+       or after it. Each late hold's residue is judged by residue_error.
+       Holding two periods at 0 V before every trial moved the threshold
+       found at tt by 24 uV, so the trials follow each other directly
+       (``doc/failures/residue-step-straddle.md``).
+     - residue_transfer at every corner: rows residue_error, residue_step
+       and code_errors, with late_holds_high and late_holds_low printed
+       (RESULT_R72).
+   * - R7.3
+     - decision_slack was measured in subadc_thresholds, whose clock
+       generator drives fixed capacitors rather than the stage's gates. In
+       the stage at tt p1e falling to p2 rising is 1.22 ns against 1.38 ns
+       in the clock table, and the slack at about 2 mV of overdrive was
+       0.53 ns against 0.61 ns reported at 1 mV.
+     - serious
+     - residue_transfer ends each search with a hold 1 mV outside the
+       running threshold and prints decision_slack_ns, the time from its
+       ready node at 50 % to p2 rising, and the clock intervals of the stage
+       itself. Row decision_slack (at least 0.3 ns) judges that figure. The
+       clock table of ``doc/design_notes.rst`` is now measured in the stage.
+       subadc_thresholds no longer times decisions at 1 mV.
+     - residue_transfer at every corner, row decision_slack (RESULT_R73).
+   * - R7.4
+     - code_errors skipped every input within 40 mV of a threshold, so it
+       never judged a D = 0 code. residue_range was the peak residue of the
+       sine, set by the sample nearest its peak, and could not see a wrong
+       decision until the threshold error passed 37.5 mV. The sampling skew
+       between the comparators and the capacitors was measured nowhere.
+     - serious
+     - code_errors judges every hold more than 15 mV from both thresholds
+       against the ideal code, with D = 0 levels at 0 and +-20 mV and outer
+       levels at +-55 mV. residue_sine walks a full-scale sine 1/3600 of the
+       clock below 8 MHz through both thresholds at 7.3 mV/ns, 0.5 mV
+       between the samples at one threshold, takes each input on the pins
+       where p1e falls, and prints the dynamic thresholds. Row
+       dynamic_threshold_error (at most 13 mV) judges them, and row
+       held_threshold_error (at most 13 mV) judges the same decisions
+       against the input that the held residue implies, which adds the lag
+       of the sampling capacitors behind the pins. residue_range is now the
+       largest excess of a residue over its ideal value as a share of what
+       the ideal leaves to Vref, which reaches 100 % exactly where a wrong
+       decision or an error takes a residue to Vref.
+     - residue_transfer and residue_sine at every corner: rows code_errors,
+       dynamic_threshold_error, held_threshold_error and residue_range
+       (RESULT_R74).
+   * - R7.5
+     - The range and redundancy claims left out the stage's own output
+       offset. A residue at full scale is Vref plus the offset, and at a
+       threshold the threshold error that the redundancy tolerates is
+       37.5 mV less half the offset.
+     - serious
+     - the redundancy is split into comparator mismatch (15 mV), the stage's
+       offset (9 mV at the input, 18 mV at the output) and 13 mV for the
+       rest (threshold error without mismatch, sampling skew, common mode,
+       kickback). stage_transfer prints offset_mv, the intercept of its gain
+       fit, and row output_offset holds it to 18 mV over the ten mismatch
+       samples a corner that gain_error runs. ``make converter`` also runs
+       with the offset of the worst sample and the thresholds at the edges
+       of what it leaves of the redundancy.
+     - stage_transfer with ten mismatch samples a corner, row output_offset;
+       ``make converter`` (RESULT_R75).

@@ -440,19 +440,35 @@ def test_step_wrong_direction_fails(tmp_path):
 
 # Supply ripple
 
-def ripple_case(folder, amplitudes, stop=1.08e-6, start_up=0.0):
-    """One wave file a level, each with its own output ripple amplitude.
+RIPPLE_ORDER = ["mid", "top", "bottom"]
 
-    start_up adds a ramp of that many volts that dies out 100 ns into the run.
+
+def ripple_level(time):
+    """Index into RIPPLE_ORDER of the level on the pins: mid-scale, then the levels in turn from 119.5 ns."""
+    turn = np.floor((np.asarray(time) - 119.5e-9) / PERIOD).astype(int) + 1
+    return np.where(np.asarray(time) < 119.5e-9, 0, np.mod(turn, 3))
+
+
+def ripple_case(folder, amplitudes, stop=2.08e-6, start_up=0.0, stray=0.0):
+    """One wave file whose input levels take turns, each level's holds with their own ripple amplitude.
+
+    start_up adds a ramp of that many volts that dies out 100 ns into the run, and stray moves the
+    top level's input by that many volts.
     """
     time = np.arange(0, stop, 0.25e-9)
     phase = hold_phase(time)
-    for name, amplitude in amplitudes.items():
-        def ripple(t):
-            return amplitude * np.sin(2 * math.pi * 1e6 * t) + start_up * np.clip(1 - t / 100e-9, 0, 1)
-        output = held_output(time, phase, ripple, 1.0)
-        write_table(os.path.join(folder, f"stage_ripple_{name}.txt"), ["time", "v(outp)", "v(outn)", "v(xdut.p2)"],
-                    [time, 0.7 + output / 2, 0.7 - output / 2, phase])
+    values = np.array([stage_ripple.LEVELS[name] for name in RIPPLE_ORDER]) + np.array([0.0, stray, 0.0])
+    difference = values[ripple_level(time)]
+    output = np.zeros_like(time)
+    for rise in waves.crossings(time, phase, 0.6, rising=True):
+        sample = rise - 3e-9
+        index = int(ripple_level(sample))
+        inside = (time >= rise) & (phase > 0.6)
+        ripple = amplitudes[RIPPLE_ORDER[index]] * math.sin(2 * math.pi * 1e6 * sample)
+        output[inside] = 2 * values[index] + ripple + start_up * max(0.0, 1 - sample / 100e-9)
+    write_table(os.path.join(folder, stage_ripple.WAVE),
+                ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(xdut.p2)"],
+                [time, 0.6 + difference / 2, 0.6 - difference / 2, 0.7 + output / 2, 0.7 - output / 2, phase])
 
 
 def test_ripple_known_amplitude(tmp_path):
@@ -484,27 +500,29 @@ def test_ripple_start_up_is_left_out(tmp_path):
     ripple_case(tmp_path, {"mid": 200e-6, "top": 200e-6, "bottom": 200e-6}, start_up=0.05)
     result = stage_ripple.figures(str(tmp_path))
     assert result["ripple_top_input_uv"] == pytest.approx(100, rel=1e-3)
-    assert result["ripple_top_samples"] == 16
+    assert [result[f"ripple_{name}_samples"] for name in RIPPLE_ORDER] == [11, 11, 10]
 
 
 def test_ripple_short_record_fails(tmp_path):
-    print("ripple: a record that stops 30 ns short of one ripple period after the warm-up")
-    ripple_case(tmp_path, {"mid": 200e-6, "top": 200e-6, "bottom": 200e-6}, stop=1.04e-6)
-    with pytest.raises(waves.MeasureError, match="15 hold samples"):
+    print("ripple: a record that stops 30 ns short of two ripple periods after the warm-up")
+    ripple_case(tmp_path, {"mid": 200e-6, "top": 200e-6, "bottom": 200e-6}, stop=2.04e-6)
+    with pytest.raises(waves.MeasureError, match="31 hold samples"):
         stage_ripple.figures(str(tmp_path))
 
 
-def test_ripple_missing_level_fails(tmp_path):
-    print("ripple: the bottom level was not written")
-    ripple_case(tmp_path, {"mid": 200e-6, "top": 200e-6})
+def test_ripple_stray_level_fails(tmp_path):
+    print("ripple: the top level sits 5 mV off its place")
+    ripple_case(tmp_path, {"mid": 200e-6, "top": 200e-6, "bottom": 200e-6}, stray=5e-3)
+    with pytest.raises(waves.MeasureError, match="at no level"):
+        stage_ripple.figures(str(tmp_path))
+
+
+def test_ripple_missing_or_garbled_file_fails(tmp_path):
+    print("ripple: no wave file, then one cut off mid-row")
     with pytest.raises(waves.MeasureError):
         stage_ripple.figures(str(tmp_path))
-
-
-def test_ripple_garbled_level_fails(tmp_path):
-    print("ripple: the top level is cut off mid-row")
     ripple_case(tmp_path, {"mid": 200e-6, "top": 200e-6, "bottom": 200e-6})
-    path = tmp_path / "stage_ripple_top.txt"
+    path = tmp_path / stage_ripple.WAVE
     lines = path.read_text().splitlines()
     lines[500] = lines[500].rsplit(" ", 1)[0]
     path.write_text("\n".join(lines) + "\n")
