@@ -9,8 +9,6 @@ BLOCK ?= ota_core
 BENCH ?= stage_transfer
 CORNER ?= tt
 RUNS ?= build/signoff/incline_hold/spec
-# Output offset of the worst mismatch sample in mV, the largest stage_transfer intercept (ff_hot, CI run of 6d23cf0)
-OFFSET_MV ?= 11.0
 STEP_WAVES := $(foreach corner,$(CORNERS),$(RUNS)/stage_step/$(corner)/stage_step.txt)
 LOOP_WAVES := $(RUNS)/loop_dm/tt/loop_dm.txt $(RUNS)/loop_cm/tt/loop_cm_hold.txt $(RUNS)/loop_cm/tt/loop_cm_sample.txt
 need_waves = for file in $(1); do test -f $$file || { echo "$@: no $$file, run signoff run $(CONFIG) first" >&2; exit 1; }; done
@@ -78,7 +76,7 @@ budget: requirements
 # Run the model's 7-bit converter with this stage's residue mode, from the last sign-off run
 # numpy stays on one thread, because its threads slow the settling integration several times over.
 converter: requirements
-	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m model.converter --runs $(RUNS) --offset-mv $(OFFSET_MV)
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m model.converter --runs $(RUNS) $(if $(OFFSET_MV),--offset-mv $(OFFSET_MV))
 
 # Count the core-minutes of each bench in the last sign-off run
 core-minutes:

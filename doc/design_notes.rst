@@ -358,39 +358,50 @@ Clock generator timing
 The clock generator makes its non-overlap times and the p1e lead from two
 long-channel delay stages in each phase, so they follow the process and the
 temperature. The plan asks for 0.5 to 1.5 ns of non-overlap each way and a
-p1e lead on p1 of 0.3 to 1 ns at every corner. The clock generator testbench
-(``scripts/run_block.sh clockgen CORNER``) drives clk at 16 MHz through 50 Ohm,
-loads p1, p1b, p2 and p2b with 150 fF and p1e and p1eb with 60 fF, and
-measures at the 50% crossings over the last two of four periods. The table
-gives the worse of the two periods.
+p1e lead on p1 of 0.3 to 1 ns at every corner. The table is measured in the
+stage itself, with its own switches, sub-converter and wiring on the phases:
+residue_transfer prints each interval at the 50 % crossings, the shortest over
+the periods after its warm-up, in the residue mode, where the comparators'
+clock gate loads p1e too.
 
-.. list-table:: Clock generator timing in ns
+.. list-table:: Clock generator timing in the stage, in ns
    :header-rows: 1
 
    * - Corner
+     - p1e falling to p1 falling
      - p1 falling to p2 rising
      - p2 falling to p1 rising
-     - p1e lead on p1
+     - p1e falling to p2 rising
    * - tt
-     - 0.833
-     - 0.933
-     - 0.549
+     - 0.493
+     - 0.728
+     - 0.828
+     - 1.221
    * - ss_cold
-     - 1.067
-     - 1.185
-     - 0.618
+     - 0.554
+     - 0.911
+     - 1.027
+     - 1.466
    * - ss_hot
-     - 1.172
-     - 1.305
-     - 0.745
+     - 0.671
+     - 1.025
+     - 1.157
+     - 1.696
    * - ff_hot
-     - 0.712
-     - 0.804
-     - 0.535
+     - 0.469
+     - 0.646
+     - 0.741
+     - 1.115
 
-Every figure is inside the plan's range. The shortest non-overlap, 0.71 ns,
-and the shortest lead, 0.54 ns, are both at ff_hot, which leaves 0.24 ns above
-the 0.3 ns floor of the lead.
+Every figure is inside the plan's range. The shortest non-overlap, 0.65 ns,
+and the shortest lead, 0.47 ns, are both at ff_hot. The last column is the
+time that the sub-converter has between its latch and the reference
+switches. The clock generator's own testbench
+(``scripts/run_block.sh clockgen CORNER``) loads p1, p1b, p2 and p2b with
+150 fF and p1e and p1eb with 60 fF, which is lighter than the stage, and gave
+0.06 to 0.16 ns more non-overlap and 0.06 to 0.07 ns more lead than the
+table. The figures are from ``signoff sim signoff/incline_hold.toml
+residue_transfer --corner C --samples 0`` on the bench as committed.
 
 Residue mode
 ------------
@@ -434,8 +445,8 @@ resistance (1 means the kit's poly resistors make their thermal noise), the
 longest time from p1e falling to a ready node at 50 % over six levels (+100,
 +60, 0, -20, -60 and -100 mV, at least 17.5 mV from a threshold), the
 slowest enable edge, and the shortest gap between one enable falling and
-another rising. The decision at 1 mV of overdrive is judged by
-subadc_thresholds below.
+another rising. The decision at 1 mV of overdrive is judged inside the stage
+by residue_transfer below.
 
 .. list-table:: Sub-converter block figures
    :header-rows: 1
@@ -480,15 +491,162 @@ Every figure is inside its target: at most 17.6 uA from vdd against 20 uA,
 and at most 3.4 uA from the references against 4 uA. No code was wrong and
 no two enables were on at once in any of these runs.
 
-The residue-mode figures of the CI run of commit 6d23cf0 (``.ci/run`` in a
-clean clone): residue_transfer gave a residue error of 0.25 to 0.43 mV and an
-error step of 0.23 to 0.43 mV across the thresholds over the four corners, no
-code error, and 0.364 mA from vdd at tt with the sub-converter running;
-residue_sine gave a largest residue of 99.58 to 99.67 % of Vref
-(``doc/failures/residue-range-peak.md`` for the sine's phase);
-subadc_thresholds gave a threshold error of 1.25 to 2.75 mV without mismatch
-and at most 12.0 mV over ten mismatch samples a corner (ss_hot sample 2), a
-common-mode move of at most 2.75 mV, and a decision slack of 0.51 to 0.82 ns.
+residue_transfer runs the stage in the residue mode over fifteen levels
+from -150 to +150 mV, each more than 15 mV from both thresholds (D = 0 at 0
+and +-20 mV, the outer codes from +-55 mV), and then finds both thresholds in
+the running stage. One transient carries the staircase and the searches: the
+deck stops it in mid-hold, sets the level of the next sample and resumes, so
+every trial follows the one before it and costs one clock period. Each
+threshold is halved twelve times from +-5 mV around its ideal value to a
+bracket of 2.4 uV, and the search ends with one hold 1 mV outside it. Near
+the threshold the decisions come late: at tt a hold decides within 0.3 ns of
+p2 only within about 50 uV of it, and at ff_hot even 0.2 mV decided only
+0.19 ns before p2. The measurement fails unless the two holds closest to each
+threshold lie within 10 uV of it and decide different codes, and unless at
+least one hold within 0.5 mV of it decides within 0.3 ns of p2 or after it,
+so a late decision is run and judged at every corner. Holding two periods at
+0 V before every trial moved the threshold found at tt by 24 uV and the slack
+by 0.002 ns, against three times the run time, so the trials follow each
+other directly.
+
+.. list-table:: residue_transfer in the stage, without mismatch
+   :header-rows: 1
+
+   * - Corner
+     - Thresholds (mV)
+     - Residue error (mV)
+     - Error step (mV)
+     - Decision slack at 1 mV (ns)
+     - Late holds, high and low
+   * - tt
+     - +37.604, -37.604
+     - 0.306
+     - 0.288
+     - 0.528
+     - 8, 8
+   * - ss_cold
+     - +37.916, -37.916
+     - 0.252
+     - 0.237
+     - 0.465
+     - 8, 8
+   * - ss_hot
+     - +37.916, -37.916
+     - 0.302
+     - 0.303
+     - 0.711
+     - 7, 7
+   * - ff_hot
+     - +36.981, -36.979
+     - 0.439
+     - 0.436
+     - 0.477
+     - 9, 9
+
+No code was wrong at any corner. Every late hold held its residue within the
+row's 2.34 mV (the worst is the residue error of its corner). The decision
+slack is at least 0.465 ns (ss_cold) against the 0.3 ns of row
+decision_slack. At tt subadc_thresholds, on the sub-converter alone,
+brackets the high threshold between 37.50 and 38.25 mV at 0.60 V of input
+common mode, around the 37.60 mV found here. The figures are from ``signoff sim
+signoff/incline_hold.toml residue_transfer --corner C --samples 0`` on the
+bench as committed.
+
+residue_sine drives a full-scale sine 1/3600 of the clock below 8 MHz
+(7.9956 MHz). Its samples alternate in sign, and their magnitude walks 0.5 mV
+between two samples at one threshold while the input moves at 7.3 mV/ns, so
+the record crosses both thresholds at close to the full slope of a
+full-scale 8 MHz input. Each input is read on the pins where p1e falls. The
+bench prints, for each threshold, the largest input that decided inward and
+the smallest that decided outward (the dynamic thresholds), the same
+measured against the input that the held residue implies, and the lag of the
+sampling capacitors behind the pins that the difference shows.
+
+.. list-table:: residue_sine, without mismatch
+   :header-rows: 1
+
+   * - Corner
+     - Dynamic thresholds on the pins (mV)
+     - Dynamic threshold error (mV)
+     - Held threshold error (mV)
+     - Sampling lag (ns)
+     - Residue range (%)
+   * - tt
+     - 36.1 to 36.6, -36.4 to -36.9
+     - 0.87
+     - 5.32
+     - 0.62
+     - 16.1
+   * - ss_cold
+     - 35.8 to 36.3, -36.1 to -36.6
+     - 1.17
+     - 10.24
+     - 1.25
+     - 29.5
+   * - ss_hot
+     - 35.8 to 36.3, -36.1 to -36.6
+     - 1.18
+     - 9.96
+     - 1.21
+     - 28.8
+   * - ff_hot
+     - 36.0 to 36.5, -35.7 to -36.2
+     - 1.26
+     - 3.65
+     - 0.34
+     - 12.7
+
+On the pins every comparator decides about 1 mV inside its threshold. The
+held view adds the sampling skew: the Cs bottom plates lag the pins by 0.34
+to 1.25 ns through their switches, so at 7.3 mV/ns the charge that the hold
+keeps is up to 9 mV behind the input that the comparators saw. Each
+threshold is seen only with the input moving away from zero, where that lag
+and the comparators' inward error add, so the record sees the worse
+direction. Row dynamic_threshold_error holds the view on the pins and row
+held_threshold_error the held view, each at most 13 mV. residue_range is the
+largest excess of a residue's magnitude over that of its ideal value
+2 vin - D Vref (ideal code), as a share of what the ideal leaves to Vref. A
+wrong or late decision, or any error that takes a residue out to Vref, shows
+there as 100 %, while the old figure, the largest residue, was set by the
+sample nearest the sine's peak. The figures are from ``signoff sim
+signoff/incline_hold.toml residue_sine --corner C --samples 0`` on the bench
+as committed.
+
+Redundancy budget
+~~~~~~~~~~~~~~~~~
+
+A decision error e at a threshold leaves a residue of Vref/2 + 2e, and the
+stage's output offset Vos adds to every residue, so the residue stays within
++-Vref while e + Vos/2 is under 37.5 mV. The redundancy is shared out as
+below, each share with the row that holds it.
+
+.. list-table:: Shares of the 37.5 mV redundancy, at the input
+   :header-rows: 1
+
+   * - Share
+     - Budget (mV)
+     - Row
+     - Worst figure (mV)
+   * - comparator mismatch
+     - 15
+     - threshold_error, ten samples a corner
+     - 12.0 (ss_hot sample 2)
+   * - stage offset
+     - 9 (18 at the output)
+     - output_offset, ten samples a corner
+     - 5.5 (11.0 at the output, ff_hot)
+   * - nominal threshold, sampling skew, common mode, kickback
+     - 13
+     - held_threshold_error
+     - 10.24 (ss_cold)
+   * - sum
+     - 37
+     -
+     - 27.7
+
+The threshold_error and offset figures are from the CI run of commit
+6d23cf0, whose sub-converter search and stage are the ones here; the held
+threshold error is from the residue_sine runs above.
 
 subadc_thresholds drives the sub-converter alone through the same 50 Ohm as
 the stage benches, but loads its pins as the stage does: 300 fF on each input
@@ -531,6 +689,56 @@ run would have taken about 118 minutes, against the 120 that CI allows. The
 change was taken out again; its runs and
 what it cost in phase margin, noise and model agreement are in
 ``doc/failures/residue-offset-mismatch.md``.
+
+CI time
+-------
+
+Nearly all of a CI run is the stage's signoff run, and about 89 % of that is
+device evaluation in ngspice, so its time follows the simulated time of each
+run and the number of devices. ``make core-minutes`` (``scripts/core_minutes.py``)
+adds up the core-minutes of each bench from the run folders of the last
+signoff run: each run counts from its command file to the last file written
+in its folder. The table compares the CI run of commit 87abb4d, as measured
+for the review of the residue mode (its spec checks took 6284 s on 8 cores,
+the first 40 minutes beside other runs), with the CI run of this design.
+
+.. list-table:: Core-minutes of the stage's spec checks by bench
+   :header-rows: 1
+
+   * - Bench
+     - Runs before
+     - Before
+     - Runs after
+     - After
+CI_TABLE_ROWS
+
+The changes that bought the time, each without a row, corner or mismatch
+sample less:
+
+* stage_transfer runs its staircase once. memory_pct, which needs the
+  staircase twice with the next stage's residues inverted, comes from a bench
+  of its own, stage_memory, at the four corners without mismatch (row
+  residue_memory). The rows that took the worse of the two staircases moved
+  by at most memory_pct, under 1.5 uV.
+* stage_ripple runs its three input levels in turns in one transient of two
+  ripple periods (2.08 us), instead of three transients of one ripple period
+  each (3.24 us in all). Each level's ripple is fitted from its own 10 or 11
+  holds, spread over the ripple's phase, instead of 16. Over the ten tt
+  mismatch samples the worst level moved by at most 0.45 dB, and the worst
+  sample by 0.02 dB (52.72 against 52.7 dB in the CI run of 6d23cf0); the
+  three samples run both ways gave 57.08, 60.75 and 72.05 dB against 57.05,
+  60.69 and 71.60 dB (``signoff sim ... stage_ripple --corner tt --samples 10``).
+* subadc_thresholds no longer times decisions at 1 mV, since row
+  decision_slack is now judged in the stage, and model_agreement takes its
+  thresholds from residue_transfer instead of running subadc_thresholds, and
+  only the first step of stage_step.
+
+What was tried and left out: clocking the next-stage load from the stage's
+own phases saved about a sixth of every stage bench, but moved what rows see
+(``doc/failures/load-phases-operating-point.md``), and trtol = 20 saved 5 %
+of stage_transfer but moved its hold error from 0.0244 to 0.0219 %.
+residue_transfer and residue_sine are longer than before, because they now
+search the running thresholds and walk the sine through both thresholds.
 
 Crossings of process, supply and temperature
 --------------------------------------------

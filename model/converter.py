@@ -166,11 +166,16 @@ def worst_line(offset, results):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default=records.RUNS, help="spec folder of a signoff run")
-    parser.add_argument("--offset-mv", type=float, required=True,
-                        help="the stage's output offset of the worst mismatch sample, mV")
+    parser.add_argument("--offset-mv", type=float,
+                        help="the stage's output offset, mV; by default the largest that stage_transfer printed in "
+                             "the run, over its mismatch samples")
     arguments = parser.parse_args()
-    offset = 1e-3 * arguments.offset_mv
     try:
+        if arguments.offset_mv is None:
+            offset, where = records.worst_offset(arguments.runs)
+            print(f"converter: output offset {1e3 * offset:+.2f} mV, the largest of stage_transfer ({where})")
+        else:
+            offset = 1e-3 * arguments.offset_mv
         print(f"converter: this stage in residue mode, an ideal {BACK_END_BITS}-bit back end over +-Vref, "
               f"output code 32 (D + 1) + b")
         print(f"converter: SNDR from a coherent full-scale sine of {RECORD} samples at bin {TONE_BIN} with the "

@@ -37,6 +37,19 @@ def supply_coupling(runs, corner):
     return 1e-6 * worst / RIPPLE_PEAK, where
 
 
+def worst_offset(runs):
+    """Output offset in V of largest magnitude over the stage_transfer runs of every corner, and its run."""
+    worst, where = None, None
+    for corner in CORNERS:
+        for folder in corner_runs(runs, "stage_transfer", corner):
+            value = parameters.read_printed(os.path.join(folder, "post.log"), ["offset_signed_mv"])["offset_signed_mv"]
+            if worst is None or abs(value) > abs(worst):
+                worst, where = value, os.path.basename(folder)
+    if where is None:
+        raise ModelError(f"{runs}: no stage_transfer runs; run signoff run signoff/incline_hold.toml first")
+    return 1e-3 * worst, where
+
+
 def amplifier_noise(runs, corner):
     """Input-referred noise of the hold phase from stage_noise at the corner, V rms."""
     path = os.path.join(runs, "stage_noise", corner, "post.log")

@@ -7,7 +7,7 @@ import shutil
 import numpy as np
 import pytest
 
-from model import converter, parameters, stage
+from model import converter, parameters, records, stage
 from test_model import corner
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "converter_runs")
@@ -270,14 +270,54 @@ def test_main_prints_every_corner_and_edge(tmp_path, capsys, monkeypatch):
     assert lines[-1].endswith("missing codes 0, codes lost at full scale 2")
 
 
-@pytest.mark.parametrize("arguments", [[], ["--offset-mv", "eleven"]])
-def test_main_without_an_offset_fails(capsys, monkeypatch, arguments):
-    print(f"main: offset arguments {arguments}")
-    monkeypatch.setattr("sys.argv", ["converter", "--runs", CASES] + arguments)
+def test_main_with_an_unreadable_offset_fails(capsys, monkeypatch):
+    print("main: an offset argument that is not a number")
+    monkeypatch.setattr("sys.argv", ["converter", "--runs", CASES, "--offset-mv", "eleven"])
     with pytest.raises(SystemExit) as stop:
         converter.main()
     assert stop.value.code == 2
     assert "--offset-mv" in capsys.readouterr().err
+
+
+def write_offsets(runs, offsets):
+    """stage_transfer run folders that print the given signed output offsets in mV."""
+    for name, value in offsets.items():
+        folder = os.path.join(runs, "stage_transfer", name)
+        os.makedirs(folder)
+        with open(os.path.join(folder, "post.log"), "w") as handle:
+            handle.write(f"offset_mv = {abs(value)}\noffset_signed_mv = {value}\n")
+
+
+@pytest.mark.parametrize("offsets, expected", [({"tt": 0.1, "tt_sample_2": -9.0, "ff_hot_sample_6": 11.0}, 0.011),
+                                               ({"tt": 0.1, "ss_hot_sample_1": -11.0, "ff_hot": 9.0}, -0.011)])
+def test_worst_offset_of_the_run(tmp_path, offsets, expected):
+    print(f"records: the output offset of largest magnitude among {offsets}")
+    runs = copy_cases(tmp_path)
+    write_offsets(runs, offsets)
+    offset, where = records.worst_offset(runs)
+    assert offset == pytest.approx(expected)
+    assert where in offsets and abs(offsets[where]) == 11.0
+
+
+def test_main_takes_the_offset_from_the_run(tmp_path, capsys, monkeypatch):
+    print("main: no offset argument, the run's stage_transfer samples give -11 mV")
+    short_runs(monkeypatch)
+    runs = copy_cases(tmp_path)
+    write_offsets(runs, {"tt": 0.1, "ss_cold_sample_4": -11.0})
+    monkeypatch.setattr("sys.argv", ["converter", "--runs", runs])
+    converter.main()
+    lines = capsys.readouterr().out.splitlines()
+    assert "converter: output offset -11.00 mV, the largest of stage_transfer (ss_cold_sample_4)" in lines
+    assert lines[-1].startswith("converter: output offset -11.0 mV")
+
+
+def test_main_without_offset_or_runs_fails(capsys, monkeypatch):
+    print("main: no offset argument and no stage_transfer runs in the test cases")
+    monkeypatch.setattr("sys.argv", ["converter", "--runs", CASES])
+    with pytest.raises(SystemExit) as stop:
+        converter.main()
+    assert stop.value.code == 1
+    assert "no stage_transfer runs" in capsys.readouterr().err
 
 
 def test_main_with_an_offset_beyond_vref_fails(capsys, monkeypatch):

@@ -111,11 +111,11 @@ The plot shows the differential output over the full-scale staircase at tt with 
 
 ![Residue transfer at tt](doc/plots/residue_transfer_tt.png)
 
-The residue plot shows the hold samples of residue_transfer at tt against the input, coloured by the code that dhi and dlo gave, over the ideal sawtooth. The four samples beside the thresholds sit within 0.1 mV of the thresholds that the bench's own search found (+35.7 and -35.8 mV), and decided either code. It was made by `make plot-residue` (`signoff sim signoff/incline_hold.toml residue_transfer --corner tt --samples 0`).
+The residue plot shows the hold samples of residue_transfer at tt against the input, coloured by the code that dhi and dlo gave, over the ideal sawtooth. Beside the fifteen staircase levels, each more than 15 mV from both thresholds, the bench finds each threshold in the running stage by halving it in one transient to a bracket of 2.4 uV (+37.604 and -37.604 mV at tt), and the clusters at the thresholds are those trials. The holds closest to each threshold decide different codes, and at least one hold beside each decides within 0.3 ns of p2 or after it, so a late decision is run and judged at every corner. The plot was made by `scripts/plot_residue.py` from `signoff sim signoff/incline_hold.toml residue_transfer --corner tt --samples 0` (`make plot-residue` runs both).
 
 ## Model
 
-A Python model of the stage (`model/`) gives the settled hold output from the finite gain of the OTA across its swing, two-pole settling with slewing, the output common mode that is still recovering at the hold instant, the top-plate offset, capacitor mismatch, kT/C and each corner's own supply coupling. In the residue mode it decides the code from two thresholds, takes D Vref Cs / Cf off the charge, and takes the output common mode of each code. The bench model_agreement fits its parameters at each corner from the OTA, capacitance, loop and common-mode runs on the extracted core and the thresholds that subadc_thresholds finds, compares it with the stage's staircase and step transients in the gain-of-two mode (the locked row), and prints its comparison with the residue staircase beside them (at most 0.065 % of full scale at ff_hot, no code decided differently). It explains most of the transistors' hold error at tt and ss_hot, but not at ss_cold and ff_hot, and it settles faster than the transistors (`doc/failures/model-unexplained-corners.md`, `doc/failures/model-settling-tail.md`). The datasheet, `doc/datasheet.md`, gives its parameters, the error budget, the coherent spectra with supply ripple (`make spectra`), the integral nonlinearity (`make linearity`) and the 7-bit converter that the stage feeds (`make converter`).
+A Python model of the stage (`model/`) gives the settled hold output from the finite gain of the OTA across its swing, two-pole settling with slewing, the output common mode that is still recovering at the hold instant, the top-plate offset, capacitor mismatch, kT/C and each corner's own supply coupling. In the residue mode it decides the code from two thresholds, takes D Vref Cs / Cf off the charge, and takes the output common mode of each code. The bench model_agreement fits its parameters at each corner from the OTA, capacitance, loop and common-mode runs on the extracted core and the thresholds that residue_transfer finds in the running stage, compares it with the stage's staircase and step transients in the gain-of-two mode (the locked row), and prints its comparison with the residue staircase beside them (MODEL_RESIDUE). Its reference is the nominal 0.15 V, so it leaves out the drop that the ladder's 2.3 uA makes across the two 50 Ohm reference feeds (about 0.23 mV at tt), which the transistors' residue error includes. It explains most of the transistors' hold error at tt and ss_hot, but not at ss_cold and ff_hot, and it settles faster than the transistors (`doc/failures/model-unexplained-corners.md`, `doc/failures/model-settling-tail.md`). The datasheet, `doc/datasheet.md`, gives its parameters, the error budget, the coherent spectra with supply ripple (`make spectra`), the integral nonlinearity (`make linearity`) and the 7-bit converter that the stage feeds (`make converter`).
 
 ## Commands
 
@@ -145,6 +145,7 @@ make plot
 | `make spectra` | runs the model's coherent spectra with supply ripple from the last sign-off run and writes `doc/plots/output_spectrum_tt.png` |
 | `make linearity` | runs the model's integral nonlinearity from the last sign-off run |
 | `make budget` | prints the model's parameters and error budget from the last sign-off run |
+| `make core-minutes` | counts the core-minutes of each bench in the last sign-off run, from its run folders |
 | `make plot-step`, `make plot-loops` | plot the step settling and the loop gains of the last sign-off run |
 | `make signoff` | runs the whole sign-off of the stage |
 
