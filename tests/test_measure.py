@@ -21,6 +21,13 @@ def write_table(path, columns, data):
             handle.write(" ".join(f"{value:.9g}" for value in row) + "\n")
 
 
+def cut_row(path, index):
+    """Cut the last column off one row of a wave file, as a run that stopped mid-write leaves it."""
+    lines = path.read_text().splitlines()
+    lines[index] = lines[index].rsplit(" ", 1)[0]
+    path.write_text("\n".join(lines) + "\n")
+
+
 def hold_phase(time, first_rise=42e-9, length=30e-9, high=1.2):
     """A hold phase that rises every period at first_rise and stays high for length."""
     offset = np.mod(time - first_rise, PERIOD)
@@ -522,10 +529,7 @@ def test_ripple_missing_or_garbled_file_fails(tmp_path):
     with pytest.raises(waves.MeasureError):
         stage_ripple.figures(str(tmp_path))
     ripple_case(tmp_path, {"mid": 200e-6, "top": 200e-6, "bottom": 200e-6})
-    path = tmp_path / stage_ripple.WAVE
-    lines = path.read_text().splitlines()
-    lines[500] = lines[500].rsplit(" ", 1)[0]
-    path.write_text("\n".join(lines) + "\n")
+    cut_row(tmp_path / stage_ripple.WAVE, 500)
     with pytest.raises(waves.MeasureError):
         stage_ripple.figures(str(tmp_path))
 

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from measure import residue_sine, residue_transfer, waves
+from test_measure import cut_row
 
 PERIOD = 62.5e-9
 STEP = 0.1e-9
@@ -419,10 +420,7 @@ def test_transfer_missing_column_fails(tmp_path, column):
 def test_transfer_garbled_row_fails(tmp_path):
     print("residue transfer: a row cut off mid-row")
     transfer_case(tmp_path)
-    path = tmp_path / residue_transfer.WAVE
-    lines = path.read_text().splitlines()
-    lines[800] = lines[800].rsplit(" ", 1)[0]
-    path.write_text("\n".join(lines) + "\n")
+    cut_row(tmp_path / residue_transfer.WAVE, 800)
     with pytest.raises(waves.MeasureError):
         residue_transfer.figures(str(tmp_path))
 
@@ -644,9 +642,6 @@ def test_sine_missing_file_and_column_fail(tmp_path):
 def test_sine_garbled_row_fails(tmp_path):
     print("residue sine: a row cut off mid-row")
     sine_case(tmp_path)
-    path = tmp_path / residue_sine.WAVE
-    lines = path.read_text().splitlines()
-    lines[900] = lines[900].rsplit(" ", 1)[0]
-    path.write_text("\n".join(lines) + "\n")
+    cut_row(tmp_path / residue_sine.WAVE, 900)
     with pytest.raises(waves.MeasureError):
         residue_sine.figures(str(tmp_path))
