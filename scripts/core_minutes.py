@@ -3,12 +3,14 @@
 import os
 import sys
 
-START = "run.log.cmd"
+# A deck bench writes run.log.cmd as it starts, a command bench command.log.cmd
+STARTS = ("run.log.cmd", "command.log.cmd")
 
 
 def run_seconds(folder):
     """Seconds from a run's command file to the last file written under its folder."""
-    start = os.path.getmtime(os.path.join(folder, START))
+    start = min(os.path.getmtime(os.path.join(folder, name)) for name in STARTS
+                if os.path.isfile(os.path.join(folder, name)))
     last = start
     for path, _, names in os.walk(folder):
         for name in names:
@@ -22,7 +24,7 @@ def bench_times(root):
         raise FileNotFoundError(f"{root}: no such folder")
     times = {}
     for path, _, names in os.walk(root):
-        if START not in names:
+        if not any(name in names for name in STARTS):
             continue
         parts = os.path.relpath(path, root).split(os.sep)
         if len(parts) < 2:
@@ -31,7 +33,7 @@ def bench_times(root):
         runs, minutes = times.get(key, (0, 0.0))
         times[key] = (runs + 1, minutes + run_seconds(path) / 60)
     if not times:
-        raise ValueError(f"{root}: no run folder holds {START}")
+        raise ValueError(f"{root}: no run folder holds {' or '.join(STARTS)}")
     return times
 
 

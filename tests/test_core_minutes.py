@@ -14,7 +14,7 @@ def make_run(root, relative, start, seconds):
     """A run folder whose command file is dated start and whose last file is dated start + seconds."""
     folder = os.path.join(root, *relative.split("/"))
     os.makedirs(folder, exist_ok=True)
-    for name, when in ((core_minutes.START, start), ("run.log", start + seconds / 2), ("post.log", start + seconds)):
+    for name, when in ((core_minutes.STARTS[0], start), ("run.log", start + seconds / 2), ("post.log", start + seconds)):
         path = os.path.join(folder, name)
         open(path, "w").close()
         os.utime(path, (when, when))
@@ -34,6 +34,7 @@ def test_runs_add_up_per_bench(tmp_path):
 def test_nested_runs_count_inside_their_command(tmp_path):
     print("a command bench whose own simulations sit in folders below it")
     folder = make_run(tmp_path, "spec/model_agreement/tt", 0, 120)
+    os.rename(os.path.join(folder, core_minutes.STARTS[0]), os.path.join(folder, core_minutes.STARTS[1]))
     inner = os.path.join(folder, "stage_step")
     os.makedirs(inner)
     late = os.path.join(inner, "run.log")

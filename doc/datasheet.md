@@ -2,7 +2,7 @@
 
 incline-hold is a fully differential switched-capacitor stage on IHP SG13G2 with two modes: a gain of two, and the residue mode of a 1.5-bit MDAC. You place it as the first residue stage of a 7-bit pipeline ADC. It samples a 0.3 V peak-to-peak differential input at 16 MS/s with bottom-plate sampling onto 150 fF cap_cmim capacitors and, in the following hold phase, drives twice that input onto the next stage's sampling capacitors at a 0.70 V output common mode. The amplifier is an NMOS-input folded-cascode OTA with regulated cascodes, and its output common mode is held by triode common-mode feedback: each output is sensed on an NMOS device in triode, the two sense devices together match a reference device of their combined width on vocm, and their common node steers both the input-pair tail and the two output sinks.
 
-In the residue mode (mdac at vdd) a 1.5-bit sub-converter resolves the sampled input vin into D = +1 above +37.5 mV, D = 0 between and D = -1 below -37.5 mV, the Cs bottom plates go to the references in hold for D = +-1, and the stage holds 2 vin - D Vref with Vref = 0.15 V, which stays within +-Vref for any threshold error up to 37.5 mV. Every row of the specification is judged in the gain-of-two mode.
+In the residue mode (mdac at vdd) a 1.5-bit sub-converter resolves the sampled input vin into D = +1 above +37.5 mV, D = 0 between and D = -1 below -37.5 mV, the Cs bottom plates go to the references in hold for D = +-1, and the stage holds 2 vin - D Vref with Vref = 0.15 V, which stays within +-Vref while a threshold error and half the stage's output offset add up to less than 37.5 mV. Every row of the specification is judged in the gain-of-two mode.
 
 Every hold sample is valid 28 ns after the hold phase begins. The figures below hold from 1.14 to 1.26 V and from 0 to 85 C.
 
@@ -137,7 +137,7 @@ In the residue mode the model decides each code from two thresholds, D = [vin > 
 
     vout = G vin - D Vref Cs / Cf + x(vout) / beta + dC dV / Cf.
 
-model_agreement fits the output common mode at the hold instant of each code from model_common, which holds the top and bottom of the full scale in the residue mode too (D = +1 and D = -1; D = 0 switches as the gain-of-two stage and takes its error), and takes the thresholds from its own run of subadc_thresholds at the corner (each the mean of its two search directions at 0.60 V input common mode). It then prints, beside the gain-of-two figures, residue_max_error_pct (the model against the transistors' residue staircase of residue_transfer, each hold taken with the transistors' own code), residue_ideal_error_pct (2 vin - D Vref against the transistors) and residue_code_mismatches (holds whose code the model decides differently). The locked row model_agreement stays on the gain-of-two mode. From the CI run of commit 6d23cf0:
+model_agreement fits the output common mode at the hold instant of each code from model_common, which holds the top and bottom of the full scale in the residue mode too (D = +1 and D = -1; D = 0 switches as the gain-of-two stage and takes its error), and takes the thresholds that residue_transfer finds in the running stage at the corner. It then prints, beside the gain-of-two figures, residue_max_error_pct (the model against the transistors' residue staircase of residue_transfer, each hold taken with the transistors' own code), residue_ideal_error_pct (2 vin - D Vref against the transistors) and residue_code_mismatches (holds whose code the model decides differently). The locked row model_agreement stays on the gain-of-two mode. From the CI run of commit 6d23cf0:
 
 | Corner | Thresholds (mV) | Common mode at 28 ns for D = -1, 0, +1 (mV) | residue_max_error_pct (model against transistors) | residue_ideal_error_pct (2 vin - D Vref against transistors) | code mismatches |
 |---|---|---|---|---|---|
