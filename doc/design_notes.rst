@@ -662,8 +662,11 @@ Row residue_error is judged without mismatch. Under mismatch the residue
 carries the stage's output offset, which is common to every code: the
 intercept of the gain-of-two staircase of each stage_transfer mismatch sample
 in the same CI run lies between -10.5 and +8.5 mV at tt (sigma 6.0 mV over
-ten samples) and reaches 11.0 mV at ff_hot. No specification row bounds it:
-function is judged without mismatch, and gain_error fits a slope. The OTA
+ten samples) and reaches 11.0 mV at ff_hot. No specification row bounds it,
+since function is judged without mismatch and gain_error fits a slope, so the
+project's row output_offset holds it to 18 mV at the output, the offset's
+share of the redundancy (Redundancy budget above). The CI run of commit
+f9ad75e gives the same intercepts, at most 11.04 mV (ff_hot sample 10). The OTA
 core's own input offset, read from model_ota over ten tt mismatch samples
 (the closed copy's input at zero differential output; ``signoff sim`` of
 ``benches/model_ota.sp`` with ``--samples 10``, run once on commit f97f154
@@ -710,7 +713,61 @@ the first 40 minutes beside other runs), with the CI run of this design.
      - Before
      - Runs after
      - After
-CI_TABLE_ROWS
+   * - stage_ripple
+     - 40
+     - 263
+     - 40
+     - 133.5
+   * - stage_transfer
+     - 44
+     - 228
+     - 44
+     - 104.2
+   * - stage_memory
+     - 0
+     - 0
+     - 4
+     - 14.0
+   * - subadc_thresholds
+     - 44
+     - 126
+     - 44
+     - 82.1
+   * - model_agreement
+     - 4
+     - 94
+     - 4
+     - 52.4
+   * - residue_sine
+     - 4
+     - 23
+     - 4
+     - 54.6
+   * - stage_startup
+     - 4
+     - 25
+     - 4
+     - 21.5
+   * - residue_transfer
+     - 4
+     - 21
+     - 4
+     - 20.1
+   * - stage_step
+     - 4
+     - 22
+     - 4
+     - 19.6
+   * - loop_cm, stage_noise, loop_dm, local_loops, cmfb_triode
+     - 20
+     - 24
+     - 20
+     - 20.8
+   * - all spec checks
+     - 172
+     - 826
+     - 176
+     - 523.0
 
 The changes that bought the time, each without a row, corner or mismatch
 sample less:
@@ -739,6 +796,20 @@ own phases saved about a sixth of every stage bench, but moved what rows see
 of stage_transfer but moved its hold error from 0.0244 to 0.0219 %.
 residue_transfer and residue_sine are longer than before, because they now
 search the running thresholds and walk the sine through both thresholds.
+
+In the CI run of commit f9ad75e (``.ci/run`` in a clean clone with an empty
+HOME, exit 0) the spec checks took 3963 s on 8 cores against 6284 s, the
+planted faults 623 s (37 core-minutes, with the four residue_transfer runs of
+the crossed-enables fault the longest), and the whole run 78.8 minutes. That
+is 37 % fewer core-minutes in the spec checks but still over the hour that
+was aimed at. What is left is spread over the benches: the ripple samples
+(40 runs), the staircase samples (44 runs) and the sub-converter's samples
+(44 runs) are 61 % of it, and every one of those runs is one that a row
+judges. The levers not taken are a ripple fit over one ripple period (5 or 6
+holds a level, about 65 core-minutes less), a coarser walk of residue_sine
+(0.75 mV between samples, about 18 less), and fewer halvings in
+residue_transfer, whose four runs also set the length of the faults' tail;
+each would judge with fewer samples or a coarser step than now.
 
 Crossings of process, supply and temperature
 --------------------------------------------

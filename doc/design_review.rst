@@ -331,17 +331,18 @@ residue mode, and their figures come from the sign-off run named in each row.
        when p1e resets the comparators, after p2 has fallen
        (``spice/subadc.spice``, ``doc/failures/subadc-metastable-set.md``,
        ``doc/failures/subadc-valid-delay.md``).
-     - subadc_thresholds prints decision_slack_ns, the time from the ready
-       node at 50 % to p2 rising at 1 mV beyond each threshold found (row
-       decision_slack, at least 0.3 ns at every corner; 0.51 ns at worst, ff_hot, in the CI run of 6d23cf0), and the
-       decision at 10 uV with overlap_count, the number of instants at which
-       two enables are on at once (none in any run). The bench loads its
-       pins as the stage does, since without a load some decisions near a
-       threshold stopped on a timestep too small
-       (``doc/failures/subadc-bench-timestep.md``). residue_transfer holds a level within 0.1 mV of each
-       threshold that its own search found, on both sides, and judges each
-       hold against the code that dhi and dlo read (rows residue_error and
-       code_errors).
+     - residue_transfer prints decision_slack_ns, the time from the ready
+       node at 50 % to p2 rising in the stage, 1 mV outside each threshold
+       that it finds in the running stage (row decision_slack, at least
+       0.3 ns at every corner; 0.465 ns at worst, ss_cold, in the CI run of
+       f9ad75e), and requires a late decision beside each threshold (rows
+       R7.2 and R7.3, which replaced a slack measured in subadc_thresholds
+       and levels placed beside thresholds that the running stage did not
+       have). subadc_thresholds still runs the decision at 10 uV with
+       overlap_count, the number of instants at which two enables are on at
+       once (none in any run). It loads its pins as the stage does, since
+       without a load some decisions near a threshold stopped on a timestep
+       too small (``doc/failures/subadc-bench-timestep.md``).
    * - M3
      - The 37.5 mV of redundancy was budgeted for static mismatch alone,
        while sampling skew between the comparators on the pins and the
@@ -361,7 +362,9 @@ residue mode, and their figures come from the sign-off run named in each row.
        most 5 mV; 2.75 mV at worst); row residue_range from residue_sine, a full-scale
        7.6 MHz sine whose samples stay at least 3 degrees off its peaks
        (99.67 % at worst, ff_hot, ``doc/failures/residue-range-peak.md``);
-       the figures are from the CI run of 6d23cf0.
+       the figures are from the CI run of 6d23cf0. Row R7.4 replaced that
+       sine and the meaning of residue_range, and row R7.5 added the stage's
+       offset to this budget.
    * - M4
      - With D = +1 or -1 the Cs bottom plates are driven, the OTA input
        common mode in hold moves, and each output delivers about three times
@@ -400,7 +403,9 @@ residue mode, and their figures come from the sign-off run named in each row.
        (``doc/failures/residue-step-straddle.md``).
      - residue_transfer at every corner: rows residue_error, residue_step
        and code_errors, with late_holds_high and late_holds_low printed
-       (RESULT_R72).
+       (CI run of commit f9ad75e: thresholds +37.60 mV at tt to +36.98 mV at
+       ff_hot, residue error and step at most 0.44 mV, no code error, 7 to 9
+       late holds beside each threshold).
    * - R7.3
      - decision_slack was measured in subadc_thresholds, whose clock
        generator drives fixed capacitors rather than the stage's gates. In
@@ -414,7 +419,8 @@ residue mode, and their figures come from the sign-off run named in each row.
        itself. Row decision_slack (at least 0.3 ns) judges that figure. The
        clock table of ``doc/design_notes.rst`` is now measured in the stage.
        subadc_thresholds no longer times decisions at 1 mV.
-     - residue_transfer at every corner, row decision_slack (RESULT_R73).
+     - residue_transfer at every corner, row decision_slack (CI run of commit f9ad75e: 0.465 ns at worst, ss_cold; p1e falling to
+       p2 rising 1.12 to 1.70 ns).
    * - R7.4
      - code_errors skipped every input within 40 mV of a threshold, so it
        never judged a D = 0 code. residue_range was the peak residue of the
@@ -437,7 +443,10 @@ residue mode, and their figures come from the sign-off run named in each row.
        decision or an error takes a residue to Vref.
      - residue_transfer and residue_sine at every corner: rows code_errors,
        dynamic_threshold_error, held_threshold_error and residue_range
-       (RESULT_R74).
+       (CI run of commit f9ad75e: no code error in the 15 judged holds of each
+       corner, dynamic threshold error at most 1.26 mV at ff_hot, held
+       threshold error at most 10.24 mV at ss_cold, residue range at most
+       29.5 %).
    * - R7.5
      - The range and redundancy claims left out the stage's own output
        offset. A residue at full scale is Vref plus the offset, and at a
@@ -453,4 +462,7 @@ residue mode, and their figures come from the sign-off run named in each row.
        with the offset of the worst sample and the thresholds at the edges
        of what it leaves of the redundancy.
      - stage_transfer with ten mismatch samples a corner, row output_offset;
-       ``make converter`` (RESULT_R75).
+       ``make converter`` (CI run of commit f9ad75e: at most 11.04 mV at the output, ff_hot
+       sample 10; the converter on that run with -11.0 mV misses no code and
+       keeps DNL and INL within 0.03 LSB, but loses two codes at full scale
+       and the full-scale sine's SNDR falls to 37.1 dB).

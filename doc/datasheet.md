@@ -21,7 +21,7 @@ Every hold sample is valid 28 ns after the hold phase begins. The figures below 
 | vrefp, vrefn | reference | 0.675 V and 0.525 V | from the ADC's reference generator, through 50 Ohm in every testbench; the ladder draws 2.3 uA, which drops Vref by about 0.23 mV at tt through the two feeds, and each Cs plate takes about 10 fC a hold |
 | dhi, dlo | output | 0 or vdd | thermometer code, valid from the decision through hold: dhi above +37.5 mV, dlo above -37.5 mV, D = dhi + dlo - 1; 10 fF load in every testbench |
 
-The outputs are shorted together during sampling, so every hold starts from zero differential output. During sampling each output also carries 200 fF to vss, which the stage drops in hold. The clock generator makes the two phases with 0.7 to 1.3 ns of non-overlap and lets the top-plate switches open 0.5 to 0.75 ns before the input switches (`doc/design_notes.rst`, clock generator table).
+The outputs are shorted together during sampling, so every hold starts from zero differential output. During sampling each output also carries 200 fF to vss, which the stage drops in hold. The clock generator makes the two phases with 0.65 to 1.16 ns of non-overlap and lets the top-plate switches open 0.47 to 0.67 ns before the input switches, measured in the stage with its own loads (`doc/design_notes.rst`, clock generator table).
 
 ## Operating conditions
 
@@ -32,50 +32,66 @@ The outputs are shorted together during sampling, so every hold starts from zero
 | ss_hot | slow | 1.14 | 85 | worst case |
 | ff_hot | fast | 1.26 | 85 | best case |
 
-Mismatch is run at every corner with ten fixed seeds for supply rejection, gain error and the output common mode.
+Mismatch is run at every corner with ten fixed seeds for supply rejection, gain error, the output common mode and offset, and the sub-converter's thresholds.
 
 ## Performance
 
 In the runs below the OTA core is extracted from its drawn layout (capacitance only), and the bias generator, sampling network, clock generator and sub-converter are schematics with estimated junction areas and wire loads. The typical column is tt without mismatch unless the row is taken over mismatch samples. The worst figure is over the four corners and, where the row asks for it, over the mismatch samples.
 
-The figures below come from `.ci/run` in a clean clone of commit 6d23cf0 with an empty HOME, read from its table and run folders. signoff's run of the stage ended with every gating row met except the two model rows that stand open in `signoff/pending` (unexplained_ratio and settling_ratio), and with the stretch row supply_rejection_stretch missed, which gates nothing; its verdict is SIGNOFF OPEN, which is not a sign-off.
+The figures below come from `.ci/run` in a clean clone of commit f9ad75e with an empty HOME, read from its table and run folders. signoff's run of the stage ended with every gating row met except the two model rows that stand open in `signoff/pending` (unexplained_ratio and settling_ratio), and with the stretch row supply_rejection_stretch missed, which gates nothing; its verdict is SIGNOFF OPEN, which is not a sign-off.
 
 | Row | Limit | Bench | Typical (tt) | Worst, where | Margin | Core |
 |---|---|---|---|---|---|---|
 | function_typical, hold-sample error | at most 0.39 % | stage_transfer | 0.024 % | 0.024 %, tt | 0.366 % | extracted |
 | function, hold-sample error | at most 0.39 % | stage_transfer | 0.024 % | 0.047 %, ff_hot | 0.343 % | extracted |
 | gain_error, with mismatch | at most 0.5 % | stage_transfer, 10 samples a corner | 0.138 % (worst of 10), 0.022 % without mismatch | 0.177 %, ff_hot sample 9 | 0.323 % | extracted |
-| settling, 28 ns into hold, worst of five steps | at most 0.39 % | stage_step | 0.0021 % | 0.035 %, ff_hot | 0.355 % | extracted |
+| settling, 28 ns into hold, worst of five steps | at most 0.39 % | stage_step | 0.0021 % | 0.0353 %, ff_hot | 0.3547 % | extracted |
 | supply_rejection, worst sample and level | at least 46 dB | stage_ripple, 10 samples at tt | 52.7 dB (worst of 10) | 52.7 dB, tt sample 9 | 6.7 dB | extracted |
 | dm_phase_margin, lower of D = 0 and D = +1 | at least 60 deg | loop_dm | 80.5 deg | 78.7 deg, ff_hot | 18.7 deg | extracted |
 | cm_phase_margin, lowest of hold (D = 0, D = +1) and p1 | at least 50 deg | loop_cm | 68.0 deg | 66.0 deg, ss_hot (p1) | 16.0 deg | extracted |
-| output_cm | at most 40 mV | stage_transfer | 10.8 mV | 17.2 mV, ff_hot | 22.8 mV | extracted |
+| output_cm | at most 40 mV | stage_transfer | 10.8 mV | 17.1 mV, ff_hot | 22.9 mV | extracted |
 | input_noise, .noise estimate plus kT/C | at most 0.5 mV | stage_noise | 0.275 mV | 0.325 mV, ff_hot | 0.175 mV | extracted |
 | supply_current (tt only) | at most 0.6 mA | stage_transfer | 0.352 mA | 0.352 mA, tt | 0.248 mA | extracted |
 | cmfb_triode, sense-device triode margin | at least 0 mV | cmfb_triode | 179 mV | 123 mV, ss_cold | 123 mV | extracted |
 | startup, supply ramp to first good hold | at most 3 us | stage_startup | 0.82 us | 0.95 us, ss_hot | 2.05 us | extracted |
-| model_agreement, model against transistors | at most 0.1 % | model_agreement | 0.0020 % | 0.0193 %, ff_hot | 0.081 % | model against extracted |
-| settling_stretch | at most 0.1 % | stage_step | 0.0021 % | 0.035 %, ff_hot | 0.065 % | extracted, met (stretch) |
+| model_agreement, model against transistors | at most 0.1 % | model_agreement | 0.0020 % | 0.0193 %, ff_hot | 0.0807 % | model against extracted |
+| settling_stretch | at most 0.1 % | stage_step | 0.0021 % | 0.0353 %, ff_hot | 0.0647 % | extracted, met (stretch) |
 | supply_rejection_stretch | at least 60 dB | stage_ripple, 10 samples at tt | 52.7 dB (worst of 10) | 52.7 dB, tt sample 9 | -7.3 dB | extracted, missed (stretch, gates nothing) |
 | local_loop_margin (own) | at least 60 deg | local_loops | 66.9 deg | 64.9 deg, ff_hot | 4.9 deg | schematic copies |
 | output_cm_mismatch (own) | at most 40 mV | stage_transfer, 10 samples a corner | 14.6 mV (worst of 10) | 19.9 mV, ff_hot sample 6 | 20.1 mV | extracted |
+| output_offset (own) | at most 18 mV | stage_transfer, 10 samples a corner | 10.45 mV (worst of 10), 0.08 mV without mismatch | 11.04 mV, ff_hot sample 10 | 6.96 mV | extracted |
 | cm_settling (own), worst of five steps | at most 1 mV | stage_step | 0.38 mV | 0.64 mV, ff_hot | 0.36 mV | extracted |
-| supply_rejection_corners (own) | at least 46 dB | stage_ripple, 10 samples a corner | 52.7 dB (worst of 10) | 50.0 dB, ss_hot sample 9 | 4.0 dB | extracted |
+| supply_rejection_corners (own) | at least 46 dB | stage_ripple, 10 samples a corner | 52.7 dB (worst of 10) | 50.1 dB, ss_hot sample 9 | 4.1 dB | extracted |
+| residue_memory (own) | at most 0.01 % | stage_memory | 0.00021 % | 0.00024 %, ff_hot | 0.00976 % | extracted |
 | unexplained_ratio (own) | at most 0.25 | model_agreement | 0.083 | 0.409, ff_hot (0.369 at ss_cold) | -0.159, missed | model against extracted, in `signoff/pending` |
 | settling_ratio (own) | 0.5 to 2 | model_agreement | 0.169 | 0.0199, ff_hot (met only at ss_hot, 0.531) | missed | model against extracted, in `signoff/pending` |
-| residue_error (own), residue mode, without mismatch | at most 2.34 mV | residue_transfer | 0.30 mV | 0.43 mV, ff_hot | 1.91 mV | extracted; its ten mismatch samples are not run, in `signoff/pending` |
-| residue_step (own) | at most 2.34 mV | residue_transfer | 0.28 mV | 0.43 mV, ff_hot | 1.91 mV | extracted |
-| code_errors (own) | 0 | residue_transfer | 0 | 0 at every corner | | extracted |
-| residue_range (own) | at most 100 % of Vref | residue_sine | 99.58 % | 99.67 %, ff_hot | 0.33 % | extracted |
-| threshold_error (own), with mismatch | at most 15 mV | subadc_thresholds, 10 samples a corner | 10.25 mV (worst of 10) | 12.0 mV, ss_hot sample 2 | 3.0 mV | schematic |
-| threshold_error_nominal (own) | at most 15 mV | subadc_thresholds | 2.0 mV | 2.75 mV, ss_cold | 12.25 mV | schematic |
-| decision_slack (own) | at least 0.3 ns | subadc_thresholds | 0.61 ns | 0.51 ns, ff_hot | 0.21 ns | schematic |
+| residue_error (own), residue mode, without mismatch | at most 2.34 mV | residue_transfer | 0.31 mV | 0.44 mV, ff_hot | 1.90 mV | extracted; its ten mismatch samples are not run, in `signoff/pending` |
+| residue_step (own) | at most 2.34 mV | residue_transfer | 0.29 mV | 0.44 mV, ff_hot | 1.90 mV | extracted |
+| code_errors (own), every hold 15 mV or more from both thresholds | 0 | residue_transfer | 0 | 0 at every corner |  | extracted |
+| decision_slack (own), in the stage, 1 mV outside the running threshold | at least 0.3 ns | residue_transfer | 0.528 ns | 0.465 ns, ss_cold | 0.165 ns | extracted |
+| residue_range (own), excess over the ideal residue | at most 100 % | residue_sine | 16.1 % | 29.5 %, ss_cold | 70.5 % | extracted |
+| dynamic_threshold_error (own), on the pins | at most 13 mV | residue_sine | 0.87 mV | 1.26 mV, ff_hot | 11.74 mV | extracted |
+| held_threshold_error (own), from the held residue | at most 13 mV | residue_sine | 5.32 mV | 10.24 mV, ss_cold | 2.76 mV | extracted |
+| threshold_error (own), with mismatch | at most 15 mV | subadc_thresholds, 10 samples a corner | 10.25 mV (worst of 10) | 12.00 mV, ss_hot sample 2 | 3.00 mV | schematic |
+| threshold_error_nominal (own) | at most 15 mV | subadc_thresholds | 2.00 mV | 2.75 mV, ss_cold | 12.25 mV | schematic |
 | threshold_cm_shift (own), with mismatch | at most 5 mV | subadc_thresholds, 10 samples a corner | 1.75 mV (worst of 10) | 2.75 mV, ss_cold sample 3 | 2.25 mV | schematic |
 | coupling_symmetry (own, core) | at most 0.5 fF | coupling_symmetry | 0.206 fF | 0.206 fF, sensep and sensen to vocm | 0.294 fF | extracted, corners do not apply |
 | dm_phase_margin of the core alone | at least 60 deg | | 80.5 deg | 78.7 deg, ff_hot | 18.7 deg | extracted core |
 
 
-The last two rows come from `signoff run signoff/ota_core.toml`, which also checks the core's DRC and LVS, in the CI run of commit 6d23cf0, where it ended SIGNOFF PASS. The stretch row supply_rejection_stretch is missed and gates nothing. Rows unexplained_ratio and settling_ratio judge the model and are missed; they stay open in `signoff/pending`. Every locked row was met at every corner in that run. The noise figure is an estimate: .noise of the stage in hold, plus the kT/C that the top plates sample at the corner's capacitance, because ngspice has no periodic noise analysis and its devices are silent in transient. local_loop_margin breaks the bias follower loop and the four cascode booster loops in device copies of the schematic, because the booster loops lie inside the drawn cell and cannot be broken in its extraction.
+The last two rows come from `signoff run signoff/ota_core.toml`, which also checks the core's DRC and LVS, in the CI run of commit f9ad75e, where it ended SIGNOFF PASS. The stretch row supply_rejection_stretch is missed and gates nothing. Rows unexplained_ratio and settling_ratio judge the model and are missed; they stay open in `signoff/pending`. Every locked row was met at every corner in that run. The noise figure is an estimate: .noise of the stage in hold, plus the kT/C that the top plates sample at the corner's capacitance, because ngspice has no periodic noise analysis and its devices are silent in transient. local_loop_margin breaks the bias follower loop and the four cascode booster loops in device copies of the schematic, because the booster loops lie inside the drawn cell and cannot be broken in its extraction.
+
+### Residue mode and its redundancy
+
+residue_transfer finds both thresholds in the running stage by halving them in one transient to 2.4 uV, judges every staircase code at least 15 mV from both thresholds (D = 0 included), requires a late decision (within 0.3 ns of p2 or after it) beside each threshold with its residue judged, and times the decision 1 mV outside each threshold in the stage. residue_sine walks a sine just below 8 MHz through both thresholds at 7.3 mV/ns and reads each input on the pins where p1e falls. On the pins the comparators decide within 1.3 mV of +-37.5 mV at every corner. Against the input that the held residue implies they decide up to 10.2 mV inside (ss_cold), because the Cs bottom plates lag the pins by up to 1.25 ns through their switches. residue_range is the largest excess of a residue over its ideal value 2 vin - D Vref, as a share of what the ideal leaves to Vref, so a wrong decision reads 100 %.
+
+| Share of the 37.5 mV redundancy | Budget (mV, at the input) | Row | Worst in the CI run of f9ad75e |
+|---|---|---|---|
+| comparator mismatch | 15 | threshold_error | 12.0 mV, ss_hot sample 2 |
+| stage output offset | 9 (18 at the output) | output_offset | 5.5 mV (11.04 mV at the output), ff_hot sample 10 |
+| nominal threshold, sampling skew, common mode, kickback | 13 | held_threshold_error | 10.24 mV, ss_cold |
+
+The worst figures add up to 27.7 mV. mdac is a static pin: change it only between conversions.
 
 ## The model
 
@@ -116,7 +132,7 @@ where x(vout) is the OTA input that holds vout, read from the OTA's DC transfer 
 | top-plate imbalance, move (fF, mV) | 0.176, 70.8 | 0.176, 74.9 | 0.176, 72.2 | 0.176, 61.4 |
 | capacitor sigma (%) | 0.101 | 0.101 | 0.101 | 0.101 |
 | hold-phase noise (mV rms) | 0.209 | 0.218 | 0.244 | 0.250 |
-| supply coupling (dB) | -52.7 | -52.4 | -50.0 | -54.3 |
+| supply coupling (dB) | -52.7 | -52.4 | -50.1 | -54.2 |
 
 The bench model_agreement then runs the full-scale staircase of stage_transfer and the stretched full-scale step of stage_step on the transistors, feeds the sampled inputs to the model and prints max_error_pct, the largest difference between the model's and the transistors' hold samples in percent of the 0.6 V output full scale. It also prints unexplained_ratio, that difference over the largest difference between the transistors and an ideal gain of two, staircase and step together, and settling_ratio, the model's settling error 28 ns into hold over the transistors', for the -FS to +FS step.
 
@@ -137,16 +153,16 @@ In the residue mode the model decides each code from two thresholds, D = [vin > 
 
     vout = G vin - D Vref Cs / Cf + x(vout) / beta + dC dV / Cf.
 
-model_agreement fits the output common mode at the hold instant of each code from model_common, which holds the top and bottom of the full scale in the residue mode too (D = +1 and D = -1; D = 0 switches as the gain-of-two stage and takes its error), and takes the thresholds that residue_transfer finds in the running stage at the corner. It then prints, beside the gain-of-two figures, residue_max_error_pct (the model against the transistors' residue staircase of residue_transfer, each hold taken with the transistors' own code), residue_ideal_error_pct (2 vin - D Vref against the transistors) and residue_code_mismatches (holds whose code the model decides differently). The locked row model_agreement stays on the gain-of-two mode. From the CI run of commit 6d23cf0:
+model_agreement fits the output common mode at the hold instant of each code from model_common, which holds the top and bottom of the full scale in the residue mode too (D = +1 and D = -1; D = 0 switches as the gain-of-two stage and takes its error), and takes the thresholds that residue_transfer finds in the running stage at the corner. It then prints, beside the gain-of-two figures, residue_max_error_pct (the model against the transistors' residue staircase of residue_transfer, each hold taken with the transistors' own code), residue_ideal_error_pct (2 vin - D Vref against the transistors) and residue_code_mismatches (holds whose code the model decides differently). The locked row model_agreement stays on the gain-of-two mode. From the CI run of commit f9ad75e, over the 41 holds of residue_transfer (its staircase and both threshold searches):
 
 | Corner | Thresholds (mV) | Common mode at 28 ns for D = -1, 0, +1 (mV) | residue_max_error_pct (model against transistors) | residue_ideal_error_pct (2 vin - D Vref against transistors) | code mismatches |
 |---|---|---|---|---|---|
-| tt | +37.875, -37.875 | +0.074, -0.005, +0.075 | 0.045 % | 0.050 % | 0 |
-| ss_cold | +37.875, -37.875 | +0.116, +0.061, +0.118 | 0.041 % | 0.041 % | 0 |
-| ss_hot | +38.125, -38.125 | +0.028, -0.077, +0.030 | 0.041 % | 0.048 % | 0 |
-| ff_hot | +37.125, -37.125 | -0.533, -0.653, -0.535 | 0.065 % | 0.071 % | 0 |
+| tt | +37.604, -37.604 | +0.074, -0.005, +0.075 | 0.045 % | 0.051 % | 0 |
+| ss_cold | +37.916, -37.916 | +0.116, +0.061, +0.118 | 0.041 % | 0.042 % | 0 |
+| ss_hot | +37.916, -37.916 | +0.028, -0.077, +0.030 | 0.041 % | 0.050 % | 0 |
+| ff_hot | +36.981, -36.979 | -0.533, -0.653, -0.535 | 0.065 % | 0.073 % | 0 |
 
-The error columns are in percent of the 0.6 V output full scale. The model's residue is nearer the transistors' than 2 vin - D Vref at every corner, and no code differs.
+The error columns are in percent of the 0.6 V output full scale. The model's residue is nearer the transistors' than 2 vin - D Vref at every corner, and no code differs, even for the search trials a few microvolts from each threshold. The model's Vref is the nominal 0.15 V, so it leaves out the drop of about 0.23 mV (tt) that the ladder's current makes across the reference feeds, which the transistors' residue carries.
 
 ## Error budget
 
@@ -159,9 +175,9 @@ The error columns are in percent of the 0.6 V output full scale. The model's res
 | output common mode at 28 ns | 0.0000 | 0.0000 | 0.0000 | 0.0001 |
 | top-plate offset | 0.0138 | 0.0133 | 0.0128 | 0.0133 |
 | capacitor mismatch, 3 sigma | 0.0753 | 0.0753 | 0.0753 | 0.0753 |
-| supply ripple, worst sample | 0.0154 | 0.0160 | 0.0210 | 0.0129 |
-| total | 0.1164 | 0.1189 | 0.1346 | 0.1174 |
-| margin to 0.39 % | 0.2736 | 0.2711 | 0.2554 | 0.2726 |
+| supply ripple, worst sample | 0.0154 | 0.0160 | 0.0209 | 0.0130 |
+| total | 0.1164 | 0.1189 | 0.1344 | 0.1175 |
+| margin to 0.39 % | 0.2736 | 0.2711 | 0.2556 | 0.2725 |
 
 | Input-referred noise (mV rms) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -189,10 +205,10 @@ The errors of a hold sample are added as magnitudes at the full-scale input, and
 
 | Corner | supply coupling (dB), worst stage_ripple run | SNDR (dB) | SFDR (dB) | ripple spur (dBc) | ENOB | margin over 7 bits (dB) |
 |---|---|---|---|---|---|---|
-| tt | -54.8, tt sample 9 | 50.7 | 70.5 | -70.5 | 8.13 | 6.8 |
-| ss_cold | -54.3, ss_cold sample 10 | 50.8 | 70.0 | -70.0 | 8.15 | 6.9 |
-| ss_hot | -52.1, ss_hot sample 9 | 49.7 | 67.9 | -67.9 | 7.97 | 5.8 |
-| ff_hot | -56.7, ff_hot sample 9 | 49.3 | 72.0 | -72.0 | 7.89 | 5.4 |
+| tt | -52.7, tt sample 9 | 50.7 | 68.6 | -68.6 | 8.13 | 6.8 |
+| ss_cold | -52.4, ss_cold sample 9 | 50.8 | 68.3 | -68.3 | 8.15 | 6.9 |
+| ss_hot | -50.1, ss_hot sample 9 | 49.7 | 66.0 | -66.0 | 7.97 | 5.8 |
+| ff_hot | -54.2, ff_hot sample 9 | 49.3 | 69.8 | -69.8 | 7.90 | 5.4 |
 
 The table is the output of `make spectra` on the sign-off run that the performance table quotes. The largest spur at every corner is the ripple, so SFDR equals it, and the SNDR is set by the noise. Each corner takes the ripple coupling of its own worst mismatch sample of stage_ripple. The record leaves out capacitor mismatch, which changes only the gain.
 
@@ -201,28 +217,29 @@ The table is the output of `make spectra` on the sign-off run that the performan
 | Corner | INL (LSB) | at input (mV) | end-point gain error (%) |
 |---|---|---|---|
 | tt | 0.0003 | 90.0 | -0.024 |
-| ss_cold | 0.0007 | 95.0 | -0.029 |
-| ss_hot | 0.0028 | 100.0 | -0.049 |
+| ss_cold | 0.0007 | 95.0 | -0.030 |
+| ss_hot | 0.0028 | 100.0 | -0.051 |
 | ff_hot | 0.0003 | 89.9 | -0.031 |
 
 The table is the output of `make linearity` on the same run. The OTA's gain falls by at most 1.8 dB from rest to the edge of the swing (ss_hot), so the stage is linear far below an LSB of 7 bits, and its end-point gain error is that of the finite gain.
 
 ## The converter that the stage feeds
 
-`make converter` runs a 7-bit pipeline from the model: this stage in the residue mode, an ideal 6-bit back end over the next stage's +-Vref input range, and the digital correction that adds the codes with their overlap (output code 32 (D + 1) + b, clipped to 0 to 127, with b the back end's code). It runs a coherent full-scale sine of 4096 samples at bin 1021 with each corner's kT/C and hold-phase noise for SNDR and ENOB, and the code density of a slow noiseless ramp (100 points an LSB) for DNL and INL against the end-point line. It runs once with the thresholds as found and once with them moved to the edges of the 37.5 mV redundancy. It reads the model parameters of a sign-off run; the table is its output for the CI run of commit 6d23cf0 (`make converter RUNS=...` on that run's folder), whose thresholds came from subadc_thresholds.
+`make converter` runs a 7-bit pipeline from the model: this stage in the residue mode, an ideal 6-bit back end over the next stage's +-Vref input range, and the digital correction that adds the codes with their overlap (output code 32 (D + 1) + b, clipped to 0 to 127, with b the back end's code). It runs a coherent full-scale sine of 4096 samples at bin 1021 with each corner's kT/C and hold-phase noise for SNDR and ENOB, and the code density of a slow noiseless ramp (100 points an LSB) for DNL and INL against the end-point line. It runs with the thresholds as found, with them moved to the four edge settings of the 37.5 mV redundancy (0 or +75 mV high, 0 or -75 mV low), and then again with the stage's output offset of the worst mismatch sample, which it takes from the run's stage_transfer samples unless you give `OFFSET_MV`, with the thresholds at the edges of what that offset leaves of the redundancy. It counts the codes that a ramp over +-Vref never reaches, which is the clipping at full scale. It reads the model parameters of a sign-off run, whose thresholds come from residue_transfer. The table is its output for the CI run of commit f9ad75e (`make converter RUNS=...` on that run's folder), whose worst offset is -11.04 mV at the output (ff_hot sample 10).
 
-| Corner | Thresholds (mV) | SNDR (dB) | ENOB | DNL (LSB) | INL (LSB) | Missing codes |
-|---|---|---|---|---|---|---|
-| tt | +37.9, -37.9 as found | 43.14 | 6.87 | -0.010 | +0.008 | 0 |
-| tt | worst of the four edge settings | 43.14 | 6.87 | -0.030 | +0.025 | 0 |
-| ss_cold | +37.9, -37.9 as found | 43.17 | 6.88 | -0.010 | -0.013 | 0 |
-| ss_cold | worst of the four edge settings | 43.15 | 6.87 | -0.030 | +0.020 | 0 |
-| ss_hot | +38.1, -38.1 as found | 43.02 | 6.85 | -0.020 | -0.014 | 0 |
-| ss_hot | worst of the four edge settings | 43.03 | 6.85 | -0.030 | +0.020 | 0 |
-| ff_hot | +37.1, -37.1 as found | 42.95 | 6.84 | -0.010 | -0.013 | 0 |
-| ff_hot | worst of the four edge settings | 42.95 | 6.84 | -0.030 | +0.020 | 0 |
+| Corner | Thresholds (mV) | SNDR (dB) | ENOB | DNL (LSB) | INL (LSB) | Missing codes | Codes lost at full scale |
+|---|---|---|---|---|---|---|---|
+| tt | +37.6, -37.6 as found | 43.14 | 6.87 | -0.010 | +0.008 | 0 | 0 |
+| tt | worst of the four edge settings | 43.14 | 6.87 | -0.030 | +0.025 | 0 | 0 |
+| ss_cold | +37.9, -37.9 as found | 43.17 | 6.88 | -0.010 | -0.013 | 0 | 0 |
+| ss_cold | worst of the four edge settings | 43.15 | 6.87 | -0.030 | +0.020 | 0 | 0 |
+| ss_hot | +37.9, -37.9 as found | 43.02 | 6.85 | -0.020 | -0.014 | 0 | 0 |
+| ss_hot | worst of the four edge settings | 43.03 | 6.85 | -0.030 | +0.020 | 0 | 0 |
+| ff_hot | +37.0, -37.0 as found | 42.95 | 6.84 | -0.010 | -0.013 | 0 | 0 |
+| ff_hot | worst of the four edge settings | 42.95 | 6.84 | -0.030 | +0.020 | 0 | 0 |
+| every corner | offset -11.0 mV, thresholds at the edges of what it leaves (high +5.5 to +80.5, low -69.5 to +5.5) | 37.07 (ff_hot) | 5.86 | -0.030 | +0.025 | 0 | 2 |
 
-The four edge settings put the high threshold at 0 or +75 mV and the low one at 0 or -75 mV. SNDR moves by at most 0.02 dB between them, so the digital correction holds the code across the whole redundancy. An ideal 7-bit converter gives 43.9 dB, and the 0.8 dB less comes from the stage's noise. The largest residue of the model's sine is 100.9 to 101.1 % of Vref, because a full-scale sample plus noise can pass Vref; the back end clips it by one code.
+SNDR moves by at most 0.02 dB between the edge settings, so the digital correction holds the code across the whole redundancy. An ideal 7-bit converter gives 43.9 dB, and the 0.8 dB less comes from the stage's noise. The largest residue of the model's sine is 100.9 to 101.1 % of Vref, because a full-scale sample plus noise can pass Vref; the back end clips it by one code. With the offset of the worst mismatch sample (2.35 LSB at the input) no code is missing and DNL and INL stay within 0.03 LSB at every threshold setting, but the whole transfer moves, so a full-scale input clips: two codes at one end are never reached, the largest residue is 107.9 to 108.1 % of Vref, and the SNDR of the full-scale sine falls to 37.1 dB at every corner. Keeping the full-scale SNDR takes an input range about 3 LSB smaller or a trim of the offset; neither was run. The last line is the converter's summary: `converter: output offset -11.0 mV, thresholds at the edges of what it leaves of the redundancy (high +5.5 to +80.5 mV, low -69.5 to +5.5 mV): SNDR 37.07 dB (ff_hot), DNL -0.030 LSB (ss_cold), INL +0.025 LSB (tt), missing codes 0, codes lost at full scale 2`.
 
 ## Area, power and energy
 
