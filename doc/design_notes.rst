@@ -601,8 +601,10 @@ held view adds the sampling skew: the Cs bottom plates lag the pins by 0.34
 to 1.25 ns through their switches, so at 7.3 mV/ns the charge that the hold
 keeps is up to 9 mV behind the input that the comparators saw. Each
 threshold is seen only with the input moving away from zero, where that lag
-and the comparators' inward error add, so the record sees the worse
-direction. Row dynamic_threshold_error holds the view on the pins and row
+and the comparators' inward error add. With the input moving towards zero
+the lag would shift the held view outward and take off part of the
+comparators' error, so this should be the worse direction; a record that
+walks the other way was not run. Row dynamic_threshold_error holds the view on the pins and row
 held_threshold_error the held view, each at most 13 mV. residue_range is the
 largest excess of a residue's magnitude over that of its ideal value
 2 vin - D Vref (ideal code), as a share of what the ideal leaves to Vref. A
