@@ -34,7 +34,7 @@ def main(argv):
     axes.plot(instants * 1e9, held, "o", color="tab:red", markersize=4, label="hold samples")
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("differential voltage (V)")
-    axes.set_title("Stage transfer, tt, schematic")
+    axes.set_title("Stage transfer, tt, OTA core extracted")
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="upper left", fontsize=8)
     figure.tight_layout()
