@@ -782,11 +782,11 @@ sample less:
 * stage_ripple runs its three input levels in turns in one transient of two
   ripple periods (2.08 us), instead of three transients of one ripple period
   each (3.24 us in all). Each level's ripple is fitted from its own 10 or 11
-  holds, spread over the ripple's phase, instead of 16. Over the ten tt
-  mismatch samples the worst level moved by at most 0.45 dB, and the worst
-  sample by 0.02 dB (52.72 against 52.7 dB in the CI run of 6d23cf0); the
-  three samples run both ways gave 57.08, 60.75 and 72.05 dB against 57.05,
-  60.69 and 71.60 dB (``signoff sim ... stage_ripple --corner tt --samples 10``).
+  holds, spread over the ripple's phase, instead of 16. Three tt mismatch
+  samples were run both ways and gave 57.08, 60.75 and 72.05 dB against
+  57.05, 60.69 and 71.60 dB, and the worst of the ten, sample 9, gives
+  52.72 dB against 52.7 dB in the CI run of 6d23cf0
+  (``signoff sim ... stage_ripple --corner tt --samples 10``).
 * subadc_thresholds no longer times decisions at 1 mV, since row
   decision_slack is now judged in the stage, and model_agreement takes its
   thresholds from residue_transfer instead of running subadc_thresholds, and
